@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM  := xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIG  := signoff/nanpam4.toml
 
-.PHONY: all venv netlists schematics channel test lane signoff clean
+.PHONY: all venv netlists channel test lane signoff clean
 
 all: netlists channel
 
@@ -24,10 +24,6 @@ build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem
 	$(XSCHEM) -o build/cells -N $*.spice $< > build/cells/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { cat build/cells/$*.log; echo "xschem wrote no subcircuit $*"; exit 1; }
-
-# the schematics are written by their generators; rerun after editing one
-schematics:
-	for cell in $(CELLS); do $(PYTHON) cells/gen/$$cell.py cells/$$cell.sch || exit 1; done
 
 channel: build/channel/channel.spice
 

@@ -1,20 +1,11 @@
-"""The committed schematics are what their generators write."""
+"""Every schematic netlists to its own subcircuit on kit devices."""
 
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["clkbuf", "ser2", "retime4", "mux4", "predrv", "prebias", "drv", "pad", "bias"]
-
-
-@pytest.mark.parametrize("cell", CELLS)
-def test_schematic_matches_generator(cell, tmp_path):
-    out = tmp_path / f"{cell}.sch"
-    subprocess.run([sys.executable, str(ROOT / "cells/gen" / f"{cell}.py"), str(out)], check=True, cwd=ROOT)
-    assert out.read_text() == (ROOT / "cells" / f"{cell}.sch").read_text()
 
 
 @pytest.mark.parametrize("cell", CELLS)

@@ -15,8 +15,8 @@ post-cursor segment that has MSB and LSB parts in the same ratio.
  clkbuf x5 buffers CK250 and P0..P3 from the bench; bias gives the reference currents and vcmref
 ```
 
-Every data-path block is a transistor-level xschem schematic in `cells/`, written by its generator
-in `cells/gen/`. The slice and the lane bench above them are hand-written SPICE (`spice/tx.spice`,
+Every data-path block is a transistor-level xschem schematic in `cells/`, edited directly as the
+source, with the reason for each size written beside its device. The slice and the lane bench above them are hand-written SPICE (`spice/tx.spice`,
 `spice/lane.spice`). The channel is our own model (`model/channel.py`), and the lane bench
 (`model/run.py`) simulates the whole lane in ngspice and compares the bits it receives with the bits
 sent.
@@ -83,7 +83,7 @@ runs `make test`, then `signoff run` on every configuration in `signoff/`, and p
 
 | Path | What it holds |
 |---|---|
-| `cells/` | leaf cells as xschem schematics and their generators |
+| `cells/` | leaf cells as xschem schematics |
 | `spice/` | the slice (`tx`) and the lane bench above the cells |
 | `model/` | channel model, lane bench and its measurement code |
 | `benches/` | review decks, and the design decks of the cells in `benches/cells/` |
