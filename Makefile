@@ -6,9 +6,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM  := xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIG  := signoff/nanpam4.toml
 
-.PHONY: all venv netlists channel test lane signoff clean
+.PHONY: all venv netlists channel rtl-check test lane signoff clean
 
-all: netlists channel
+all: netlists channel rtl-check
 
 venv: .venv/.done
 
@@ -24,6 +24,10 @@ build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem
 	$(XSCHEM) -o build/cells -N $*.spice $< > build/cells/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { cat build/cells/$*.log; echo "xschem wrote no subcircuit $*"; exit 1; }
+
+# Yosys reads the logic with its built-in slang front end; any warning stops the build
+rtl-check:
+	yosys -q -e '.*' -p 'read_slang -Weverything -Werror $(sort $(wildcard rtl/*.sv)); synth -top txlogic'
 
 channel: build/channel/channel.spice
 
