@@ -37,7 +37,7 @@ Rpl vss pl 50
 Rpln high pln 50
 
 xbias en zq5 zq4 zq3 zq2 zq1 zq0 ibias1 ibias0 vcmref vdd vss bias
-xprebias ibias1 vgl vgh en vdd vss prebias
+xprebias ibias1 vcmref vgl vgh en vdd vss prebias
 
 xmsb0 msb msbn gm gmb vgl vgh vdd vss predrv
 xmsb1 msb msbn gm gmb vgl vgh vdd vss predrv
@@ -46,7 +46,7 @@ xpostmsb pm pmn gpm gpmb vgl vgh vdd vss predrv
 xpostlsb pl pln gpl gplb vgl vgh vdd vss predrv
 
 xdrv gm gmb gl glb gpm gpmb gpl gplb zq5 zq4 zq3 zq2 zq1 zq0 post3 post2 post1 post0
-+ trim5 trim4 trim3 trim2 trim1 trim0 tail_en ibias0 vcmref padp padn vdd vss drv
++ trim5 trim4 trim3 trim2 trim1 trim0 tail_en ibias0 vcmref padp padn vgl vgh vdd vss drv
 
 * pads forced at vcmref + offset +- differential / 2; offset is swept, differential is stepped
 Voffset offset 0 0

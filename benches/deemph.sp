@@ -1,4 +1,4 @@
-deemph: static de-emphasis of pre-drivers, driver and pads into 100 ohm differential and 1 pF a side
+deemph: static de-emphasis of pre-drivers, driver and pads into 100 ohm differential and 1 pF a side, and a k = 0 step on the line
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -50,7 +50,7 @@ Rpl pl_source pl 100
 Vpln pln_source 0 {vdd}
 Rpln pln_source pln 100
 
-xprebias ibias1 vgl vgh en vdd vss prebias
+xprebias ibias1 vcmref vgl vgh en vdd vss prebias
 
 * pre-drivers, two in parallel for the MSB segment
 xmsb0 msb msbn gm gmb vgl vgh vdd vss predrv
@@ -60,7 +60,7 @@ xpostmsb pm pmn gpm gpmb vgl vgh vdd vss predrv
 xpostlsb pl pln gpl gplb vgl vgh vdd vss predrv
 
 xdrv gm gmb gl glb gpm gpmb gpl gplb zq5 zq4 zq3 zq2 zq1 zq0 post3 post2 post1 post0
-+ trim5 trim4 trim3 trim2 trim1 trim0 tail_en ibias0 vcmref corep coren vdd vss drv
++ trim5 trim4 trim3 trim2 trim1 trim0 tail_en ibias0 vcmref corep coren vgl vgh vdd vss drv
 
 xpadp padp corep vdd vss pad
 xpadn padn coren vdd vss pad
@@ -71,6 +71,39 @@ xbias en zq5 zq4 zq3 zq2 zq1 zq0 ibias1 ibias0 vcmref vdd vss bias
 Rreceiver padp padn 100
 Cp padp 0 1p
 Cn padn 0 1p
+
+* Second load: a copy of the slice into package, stripline and the same receiver, stepped
+* from -3 to +3 at 1 ns with the post code at 0, to show what the line does to the reading
+Vstep step_source 0 pwl(0 0 1n 0 1.04n {vdd})
+Vstepn stepn_source 0 pwl(0 {vdd} 1n {vdd} 1.04n 0)
+Rmsb_line step_source msb_line 100
+Rmsbn_line stepn_source msbn_line 100
+Rlsb_line step_source lsb_line 100
+Rlsbn_line stepn_source lsbn_line 100
+Rpm_line vss pm_line 100
+Rpmn_line high pmn_line 100
+Rpl_line vss pl_line 100
+Rpln_line high pln_line 100
+xbias_line en zq5 zq4 zq3 zq2 zq1 zq0 ibias1_line ibias0_line vcmref_line vdd vss bias
+xprebias_line ibias1_line vcmref_line vgl_line vgh_line en vdd vss prebias
+xmsb0_line msb_line msbn_line gm_line gmb_line vgl_line vgh_line vdd vss predrv
+xmsb1_line msb_line msbn_line gm_line gmb_line vgl_line vgh_line vdd vss predrv
+xlsb_line lsb_line lsbn_line gl_line glb_line vgl_line vgh_line vdd vss predrv
+xpostmsb_line pm_line pmn_line gpm_line gpmb_line vgl_line vgh_line vdd vss predrv
+xpostlsb_line pl_line pln_line gpl_line gplb_line vgl_line vgh_line vdd vss predrv
+xdrv_line gm_line gmb_line gl_line glb_line gpm_line gpmb_line gpl_line gplb_line
++ zq5 zq4 zq3 zq2 zq1 zq0 vss vss vss vss trim5 trim4 trim3 trim2 trim1 trim0 tail_en
++ ibias0_line vcmref_line corep_line coren_line vgl_line vgh_line vdd vss drv
+xpadp_line padp_line corep_line vdd vss pad
+xpadn_line padn_line coren_line vdd vss pad
+.include $ROOT/build/channel/channel.spice
+xchannel padp_line padn_line rp_line rn_line channel
+Rreceiver_line rp_line rn_line 100
+Cp_line rp_line 0 1p
+Cn_line rn_line 0 1p
+
+* known answer of the UI sampling: a step crossing zero at 3 ns, read at 3.25 and 6.25 ns
+Vknown_step known_step 0 pwl(0 -0.2 2.5n -0.2 3.5n 0.2 6n 0.2 6.5n 0.3 15n 0.3)
 
 .control
 set num_threads=1
@@ -157,6 +190,33 @@ if $?readings_ok & $?levels_ok
   echo "common_k0_v = $&value"
   let value = common[15]
   echo "common_k15_v = $&value"
+end
+
+* k = 0 on the line: the receiver level at the centre of UI 1 and UI 7 after the step's
+* zero crossing, in dB against the k = 0 outer level of the resistive load
+setplot const
+let outer_resistive = deemphasised[0]
+tran 5p 15n 0 20p
+let line = v(rp_line) - v(rn_line)
+meas tran known_cross when v(known_step)=0 rise=1
+let known_ui1_at = known_cross + 250p
+let known_ui7_at = known_cross + 3.25n
+meas tran known_ui1 find v(known_step) at=$&known_ui1_at
+meas tran known_ui7 find v(known_step) at=$&known_ui7_at
+meas tran line_cross when line=0 rise=1
+let ui1_at = line_cross + 250p
+let ui7_at = line_cross + 3.25n
+meas tran line_ui1 find line at=$&ui1_at
+meas tran line_ui7 find line at=$&ui7_at
+if abs(known_cross - 3n) lt 1p & abs(known_ui1 - 0.1) lt 1m & abs(known_ui7 - 0.25) lt 1m & line_cross gt 1n & outer_resistive gt 0
+  let value = db(line_ui1 / outer_resistive)
+  echo "channel_ui1_db = $&value"
+  let value = db(line_ui7 / outer_resistive)
+  echo "channel_ui7_db = $&value"
+  let value = (line_cross - 1.02n) * 1e9
+  echo "channel_delay_ns = $&value"
+else
+  echo "the line readings are missing or the known step misread"
 end
 .endc
 

@@ -8,7 +8,7 @@ ibias_pre ibias_pre 0 100u
 ibias_drv ibias_drv 0 100u
 vcmref vcmref 0 0.9
 
-x1 ibias_pre vgl vgh vdd_pre vdd_pre 0 prebias
+x1 ibias_pre vcmref vgl vgh vdd_pre vdd_pre 0 prebias
 
 * pre-drivers, two units in parallel on the MSB segment
 xmsb0 msb msbb gm gmb vgl vgh vdd_pre 0 predrv
@@ -18,7 +18,7 @@ xpmsb pmsb pmsbb gpm gpmb vgl vgh vdd_pre 0 predrv
 xplsb plsb plsbb gpl gplb vgl vgh vdd_pre 0 predrv
 
 * driver: zq and trim mid-scale, post code 11, tails on
-xdrv gm gmb gl glb gpm gpmb gpl gplb vdd 0 0 0 0 0 vdd 0 vdd vdd vdd 0 0 0 0 0 vdd ibias_drv vcmref dp dn vdd 0 drv
+xdrv gm gmb gl glb gpm gpmb gpl gplb vdd 0 0 0 0 0 vdd 0 vdd vdd vdd 0 0 0 0 0 vdd ibias_drv vcmref dp dn vgl vgh vdd 0 drv
 
 * pads and bench receiver
 xpadp padp dp vdd 0 pad

@@ -1,17 +1,23 @@
-stack: driver headroom at k = 15 peak current, Vds - Vdsat of every stack device and Vt - Vgs of every off switch
+stack: driver headroom at k = 15 peak current with the ZQ code found here, pad capacitance, and the idle hold
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* fixed controls: en, zq = 100000, trim = 100000, post = 1111
+* fixed controls: en, trim = 100000, post = 1111; zq is set by the search below
 Vhigh high 0 {vdd}
 Ren high en 100
-Rzq5 high zq5 100
-Rzq4 vss zq4 100
-Rzq3 vss zq3 100
-Rzq2 vss zq2 100
-Rzq1 vss zq1 100
-Rzq0 vss zq0 100
+Vzq5 zq5_source 0 0
+Vzq4 zq4_source 0 0
+Vzq3 zq3_source 0 0
+Vzq2 zq2_source 0 0
+Vzq1 zq1_source 0 0
+Vzq0 zq0_source 0 0
+Rzq5 zq5_source zq5 100
+Rzq4 zq4_source zq4 100
+Rzq3 zq3_source zq3 100
+Rzq2 zq2_source zq2 100
+Rzq1 zq1_source zq1 100
+Rzq0 zq0_source zq0 100
 Rtrim5 high trim5 100
 Rtrim4 vss trim4 100
 Rtrim3 vss trim3 100
@@ -23,7 +29,7 @@ Rpost2 high post2 100
 Rpost1 high post1 100
 Rpost0 high post0 100
 
-* tail_en is dropped for the hold leakage reading at the end
+* tail_en is dropped for the ZQ search and the idle reading
 Vtail tail_source 0 {vdd}
 Rtail tail_source tail_en 100
 
@@ -46,7 +52,7 @@ Vpln pln_source 0 0
 Rpln pln_source pln 50
 
 xbias en zq5 zq4 zq3 zq2 zq1 zq0 ibias1 ibias0 vcmref vdd vss bias
-xprebias ibias1 vgl vgh en vdd vss prebias
+xprebias ibias1 vcmref vgl vgh en vdd vss prebias
 
 * pre-drivers, two in parallel for the MSB segment
 xmsb0 msb msbn gm gmb vgl vgh vdd vss predrv
@@ -56,7 +62,7 @@ xpostmsb pm pmn gpm gpmb vgl vgh vdd vss predrv
 xpostlsb pl pln gpl gplb vgl vgh vdd vss predrv
 
 xdrv gm gmb gl glb gpm gpmb gpl gplb zq5 zq4 zq3 zq2 zq1 zq0 post3 post2 post1 post0
-+ trim5 trim4 trim3 trim2 trim1 trim0 tail_en ibias0 vcmref corep coren vdd vss drv
++ trim5 trim4 trim3 trim2 trim1 trim0 tail_en ibias0 vcmref corep coren vgl vgh vdd vss drv
 
 xpadp padp corep vdd vss pad
 xpadn padn coren vdd vss pad
@@ -66,10 +72,16 @@ Rreceiver padp padn 100
 Cp padp 0 1p
 Cn padn 0 1p
 
-* Forces the held node for the leakage reading. It stays behind 1 Tohm (under 2 pA) while the
-* loop runs and is connected only for the idle operating point.
-Vforce force 0 0
-Rforce force xdrv.hold 1e12
+* test current through the termination for the ZQ search, and the AC probe of the pad capacitance
+Itest padn padp dc 0
+Iprobe 0 padp dc 0 ac 1
+
+* known answer of the capacitance reading: 1.2 pF and 50 ohm behind the same receiver branch
+Iknown 0 known dc 0 ac 1
+Rknown known 0 50
+Cknown known 0 1.2p
+Rknown_receiver known known_far 100
+Rknown_far known_far 0 50
 
 .control
 set num_threads=1
@@ -86,6 +98,94 @@ else
   echo "known answers of the margin readings failed"
 end
 
+* ZQ search, a stand-in for the trained code: tails off, receiver open and 1 mA through the
+* two termination halves in series. A successive approximation finds the highest code whose
+* half still reads 50 ohm or more, and the nearer of that code and the next one is kept.
+op
+let supply = v(vdd)
+set supply = $&supply
+alter vtail dc = 0
+alter rreceiver = 1e12
+alter itest dc = 1m
+
+* ngspice drops vectors when op opens a new plot, so the search state lives in variables
+define zq_bit(code, bit) $supply * (floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1)))
+set code = 0
+set code_ohm = 0
+set next_ohm = 0
+foreach weight 32 16 8 4 2 1 0
+  let trial = $code + $weight + ($weight eq 0)
+  if trial lt 64
+    let zq5_value = zq_bit(trial, 5)
+    let zq4_value = zq_bit(trial, 4)
+    let zq3_value = zq_bit(trial, 3)
+    let zq2_value = zq_bit(trial, 2)
+    let zq1_value = zq_bit(trial, 1)
+    let zq0_value = zq_bit(trial, 0)
+    alter vzq5 dc = zq5_value
+    alter vzq4 dc = zq4_value
+    alter vzq3 dc = zq3_value
+    alter vzq2 dc = zq2_value
+    alter vzq1 dc = zq1_value
+    alter vzq0 dc = zq0_value
+    set trial = $&trial
+    op
+    let half = (v(padp) - v(xdrv.ct)) / 1m
+    if $weight eq 0
+      set next_ohm = $&half
+    end
+    if $weight gt 0 & half ge 50
+      set code = $trial
+      set code_ohm = $&half
+    end
+  end
+end
+
+* code 0 is read only when every trial stepped down
+if $code eq 0
+  alter vzq5 dc = 0
+  alter vzq4 dc = 0
+  alter vzq3 dc = 0
+  alter vzq2 dc = 0
+  alter vzq1 dc = 0
+  alter vzq0 dc = 0
+  op
+  let half = (v(padp) - v(xdrv.ct)) / 1m
+  set code_ohm = $&half
+end
+let code = $code
+let zq_half = $code_ohm
+if code lt 63
+  if abs($next_ohm - 50) lt abs(zq_half - 50)
+    let code = code + 1
+    let zq_half = $next_ohm
+  end
+end
+if zq_half gt 30 & zq_half lt 80
+  set zq_ok
+  echo "zq_code = $&code"
+  echo "zq_half_ohm = $&zq_half"
+else
+  echo "the ZQ search read no plausible termination half"
+  print code zq_half
+end
+
+* back to the operating point with the code found
+let zq5_value = zq_bit(code, 5)
+let zq4_value = zq_bit(code, 4)
+let zq3_value = zq_bit(code, 3)
+let zq2_value = zq_bit(code, 2)
+let zq1_value = zq_bit(code, 1)
+let zq0_value = zq_bit(code, 0)
+alter vzq5 dc = zq5_value
+alter vzq4 dc = zq4_value
+alter vzq3 dc = zq3_value
+alter vzq2 dc = zq2_value
+alter vzq1 dc = zq1_value
+alter vzq0 dc = zq0_value
+alter itest dc = 0
+alter rreceiver = 100
+alter vtail dc = $supply
 op
 let vds_min = 1
 let off_min = 1
@@ -124,7 +224,7 @@ let pad_high = v(padp)
 let pad_low = v(padn)
 let held = v(xdrv.hold)
 set held = $&held
-if $?readings_ok & level gt 0.3
+if $?readings_ok & $?zq_ok & level gt 0.3
   let value = vds_min * 1000
   echo "vds_margin_min_mv = $&value"
   let value = off_min * 1000
@@ -138,16 +238,32 @@ else
   print level
 end
 
-* idle: tails open, amplifier off and the held node forced at its active value, so the
-* source current is the leakage that the hold capacitance would otherwise supply; gmin is
-* lowered because its default 1 pS on each junction alone reads about 1 pA
-option gmin=1e-16
-alter vforce dc = $held
-alter rforce = 1
+* pad capacitance at 1 GHz from the AC probe on padp, receiver capacitors removed and the
+* receiver resistor's branch current taken out, so only the pad, ESD and driver remain
+alter cp = 1e-18
+alter cn = 1e-18
+ac lin 1 1g 1g
+let pad_admittance = (1 - (v(padp) - v(padn)) / 100) / v(padp)
+let value = imag(pad_admittance) / (2 * pi * 1g) * 1e12
+let known_admittance = (1 - (v(known) - v(known_far)) / 100) / v(known)
+let known_pf = imag(known_admittance) / (2 * pi * 1g) * 1e12
+if abs(known_pf - 1.2) lt 0.001
+  echo "pad_capacitance_pf = $&value"
+else
+  echo "the capacitance reading misread the known 1.2 pF"
+  print known_pf
+end
+alter cp = 1p
+alter cn = 1p
+
+* idle: tails open and the integrator closed around the tail replica, which now holds the
+* NMOS tail gate, so the hold node's shift from its active value replaces the leakage reading
 alter vtail dc = 0
 op
-let value = -i(vforce) * 1e12
-echo "hold_leak_pa = $&value"
+let value = (v(xdrv.hold) - $held) * 1000
+echo "hold_idle_shift_mv = $&value"
+let value = (v(xdrv.rep) - v(vcmref)) * 1000
+echo "replica_offset_mv = $&value"
 echo "hold_v = $held"
 .endc
 

@@ -6,11 +6,12 @@ S {}
 E {}
 T {prebias: VGL and VGH rails of the pre-drivers} 0 -300 0 0 0.5 0.5 {}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=ibias}
-C {opin.sym} -300 40 0 0 {name=p2 lab=vgl}
-C {opin.sym} -300 80 0 0 {name=p3 lab=vgh}
-C {ipin.sym} -300 120 0 0 {name=p4 lab=en}
-C {iopin.sym} -300 160 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -300 200 0 0 {name=p6 lab=vss}
+C {ipin.sym} -300 40 0 0 {name=p7 lab=vcmref}
+C {opin.sym} -300 80 0 0 {name=p2 lab=vgl}
+C {opin.sym} -300 120 0 0 {name=p3 lab=vgh}
+C {ipin.sym} -300 160 0 0 {name=p4 lab=en}
+C {iopin.sym} -300 200 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -300 240 0 0 {name=p6 lab=vss}
 T {bias input and enable} 440 -90 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MPD W=16 L=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -83,7 +84,7 @@ C {lab_pin.sym} 980 0 0 1 {name=l30 lab=ibias}
 C {lab_pin.sym} 1020 -30 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 1020 0 0 0 {name=l32 lab=vdd}
 T {PMOS tail, five units} 1060 -20 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 160 0 0 {name=MPS W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1000 160 0 0 {name=MPS W=11 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -91,7 +92,7 @@ C {lab_pin.sym} 1020 190 0 0 {name=l33 lab=padhi}
 C {lab_pin.sym} 980 160 0 1 {name=l34 lab=vgl}
 C {lab_pin.sym} 1020 130 0 0 {name=l35 lab=ptail}
 C {lab_pin.sym} 1020 160 0 0 {name=l36 lab=vdd}
-T {one finger of the PMOS switch at 64 um/mA} 1060 140 0 0 0.25 0.25 {layer=8}
+T {one finger of the PMOS switch at 88 um/mA} 1060 140 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1000 320 0 0 {name=RPH L=2.6 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 290 0 0 {name=l37 lab=padhi}
 C {lab_pin.sym} 1000 350 0 0 {name=l38 lab=cm}
@@ -116,26 +117,26 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1020 770 0 0 {name=l47 lab=ntail}
-C {lab_pin.sym} 980 800 0 1 {name=l48 lab=nbias}
+C {lab_pin.sym} 980 800 0 1 {name=l48 lab=ntgate}
 C {lab_pin.sym} 1020 830 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 1020 800 0 0 {name=l50 lab=vss}
-T {NMOS tail, five units} 1060 780 0 0 0.25 0.25 {layer=8}
+T {NMOS tail, five units, its gate set by the common-mode loop} 1060 780 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1000 960 0 0 {name=RCH L=9.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 930 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 1000 990 0 0 {name=l52 lab=cm}
 C {lab_pin.sym} 980 960 0 1 {name=l53 lab=vss}
-T {common mode divider, about 10 kohm each} 1060 940 0 0 0.25 0.25 {layer=8}
+T {common mode divider, about 10 kohm each, trimmed to vcmref by the loop} 1060 940 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1000 1120 0 0 {name=RCL L=8.8 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 1090 0 0 {name=l54 lab=cm}
 C {lab_pin.sym} 1000 1150 0 0 {name=l55 lab=rgnd}
 C {lab_pin.sym} 980 1120 0 1 {name=l56 lab=vss}
 T {tail node targets} 1440 -90 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 0 0 0 {name=RA1 L=18 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 0 0 0 {name=RA1 L=16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 -30 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 1500 30 0 0 {name=l58 lab=pref}
 C {lab_pin.sym} 1480 0 0 1 {name=l59 lab=vss}
-T {pref = vdd - 0.45 (vdd - padhi)} 1560 -20 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 160 0 0 {name=RA2 L=22 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {pref = vdd - 0.40 (vdd - padhi)} 1560 -20 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 160 0 0 {name=RA2 L=24 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 130 0 0 {name=l60 lab=pref}
 C {lab_pin.sym} 1500 190 0 0 {name=l61 lab=padhi}
 C {lab_pin.sym} 1480 160 0 1 {name=l62 lab=vss}
@@ -354,3 +355,64 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 640 0 0 {name=CH model=cap_mim_m3_1 W=30 
 C {lab_pin.sym} 3500 610 0 0 {name=l161 lab=vgh}
 C {lab_pin.sym} 3500 670 0 0 {name=l162 lab=vss}
 T {decoupling over the MOS capacitor, about 36 pF} 3560 620 0 0 0.25 0.25 {layer=8}
+T {replica common mode} 3940 -90 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 0 0 0 {name=MNCA W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 4020 -30 0 0 {name=l163 lab=cmir}
+C {lab_pin.sym} 3980 0 0 1 {name=l164 lab=cm}
+C {lab_pin.sym} 4020 30 0 0 {name=l165 lab=cmtail}
+C {lab_pin.sym} 4020 0 0 0 {name=l166 lab=vss}
+T {input pair, 12.5 uA a side} 4060 -20 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 160 0 0 {name=MNCB W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 4020 130 0 0 {name=l167 lab=ntgate}
+C {lab_pin.sym} 3980 160 0 1 {name=l168 lab=vcmref}
+C {lab_pin.sym} 4020 190 0 0 {name=l169 lab=cmtail}
+C {lab_pin.sym} 4020 160 0 0 {name=l170 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 320 0 0 {name=MPCA W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 4020 290 0 0 {name=l171 lab=vdd}
+C {lab_pin.sym} 3980 320 0 1 {name=l172 lab=cmir}
+C {lab_pin.sym} 4020 350 0 0 {name=l173 lab=cmir}
+C {lab_pin.sym} 4020 320 0 0 {name=l174 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 480 0 0 {name=MPCB W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 4020 450 0 0 {name=l175 lab=vdd}
+C {lab_pin.sym} 3980 480 0 1 {name=l176 lab=cmir}
+C {lab_pin.sym} 4020 510 0 0 {name=l177 lab=ntgate}
+C {lab_pin.sym} 4020 480 0 0 {name=l178 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 640 0 0 {name=MNCT W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 4020 610 0 0 {name=l179 lab=cmtail}
+C {lab_pin.sym} 3980 640 0 1 {name=l180 lab=nbias}
+C {lab_pin.sym} 4020 670 0 0 {name=l181 lab=vss}
+C {lab_pin.sym} 4020 640 0 0 {name=l182 lab=vss}
+T {one unit} 4060 620 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 800 0 0 {name=MNCC W=10 L=5 nf=1 mult=20 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 4020 770 0 0 {name=l183 lab=vss}
+C {lab_pin.sym} 3980 800 0 1 {name=l184 lab=ntgate}
+C {lab_pin.sym} 4020 830 0 0 {name=l185 lab=vss}
+C {lab_pin.sym} 4020 800 0 0 {name=l186 lab=vss}
+T {about 8 pF, dominant pole well below the cm node pole} 4060 780 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 960 0 0 {name=MNCX W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 4020 930 0 0 {name=l187 lab=ntgate}
+C {lab_pin.sym} 3980 960 0 1 {name=l188 lab=enb}
+C {lab_pin.sym} 4020 990 0 0 {name=l189 lab=vss}
+C {lab_pin.sym} 4020 960 0 0 {name=l190 lab=vss}
+T {holds the replica tail off while disabled} 4060 940 0 0 0.25 0.25 {layer=8}

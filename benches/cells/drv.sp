@@ -56,7 +56,7 @@ Vpln pln_source 0 dc {vdd} pwl(0 0 1n 0 1.05n {vdd})
 Rpln pln_source pln 50
 
 xbias en zq5 zq4 zq3 zq2 zq1 zq0 ibias1 ibias0 vcmref vdd vss bias
-xprebias ibias1 vgl vgh en vdd vss prebias
+xprebias ibias1 vcmref vgl vgh en vdd vss prebias
 
 * pre-drivers, two in parallel for the MSB segment; a 0 V source on each gate node reads its charge
 xmsb0 msb msbn gm_pre gmb_pre vgl vgh vdd vss predrv
@@ -74,7 +74,7 @@ Vqgpl gpl_pre gpl 0
 Vqgplb gplb_pre gplb 0
 
 xdrv gm gmb gl glb gpm gpmb gpl gplb zq5 zq4 zq3 zq2 zq1 zq0 post3 post2 post1 post0
-+ trim5 trim4 trim3 trim2 trim1 trim0 tail_en ibias0 vcmref corep coren vdd_drv vss drv
++ trim5 trim4 trim3 trim2 trim1 trim0 tail_en ibias0 vcmref corep coren vgl vgh vdd_drv vss drv
 
 xpadp padp corep vdd vss pad
 xpadn padn coren vdd vss pad

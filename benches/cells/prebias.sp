@@ -1,10 +1,11 @@
 prebias design deck: rails and replica at DC, then droop under five pre-drivers with PRBS7
 
 vsupply vdd 0 {vdd}
-* the bias cell sinks 100 uA
+* bias cell outputs: a 100 uA sink and the common-mode reference
 ibias ibias 0 100u
+vcmref vcmref 0 0.9
 
-x1 ibias vgl vgh vdd vdd 0 prebias
+x1 ibias vcmref vgl vgh vdd vdd 0 prebias
 
 * pre-drivers, two units in parallel on the MSB segment
 xmsb0 msb msbb gm gmb vgl vgh vdd 0 predrv

@@ -1,9 +1,10 @@
 predrv design deck: one unit on its own rails into the LSB gate load, data toggling every UI
 
 vsupply vdd 0 {vdd}
-* the bias cell sinks 100 uA
+* bias cell outputs: a 100 uA sink and the common-mode reference
 ibias ibias 0 100u
-x1 ibias vgl vgh vdd vdd 0 prebias
+vcmref vcmref 0 0.9
+x1 ibias vcmref vgl vgh vdd vdd 0 prebias
 
 * rail currents of the unit under test
 vsense_high vgh vgh_unit 0
