@@ -1,7 +1,7 @@
 # nanpam4 build: cell netlists, channel model, tests and the main lane run
 
 PYTHON  ?= .venv/bin/python
-CELLS   := clkbuf ser2 retime4 mux4 predrv prebias drv pad bias
+CELLS   := clkbuf ser2 retime4 mux4 predrv prebias drv pad bias sensor zqcal
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM  := xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIG  := signoff/nanpam4.toml

@@ -1,4 +1,4 @@
-"""PAM4 lane measurements: pattern, alignment, bit compare, eye and energy."""
+"""PAM4 lane measurements: pattern, alignment, bit compare, eye, energy and static levels."""
 
 import numpy as np
 
@@ -321,6 +321,57 @@ def energy_pj_per_bit(t, current, vdd, t_start, t_stop, bits):
     if energy <= 0:
         raise ValueError(f"supply energy {energy:g} J is not positive; pass the current drawn from the supply")
     return 1e12 * energy / bits
+
+
+# static levels and return loss
+
+def level_ratio(levels):
+    """Smallest of the three level separations over their mean; 1 for evenly spaced levels."""
+    levels = _array("levels", levels)
+    if levels.size != 4:
+        raise ValueError(f"a PAM4 level set has four levels, got {levels.size}")
+    separations = np.diff(levels)
+    if np.sum(separations) <= 0:
+        raise ValueError(f"the outer levels are not in order: {levels.tolist()}")
+    return float(3 * separations.min() / separations.sum())
+
+
+def _port(frequency, impedance):
+    frequency = _array("frequency", frequency)
+    if impedance is None:
+        raise ValueError("impedance is missing")
+    impedance = np.asarray(impedance, dtype=complex)
+    if impedance.shape != frequency.shape or not np.all(np.isfinite(impedance)):
+        raise ValueError("impedance must be finite and as long as frequency")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequency must be positive and rising")
+    return frequency, impedance
+
+
+def return_loss_db(frequency, impedance, reference=100.0):
+    """Smallest return loss of a port impedance against a real reference, and where it falls."""
+    frequency, impedance = _port(frequency, impedance)
+    reference = _number("reference", reference, positive=True)
+    reflection = np.abs((impedance - reference) / (impedance + reference))
+    worst = int(np.argmax(reflection))
+    # a perfect match reads as 100 dB rather than infinity
+    loss = -20 * np.log10(np.maximum(reflection, 1e-5))
+    return {"min_db": float(loss[worst]), "worst_hz": float(frequency[worst]), "loss_db": loss}
+
+
+def pad_capacitance(frequency, impedance, at):
+    """Capacitance of each pad from the differential impedance at one frequency.
+
+    The differential port sees the two pads' capacitances in series, so each pad holds twice
+    the differential figure.
+    """
+    frequency, impedance = _port(frequency, impedance)
+    at = _number("at", at, positive=True)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise ValueError(f"{at:g} Hz lies outside the sweep")
+    admittance = 1 / impedance
+    susceptance = np.interp(at, frequency, admittance.imag)
+    return float(2 * susceptance / (2 * np.pi * at))
 
 
 # plot

@@ -1,7 +1,9 @@
 """Lane bench: the transistor lane carries a Gray-coded PRBS7 through pads, package and stripline.
 
-The run builds one ngspice deck from the corner's header, the cell netlists, the slice and the
-channel, drives the serialiser inputs with the pattern, and measures what the bench receiver sees.
+The run characterises the blocks of the corner, trains the logic on the link model, and builds one
+ngspice deck from the corner's header, the cell netlists, the slice and the channel. It drives the
+serialiser inputs with the pattern and the code inputs with the trained codes, measures what the
+bench receiver sees, and compares the model's eye with it.
 """
 
 import argparse
@@ -92,15 +94,32 @@ def data_sources(levels):
     return lines
 
 
-def lane_deck(header, netlist, stop):
+CODE_WIDTHS = (("zq", 6), ("post", 4), ("trim", 6))
+
+
+def code_sources(codes):
+    """Static logic levels for the zq, post and trim bits, MSB first as the slice takes them."""
+    lines = []
+    for name, width in CODE_WIDTHS:
+        code = codes[name]
+        if code is None or int(code) != code or not 0 <= code < 2 ** width:
+            raise ValueError(f"{name} code must be 0 to {2 ** width - 1}, got {code}")
+        for bit in reversed(range(width)):
+            lines.append(f"v{name}{bit} {name}{bit}s 0 {'{vdd}' if (int(code) >> bit) & 1 else '0'}")
+    return lines
+
+
+def lane_deck(header, netlist, stop, codes):
     levels = sent_symbols(stop)
     sources = [
         source("vck", "ck250_src", clock(CK250, FIRST_EDGE, stop)),
         *(source(f"vp{k}", f"p{k}_src", clock(PHASE, FIRST_EDGE + k * UI, stop)) for k in range(4)),
         *data_sources(levels),
+        *code_sources(codes),
     ]
     ports = " ".join(["ck250_src", "p0_src", "p1_src", "p2_src", "p3_src"]
-                     + [f"{name}{j}_{half}s" for name in ("dm", "dl") for j in range(4) for half in range(2)])
+                     + [f"{name}{j}_{half}s" for name in ("dm", "dl") for j in range(4) for half in range(2)]
+                     + [f"{name}{bit}s" for name, width in CODE_WIDTHS for bit in reversed(range(width))])
     return "\n".join([
         "* nanpam4 lane run",
         f".include {header}",
@@ -154,9 +173,23 @@ def lane(args):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    # codes the logic finds on the link model of this corner
+    from model.link_bench import build_link
+    from model.train import train
+    link, params = build_link(folder)
+    trained = train(link, folder / "train")
+    zq, trim = trained["zq"], trained["trim"]
+    post = link.best_post(zq, trim)
+    model_eye = link.eye(post, zq, trim)
+    print(f"zq = {zq}")
+    print(f"trim = {trim}")
+    print(f"post = {post}")
+    print(f"cal_clocks = {trained['cal_clocks']}")
+    print(f"characterise_cpu_s = {sum(params['cpu_s'].values()):.0f}")
+
     # two UI of margin each side of the compared symbols for the eye scan
     stop = SETTLE + (COMPARED + 6) * UI
-    text, levels = lane_deck(header, netlist, stop)
+    text, levels = lane_deck(header, netlist, stop, {"zq": zq, "post": post, "trim": trim})
     cpu = simulate(text, folder, "lane")
 
     t, v, current, common = read_waveforms(folder / "lane.txt")
@@ -170,6 +203,13 @@ def lane(args):
     print(f"symbols_compared = {result['symbols_compared']}")
     print(f"eye_height_mv = {result['eye_height_mv']:.2f}")
     print(f"eye_width_ui = {result['eye_width_ui']:.4f}")
+    print(f"model_eye_height_mv = {model_eye['height_mv']:.2f}")
+    print(f"model_eye_width_ui = {model_eye['width_ui']:.4f}")
+    if result["eye_height_mv"] <= 0:
+        raise RuntimeError(f"the lane's smallest sub-eye is closed ({result['eye_height_mv']:.1f} mV), "
+                           "so the model has no height to agree with")
+    error = 100 * abs(model_eye["height_mv"] - result["eye_height_mv"]) / result["eye_height_mv"]
+    print(f"model_eye_error_pct = {error:.2f}")
     print(f"energy_pj_per_bit = {energy:.3f}")
     print(f"latency_symbols = {result['latency']}")
     inside = (t >= window[0]) & (t <= window[1])
@@ -180,9 +220,15 @@ def lane(args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="model.run")
-    parser.add_argument("bench", choices=["lane"])
+    parser.add_argument("bench", choices=["lane", "levels", "model"])
     args = parser.parse_args(argv)
-    return {"lane": lane}[args.bench](args)
+    if args.bench == "model":
+        from model.link_bench import model
+        return model(args)
+    if args.bench == "levels":
+        from model.levels import main as levels
+        return levels()
+    return lane(args)
 
 
 if __name__ == "__main__":

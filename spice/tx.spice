@@ -1,10 +1,14 @@
-* nanpam4 transmitter slice: clock buffers, serialisers, retimers, muxes, pre-drivers, driver, pads and bias
+* nanpam4 transmitter slice: clock buffers, serialisers, retimers, muxes, pre-drivers, driver, pads, bias,
+* level sensor and ZQ replica
 
 .subckt tx ck250 p0 p1 p2 p3
 + dm0_0 dm0_1 dm1_0 dm1_1 dm2_0 dm2_1 dm3_0 dm3_1
 + dl0_0 dl0_1 dl1_0 dl1_1 dl2_0 dl2_1 dl3_0 dl3_1
 + zq5 zq4 zq3 zq2 zq1 zq0 post3 post2 post1 post0 trim5 trim4 trim3 trim2 trim1 trim0
-+ tail_en en padp padn vdd vss
++ tail_en en
++ code8 code7 code6 code5 code4 code3 code2 code1 code0 ck125 sensor_en sensor_out
++ rext zq_test_lo zq_test_hi zqcal_en zqcal_out
++ padp padn vdd vss
 
 * clock buffers
 xck250 ck250 ck250i ck250ib vdd vss clkbuf
@@ -42,14 +46,19 @@ xdm1 qm qmb gm gmb vgl vgh vdd vss predrv
 xdl ql qlb gl glb vgl vgh vdd vss predrv
 xdpm qpmb qpm gpm gpmb vgl vgh vdd vss predrv
 xdpl qplb qpl gpl gplb vgl vgh vdd vss predrv
-xpb ib1 vgl vgh en vdd vss prebias
+xpb ib1 vcmref vgl vgh en vdd vss prebias
 
 * driver and pads
 xdrv gm gmb gl glb gpm gpmb gpl gplb zq5 zq4 zq3 zq2 zq1 zq0 post3 post2 post1 post0
-+ trim5 trim4 trim3 trim2 trim1 trim0 tail_en ib0 vcmref corep coren vdd vss drv
++ trim5 trim4 trim3 trim2 trim1 trim0 tail_en ib0 vcmref corep coren vgl vgh vdd vss drv
 xpadp padp corep vdd vss pad
 xpadn padn coren vdd vss pad
 
 * bias
 xbias en zq5 zq4 zq3 zq2 zq1 zq0 ib1 ib0 vcmref vdd vss bias
+
+* calibration: level sensor on the pads, ZQ replica against the resistor on rext
+xsensor corep coren vcmref code8 code7 code6 code5 code4 code3 code2 code1 code0 ck125 sensor_en sensor_out
++ vdd vss sensor
+xzqcal rext zq5 zq4 zq3 zq2 zq1 zq0 zq_test_lo zq_test_hi ck125 zqcal_en zqcal_out vdd vss zqcal
 .ends tx

@@ -67,3 +67,18 @@ def test_waveform_columns(tmp_path):
     assert v == pytest.approx([0.2, -0.4])
     assert current == pytest.approx([0.01, 0.02])
     assert common == pytest.approx([0.9, 0.9])
+
+
+def test_code_sources_msb_first():
+    lines = run.code_sources({"zq": 33, "post": 10, "trim": 1})
+    assert lines[:6] == ["vzq5 zq5s 0 {vdd}", "vzq4 zq4s 0 0", "vzq3 zq3s 0 0", "vzq2 zq2s 0 0",
+                         "vzq1 zq1s 0 0", "vzq0 zq0s 0 {vdd}"]
+    assert [line.split()[-1] for line in lines[6:10]] == ["{vdd}", "0", "{vdd}", "0"]
+    assert [line.split()[-1] for line in lines[10:]] == ["0"] * 5 + ["{vdd}"]
+
+
+def test_code_out_of_range_fails():
+    with pytest.raises(ValueError, match="post"):
+        run.code_sources({"zq": 33, "post": 16, "trim": 1})
+    with pytest.raises(ValueError, match="trim"):
+        run.code_sources({"zq": 33, "post": 1, "trim": None})

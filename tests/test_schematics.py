@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["clkbuf", "ser2", "retime4", "mux4", "predrv", "prebias", "drv", "pad", "bias"]
+CELLS = ["clkbuf", "ser2", "retime4", "mux4", "predrv", "prebias", "drv", "pad", "bias", "sensor", "zqcal"]
 
 
 @pytest.mark.parametrize("cell", CELLS)

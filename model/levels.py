@@ -1,0 +1,128 @@
+"""Levels bench: static levels, common mode and return loss at the pads with the trained codes."""
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from model import blocks, measure
+from model.link_bench import build_link
+from model.train import train
+
+ROOT = Path(__file__).resolve().parent.parent
+TRIM_MID = 32
+AC_START = 10e6
+AC_STOP = 1e9
+AC_POINTS = 40
+ZQCAL_BENCH_OHM = blocks.ZQCAL_BENCH_OHM
+
+
+def cases(vdd, zq, trim):
+    """Static readings at the trained trim, then at mid-scale for the figure before trim."""
+    found = []
+    for label, trim_code in (("trained", trim), ("untrimmed", TRIM_MID)):
+        for level in range(4):
+            found.append((f"{label}{level}", {"vdd": vdd, "zq": zq, "trim": trim_code, "post": 0,
+                                               "msb": level >> 1, "lsb": level & 1, "pm": 1, "pl": 1}))
+    return found
+
+
+def levels_deck(header, netlist, vdd, zq, trim, post):
+    """The slice with sensor and zqcal on its pads, the line and the bench receiver.
+
+    The slice comes first and in the order of the block runs' DC deck, so a mismatch sample draws
+    the same devices there as here and the trim found on the model fits these transistors. The
+    last sweep step holds the outer level at the lane's post code for the return loss, which is
+    read with the line opened.
+    """
+    text = Path(netlist).read_text()
+    readings = cases(vdd, zq, trim)
+    outer = {"vdd": vdd, "zq": zq, "trim": trim, "post": post, "msb": 1, "lsb": 1, "pm": 0, "pl": 0}
+    loads = [
+        "* sensor on the pads, off as in ACTIVE, ladder at mid-scale",
+        "Rword vss word 100",
+        "Rsensoren vss sensor_en 200",
+        *[f"Rcode{bit} {'high' if bit == 8 else 'vss'} code{bit} 200" for bit in range(9)],
+        blocks.instance(text, "xsensor", "sensor", {"clk": "word", "en": "sensor_en", "out": "sensor_out"}),
+        "Csensor sensor_out 0 10f",
+        "",
+        "* zqcal off, its bench resistor behind the pad",
+        "Rzqen vss zq_en 200",
+        "Rtestlo vss test_lo 200",
+        "Rtesthi vss test_hi 200",
+        f"Rbench rext_pad 0 {ZQCAL_BENCH_OHM}",
+        blocks.instance(text, "xrext", "pad", {"pad": "rext_pad", "core": "rext"}),
+        blocks.instance(text, "xzqcal", "zqcal", {"clk": "word", "en": "zq_en", "out": "zq_out"}),
+        "Czq zq_out 0 10f",
+        "",
+        "* line and bench receiver, opened for the return loss",
+        "Rlinkp sense linep 1m",
+        "Rlinkn padn linen 1m",
+        "xch linep linen rxp rxn channel",
+        f"Rrx rxp rxn {blocks.RECEIVER}",
+        f"Crxp rxp vss {blocks.RECEIVER_C}",
+        f"Crxn rxn vss {blocks.RECEIVER_C}",
+        "",
+        "* differential test current for the return loss, idle at DC",
+        "Iport padp padn dc 0 ac 1",
+    ]
+    after = [
+        f"alter vcase dc = {len(readings)}",
+        "alter rlinkp = 1e12",
+        "alter rlinkn = 1e12",
+        f"ac dec {AC_POINTS} {AC_START:.3e} {AC_STOP:.3e}",
+        "wrdata port.txt v(padp) - v(padn)",
+    ]
+    return blocks.sweep_deck("levels: static levels and return loss at the pads with the trained codes", header,
+                             netlist, readings + [("outer", outer)], loads, "levels_done",
+                             includes=[ROOT / "build/channel/channel.spice"], after=after)
+
+
+def read_port(path):
+    """Frequency and complex differential voltage per ampere from wrdata of an ac plot."""
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 3:
+        raise blocks.BlockRunError(f"{path}: expected 3 columns of ac wrdata output, found shape {data.shape}")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def levels(folder, header, netlist):
+    link, _ = build_link(folder)
+    trained = train(link, folder / "train")
+    zq, trim = trained["zq"], trained["trim"]
+    post = link.best_post(zq, trim)
+
+    vdd = blocks.header_vdd(header)
+    text, cpu = blocks.run_deck(folder, "levels", levels_deck(header, netlist, vdd, zq, trim, post),
+                                "levels_done")
+    found = blocks.figures(text)
+    trained_levels = [blocks.need(found, f"trained{level}_v") for level in range(4)]
+    untrimmed_levels = [blocks.need(found, f"untrimmed{level}_v") for level in range(4)]
+    common = [blocks.need(found, f"{tag}_cm") for tag, _ in cases(vdd, zq, trim)]
+    frequency, voltage = read_port(folder / "port.txt")
+    # Iport pulls the test current out of padp, so the port voltage is minus Z
+    loss = measure.return_loss_db(frequency, -voltage, reference=blocks.RECEIVER)
+
+    print(f"zq = {zq}")
+    print(f"trim = {trim}")
+    print(f"post = {post}")
+    print(f"zq_error = {int(trained['zq_error'])}")
+    print(f"trim_error = {int(trained['trim_error'])}")
+    for level, value in enumerate(trained_levels):
+        print(f"level{level}_mv = {1e3 * value:.2f}")
+    print(f"rlm_trimmed = {measure.level_ratio(trained_levels):.4f}")
+    print(f"rlm_untrimmed = {measure.level_ratio(untrimmed_levels):.4f}")
+    print(f"rlm_model = {link.rlm(zq, trim):.4f}")
+    print(f"outer_level_mv = {1e3 * trained_levels[3]:.1f}")
+    print(f"vcm_min_v = {min(common):.4f}")
+    print(f"vcm_max_v = {max(common):.4f}")
+    print(f"rl_min_db = {loss['min_db']:.2f}")
+    print(f"rl_worst_mhz = {loss['worst_hz'] / 1e6:.0f}")
+    print(f"pad_cap_pf = {1e12 * measure.pad_capacitance(frequency, -voltage, AC_STOP):.3f}")
+    print(f"cpu_s = {cpu:.0f}")
+    return 0
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/levels"))
+    return levels(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
