@@ -148,15 +148,124 @@ CM loop gain margin 9.9 dB at ff
    capacitor 10% larger, giving 62.2° and 10.4 dB at ff, 66.4° and 16.3 dB at ss (``cmloop``),
    with the unity-gain frequency at ss down to 5.7 MHz from 6.1 MHz.
 
-Stack margin at ss (open)
-   At ss with zq held at mid-scale the termination is about 21% high, so the outer level of post
-   code 15 swings the pad to 1.115 V and the PMOS switch keeps -5.8 mV of Vds - Vdsat against the
-   row's 50 mV (``stack``). A first detector fix moved it from -16 mV. ZQ-trimmed codes would
-   bring the swing back to the plan's 443 mV; a PMOS switch of 80 µm/mA in both drv and prebias
-   would gain about 36 mV. The row stays open.
+Stack margin at ss
+   At ss with zq held at mid-scale the termination was about 21% high, so the outer level of post
+   code 15 swung the pad to 1.115 V and the PMOS switch kept -5.8 mV of Vds - Vdsat against the
+   row's 50 mV (``stack``). The switch is now 88 µm/mA, prebias splits the top headroom 0.40
+   (tail) to 0.60 (switch) with its replica centred on vcmref, and the deck finds the code that
+   trims the half nearest 50 ohm. The margin is 112.6, 54.2 and 170.5 mV at tt, ss and ff, the
+   smallest at ss being the post LSB P tail.
+
+Gate edge 120 ps at ss
+   The wider PMOS switches added 30% to the gate load. The pre-driver is 1.38 times wider
+   (``edges``: 93.8 ps at ss, 54.2 ps at tt).
+
+pbias buffer 10 mV low
+   The short input pair of the buffer had its two drains 0.85 V apart, and drain-induced
+   threshold shift put 9% extra current into the tails. L = 4 µm and an 8% narrower feedback
+   device bring the offset to 0.5 to 0.9 mV.
+
+Idle loop with 31° of phase margin
+   The replica detector shared the pad detector's reference nodes, so reference and sense saw
+   different filters (the active loop also fell to 58.7°), and in idle the keeper let the centre
+   tap move the bench's injected vcmref. The replica detector has its own input resistors, the
+   bench grounds vcmref for AC on the bias side, and the replica node carries 9 pF, giving 61.8°
+   or more in idle at every corner (``cmloop``).
+
+Pad capacitance over its budget (open)
+   With the PMOS switches at 88 µm/mA the pad reads 1.574, 1.589 and 1.699 pF at tt, ss and ff
+   against the plan's 1.5 pF (``stack``). The switches alone added 0.14 pF at tt, and the ZQ legs
+   that are off show their switch drains through the leg resistors (0.12 pF at tt, more at ff
+   where code 16 leaves more legs off). Halving the ZQ switches gave 1.542 pF at tt and 1.648 pF
+   at ff, still over, and was not kept because bias copies those legs. Return loss keeps its own
+   row in the levels bench.
+
+Wake deck with a false 700 mV level
+   Trapezoidal integration rang from point to point on the channel model over the long steps of
+   the idle hold, and the deck read 550 ns of settling. The wake deck integrates with Gear.
+
+Bandgap and V-to-I
+------------------
+
+Amplifiers latched low
+   The amplifier tails were first biased from the core mirror, and every amplifier latched with
+   its outputs low (360 µA through the outputs). Each tail now takes its bias from its own supply
+   resistor, about 10 µA.
+
+V-to-I offset of 10 mV
+   Weak amplifier loads (W = 4, L = 2, about 1.26 V of Vsg) left the input pair in triode with
+   0.11 V of Vds. Loads of W = 8, L = 1 and a matching current density in the feedback device
+   remove it.
+
+V-to-I loops rang together
+   Both ends of the resistor copy are driven by current devices, and the output current swung by
+   about ±15% after a step. Miller capacitors on both loops settle a current step in about 0.5 µs
+   without ringing at every corner.
+
+Narrow switches in the resistor copy
+   Switches scaled to W/32 (down to 0.42 µm) read up to 10% high at ss and -40 °C, since narrow
+   devices have a different threshold. The copy now uses the driver's 5.64 µm unit switch in
+   series stacks.
+
+vcmref lifted by the idle keeper
+   In idle the driver pushes about 1.3 µA into vcmref through the keeper at ss and 125 °C, which
+   lifted the unbuffered 44 kohm string by 56 mV. vcmref is buffered now (2 µA moves it by less
+   than 0.2 mV). While the buffer's sink was held off during disable, vcmref overshot to 1.77 V at
+   wake, so the sink now stays on.
+
+ZQ calibration
+--------------
+
+Comparator offset from kick-back
+   With no mismatch the comparator turned at 1.5 mV, about a third of a step. The latch's clock
+   edge kicked the preamplifier outputs in common mode, which moved the 2.4 kohm reference node
+   through the input device's gate-drain capacitance but not the low-impedance rext node. 1.8 pF
+   of MIM on the reference brought it to -0.03 mV.
+
+Replica 2% low at ss
+   A 300 µm header dropped 60 mV, so the replica's switch sources sat at 0.82 V, where the weak ss
+   switches run stronger than against a 0.9 V centre tap. An 800 µm header gives +0.05% at ss.
+
+Comparator mismatch of -2.6 to +4.6 mV
+   Over 8 samples at tt, from 0.35 µm loads and 0.15 µm latch devices. 1.41 µm loads, a 96 µm²
+   input pair and 0.5 to 1 µm latch devices give -0.6 to +0.6 mV.
+
+test_lo leg too weak
+   A 40 µm PMOS was 111 ohm rather than 20, so code 63 with test_lo read only 19% below the end
+   value. Four resistors and a 120 µm switch give 49 to 53%.
+
+Calibration error over mismatch (open)
+   Over 8 samples at tt the bench resistance at which the comparator turns lies 0.12 to 1.90 zq
+   steps from four times the termination half, 3 of 8 beyond one step (``zqcal``). A systematic
+   +0.7 step comes from the replica's switches seeing about 80 mV of Vds where the driver's see
+   none, and about 0.5% sigma from replica and termination resistor mismatch, mostly the heads of
+   the 0.35 µm units. A replica at twice the scale would cut the mismatch part by a factor of
+   1.4 and has not been tried.
+
+Logic
+-----
+
+Idle release check too early
+   The logic bench looked half a word clock after the release write, before the state could
+   change. It now counts clock edges from the write. Release takes one word clock.
+
+Trim settling wait
+   On a link with the plan's pad settling (0.5% at 136 ns) a 19-clock wait left the ±4% cases one
+   code low, because the tail of the previous level's step pushes the criterion the same way in
+   every pass. The trim waits 24 word clocks.
+
+Bias settling before the trim
+   The bandgap and V-to-I reach 1% of their final current 1.0 to 2.0 µs after en (2.0 µs at ss
+   and -40 °C), longer than the 64 word clocks first planned for BIAS_UP. BIAS_UP now waits 256
+   word clocks.
 
 Decks
 -----
+
+ngspice vectors start at their index
+   ``vector(n)`` holds 0 to n - 1, not zeros, so the first zqcal sweep took unset decisions for
+   their index. The deck uses ``vector(n) * 0``, and its offset search now reads at the eighth
+   edge after en, once the reference has settled.
 
 ngspice control-language traps
    In ``.control`` sections ``>`` and ``<`` redirect output, ``c`` is the speed of light inside
