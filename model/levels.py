@@ -14,7 +14,6 @@ TRIM_MID = 32
 AC_START = 10e6
 AC_STOP = 1e9
 AC_POINTS = 40
-ZQCAL_BENCH_OHM = blocks.ZQCAL_BENCH_OHM
 
 
 def cases(vdd, zq, trim):
@@ -28,10 +27,11 @@ def cases(vdd, zq, trim):
 
 
 def levels_deck(header, netlist, vdd, zq, trim, post):
-    """The slice with sensor and zqcal on its pads, the line and the bench receiver.
+    """The slice with the sensor on its pads, the line and the bench receiver.
 
     The slice comes first and in the order of the block runs' DC deck, so a mismatch sample draws
-    the same devices there as here and the trim found on the model fits these transistors. The
+    the same devices there as here and the trim found on the model fits these transistors. zqcal
+    sits on its own pad and is off while the levels are read, so it is left out. The
     last sweep step holds the outer level at the lane's post code for the return loss, which is
     read with the line opened.
     """
@@ -39,21 +39,12 @@ def levels_deck(header, netlist, vdd, zq, trim, post):
     readings = cases(vdd, zq, trim)
     outer = {"vdd": vdd, "zq": zq, "trim": trim, "post": post, "msb": 1, "lsb": 1, "pm": 0, "pl": 0}
     loads = [
-        "* sensor on the pads, off as in ACTIVE, ladder at mid-scale",
+        "* sensor on the pads, enabled as in the trim, between decisions, ladder at mid-scale",
         "Rword vss word 100",
-        "Rsensoren vss sensor_en 200",
+        "Rsensoren high sensor_en 200",
         *[f"Rcode{bit} {'high' if bit == 8 else 'vss'} code{bit} 200" for bit in range(9)],
         blocks.instance(text, "xsensor", "sensor", {"clk": "word", "en": "sensor_en", "out": "sensor_out"}),
         "Csensor sensor_out 0 10f",
-        "",
-        "* zqcal off, its bench resistor behind the pad",
-        "Rzqen vss zq_en 200",
-        "Rtestlo vss test_lo 200",
-        "Rtesthi vss test_hi 200",
-        f"Rbench rext_pad 0 {ZQCAL_BENCH_OHM}",
-        blocks.instance(text, "xrext", "pad", {"pad": "rext_pad", "core": "rext"}),
-        blocks.instance(text, "xzqcal", "zqcal", {"clk": "word", "en": "zq_en", "out": "zq_out"}),
-        "Czq zq_out 0 10f",
         "",
         "* line and bench receiver, opened for the return loss",
         "Rlinkp sense linep 1m",
