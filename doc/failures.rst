@@ -242,8 +242,62 @@ Calibration error over mismatch (open)
    the 0.35 µm units. A replica at twice the scale would cut the mismatch part by a factor of
    1.4 and has not been tried.
 
-Logic
------
+Level sensor
+------------
+
+Kick-back into the reference ladder
+   The first sensor put four inputs on the StrongARM. At tt with no mismatch it showed -19 to
+   -25 mV of offset that changed with the time step, and a decision after one of the other sign
+   did not resolve at 1 mV of overdrive. Each clock edge kicked the tree outputs, tens of kohm
+   through an NMOS path on one side and a PMOS path on the other. A static degenerated
+   preamplifier now sits in front of the latch, so the ladder sees only static gates, and the
+   kick-back at the pads is 0.2 to 0.4 mV.
+
+Preamplifier outputs too low
+   With regular-threshold PMOS loads the preamplifier outputs sat at 0.56 V and the StrongARM never
+   evaluated. Low-threshold loads put them near 1.0 V.
+
+Hold latch skewed the decision
+   A NAND hold latch loaded the two latch outputs unequally and by state, giving -4.6 mV of
+   systematic offset and over 2 mV of hysteresis. Equal inverters on both outputs and a NOR latch
+   bring the systematic offset to -0.4 to -0.1 mV.
+
+Ladder settling
+   The string and trees recovered slowly from the charge that the trees draw at a code change.
+   12 ohm segments (from 24) and 1 µm² preamplifier gates (from 2.5) helped. Wider tree switches
+   made it worse (2.04 steps at ss) and were taken back. A 128-code jump still leaves 1.65 steps
+   at ss against one step, and that row stays open.
+
+Offset spread over mismatch (open)
+   The first 8 samples at tt gave up to -63.1 mV, from load and tail mismatch divided by the
+   degenerated pair's transconductance. Loads of W = 20, L = 2 and tails of W = 4, L = 4 bring the
+   worst sample to -20.1 mV against the ±20 mV row, which stays open.
+
+Link model
+----------
+
+Block decks without the kit's simulator settings
+   The block decks stopped with "could not find a valid modelname" on drv's multi-finger PMOS,
+   because a deck in a fresh folder ran without the kit's ``ngbehavior=hsa``. Each block run now
+   writes its own ``.spiceinit``.
+
+Offset search that never moved
+   The sensor's offset search printed 0, because its bounds were vectors of each transient's plot
+   and went with it. The search state lives in the const plot now.
+
+Characterisation time
+   The sensor's operating points each need gmin stepping, so its characterisation took about
+   440 CPU seconds at ff. The ladder is now read at three codes and the trip point in four passes,
+   and the DC cases of the slice run as one sweep, which starts each point from the last.
+   Characterisation still takes 300 to 525 CPU seconds a corner against the 180 planned.
+
+Levels deck slowed by the calibration cells
+   With the sensor and zqcal on the pads every step of the levels sweep needed gmin stepping, and
+   the deck took 455 CPU seconds at tt against about 90 without them. Enabling the sensor as in
+   the trim and leaving zqcal out (it sits on its own pad and is off while the levels are read)
+   was the fix tried. A shunt of 1 Tohm on every node changed nothing, so the cause is not a
+   floating node.
+
 
 Idle release check too early
    The logic bench looked half a word clock after the release write, before the state could
@@ -258,6 +312,25 @@ Bias settling before the trim
    The bandgap and V-to-I reach 1% of their final current 1.0 to 2.0 µs after en (2.0 µs at ss
    and -40 °C), longer than the 64 word clocks first planned for BIAS_UP. BIAS_UP now waits 256
    word clocks.
+
+Verification
+------------
+
+cmdet blind to the detector's wiring
+   A planted slip that cross-sums the detector pairs the wrong way passes ``cmdet`` (0.126 mV at
+   tt), because the deck balances the currents of named devices and never looks at which drain
+   net each current reaches. The slip actually makes the detector blind to the common mode, so a
+   deck that balances the detector's output would find no balance point. The slip stays as a
+   listed miss, and the fault that the project carries is a detector degeneration resistor drawn
+   one digit short, which ``cmdet`` catches at every corner (5.7 to 5.8 mV).
+
+Lane run time doubled by the level sensor
+   With the sensor and zqcal added to the slice the lane at ss took 3096 CPU seconds (the CI run on
+   a clean clone), and tt and ff ran past 45 minutes, so the whole check neared its two-hour limit.
+   A 6 ns lane run with the sensor on the pads took over 280 CPU seconds, enabled or not, against
+   145 without it. The sensor is off in ACTIVE and its pad load is about 4.4 fF (``sensor_unit``),
+   so it left the slice and sits on the pads only in the benches that use it: the levels bench and
+   the block runs of the link model.
 
 Decks
 -----

@@ -1,13 +1,12 @@
-* nanpam4 transmitter slice: clock buffers, serialisers, retimers, muxes, pre-drivers, driver, pads, bias,
-* level sensor and ZQ replica
+* nanpam4 transmitter slice: clock buffers, serialisers, retimers, muxes, pre-drivers, driver, pads, bias
+* and ZQ replica
 
 .subckt tx ck250 p0 p1 p2 p3
 + dm0_0 dm0_1 dm1_0 dm1_1 dm2_0 dm2_1 dm3_0 dm3_1
 + dl0_0 dl0_1 dl1_0 dl1_1 dl2_0 dl2_1 dl3_0 dl3_1
 + zq5 zq4 zq3 zq2 zq1 zq0 post3 post2 post1 post0 trim5 trim4 trim3 trim2 trim1 trim0
 + tail_en en
-+ code8 code7 code6 code5 code4 code3 code2 code1 code0 ck125 sensor_en sensor_out
-+ rext zq_test_lo zq_test_hi zqcal_en zqcal_out
++ rext ck125 zq_test_lo zq_test_hi zqcal_en zqcal_out
 + padp padn vdd vss
 
 * clock buffers
@@ -57,8 +56,8 @@ xpadn padn coren vdd vss pad
 * bias
 xbias en zq5 zq4 zq3 zq2 zq1 zq0 ib1 ib0 vcmref vdd vss bias
 
-* calibration: level sensor on the pads, ZQ replica against the resistor on rext
-xsensor corep coren vcmref code8 code7 code6 code5 code4 code3 code2 code1 code0 ck125 sensor_en sensor_out
-+ vdd vss sensor
+* ZQ replica against the resistor on rext. The level sensor sits on the pads beside the slice: it is
+* off in ACTIVE and doubles the lane's run time, so the benches that use it (levels, the block runs)
+* place it themselves.
 xzqcal rext zq5 zq4 zq3 zq2 zq1 zq0 zq_test_lo zq_test_hi ck125 zqcal_en zqcal_out vdd vss zqcal
 .ends tx
