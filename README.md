@@ -86,9 +86,10 @@ run of its deck. The tt figures in brackets come from one earlier lane run at tt
 
 | Figure | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| level ratio that the model predicts at the trained codes | 0.95 at least | 0.9990 | 0.9990 | | model | `model` |
+| logic bench on the model at tt, ss and ff: cases run, failed; unknown outputs after reset | 6 at least, 0; 0 | 51, 0; 0 | | | logic on the model | `logic` |
+| level ratio that the model predicts at the trained codes | 0.95 at least | 0.9990 | 0.9990 | 0.9952 | model | `model` |
 | model's smallest sub-eye at the best post code (9) | | 106.4 mV | 101.9 mV | | model | `model` |
-| timing margin at 1e-12, least of the three sub-eyes | 0.2 UI (stretch) | 0.390 UI | 0.392 UI | | model | `model` |
+| timing margin at 1e-12, least of the three sub-eyes | 0.2 UI (stretch) | 0.390 UI | 0.392 UI | 0.383 UI | model | `model` |
 | Vds - Vdsat of the output stack at post code 15, least | 50 mV | 112.6 mV | 54.2 mV | 170.5 mV | schematic | `stack` |
 | off switches below threshold, least | 300 mV | 579 mV | 455 mV | 616 mV | schematic | `stack` |
 | capacitance of one pad at 1 GHz | 1.5 pF (not met) | 1.574 pF | 1.589 pF | 1.699 pF | schematic | `stack` |
@@ -99,10 +100,10 @@ run of its deck. The tt figures in brackets come from one earlier lane run at tt
 
 The model's timing margin assumes 1 mV rms of noise at the receiver, 1 ps rms of random jitter and
 25 ps of deterministic jitter (the budget of each output UI), and the bench prints them with the
-figure. The rows of the `logic`, `model` (ff), `cmloop`, `outer`, `bias_unit`, `zqcal` and
-`sensor_unit` benches were not yet printed by the clean-clone run when these notes were written;
-their figures here come from the design runs of each block at tt, ss and ff on the schematic
-(`signoff sim` of the same benches), and the logic bench's 51 cases passed on a link model of tt.
+figure. The `bias_unit`, `zqcal` and `sensor_unit` benches and the planted faults had not finished
+in the clean-clone run when these notes were written. The vcmref figures above come from the
+design runs of the bias cell at tt, ss and ff (`signoff sim` of the same bench), and the figures
+of zqcal and the sensor are in `doc/design_review.rst` and `signoff/pending`.
 Crossed corners (ss at -40 °C, ff at 125 °C and 1.71 V, tt with passives high and low) were run
 once outside CI and are in `doc/corners.rst`.
 
@@ -114,6 +115,10 @@ besides the parts not built yet (IBIS-AMI model, drv layout, the logic's OpenROA
 ![Eye at the receiver at ss, clean-clone run of the lane](doc/eye_ss.png)
 
 ![Channel loss](doc/channel_loss.png)
+
+![Training at tt on the link model, clean-clone run of the logic bench](doc/training_tt.png)
+
+![Bathtub of the smallest sub-eye at tt, link model, clean-clone run of the model bench](doc/bathtub_tt.png)
 
 ## Getting started
 
