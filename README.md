@@ -96,14 +96,14 @@ run of its deck. The tt figures in brackets come from one earlier lane run at tt
 | CM loop phase / gain margin, active | 60° / 10 dB | 61.5° / 13.7 dB | 62.2° / 17.8 dB | 61.0° / 10.0 dB | schematic | `cmloop` |
 | CM loop phase / gain margin, idle | 60° / 10 dB | 62.7° / 19.5 dB | 63.5° / 19.6 dB | 61.8° / 19.0 dB | schematic | `cmloop` |
 | static outer level, post code 0, into 100 ohm | 271.8 to 332.1 mV | 301.9 mV | 291.9 mV | 312.1 mV | schematic | `outer` |
-| vcmref at -40 and 125 °C | 0.88 to 0.92 V | 0.8988 to 0.9038 V | 0.8988 to 0.9013 V | 0.8987 to 0.9012 V | schematic | `bias_unit` |
+| vcmref at -40 and 125 °C | 0.88 to 0.92 V | 0.8988 to 0.9017 V | 0.8988 to 0.9013 V | 0.8987 to 0.9012 V | schematic | `bias_unit` |
 
 The model's timing margin assumes 1 mV rms of noise at the receiver, 1 ps rms of random jitter and
 25 ps of deterministic jitter (the budget of each output UI), and the bench prints them with the
-figure. The `bias_unit`, `zqcal` and `sensor_unit` benches and the planted faults had not finished
-in the clean-clone run when these notes were written. The vcmref figures above come from the
-design runs of the bias cell at tt, ss and ff (`signoff sim` of the same bench), and the figures
-of zqcal and the sensor are in `doc/design_review.rst` and `signoff/pending`.
+figure. The planted faults had not run in the clean-clone run when these notes were written. The
+same run gave vcmref 0.8987 to 0.9017 V at -40 and 125 °C at every corner, zqcal tracking within
+0.8% at tt, ss and ff with a calibration error of up to 1.90 zq steps over 8 mismatch samples, and
+a sensor ladder step of 1.674 to 1.849 mV with offsets of -20.1 to +9.6 mV over 8 samples.
 Crossed corners (ss at -40 °C, ff at 125 °C and 1.71 V, tt with passives high and low) were run
 once outside CI and are in `doc/corners.rst`.
 
