@@ -55,7 +55,10 @@ First review
      - Two NMOS pairs, each comparing one pad with vcmref, drains cross-summed, so the detector is
        odd-symmetric and the swing adds no offset.
      - ``cmdet`` (row ``cmdet_error``, known answer 0 within 2 mV) at every corner and both
-       temperature ends; ``vcm_low`` and ``vcm_high`` in ``levels`` at all four static levels.
+       temperature ends. A degeneration resistor planted one digit short reads 5.7 to 5.8 mV there
+       and is caught. The deck balances named devices, so a cross-sum wiring slip is not caught and
+       stays a listed miss. ``vcm_low`` and ``vcm_high`` in ``levels`` at all four static levels:
+       0.8723 to 0.9196 V over the corners and temperatures, 0.843 to 0.966 V over 8 samples.
    * - R5
      - The CM plant is about 280 pF of pads and the line's even mode, so the loop must integrate,
        winds up in IDLE and settles too slowly at release. The line's peak is at its half wave.
@@ -81,7 +84,10 @@ First review
        with trim_error.
      - ``logic``: LSB ratio errors of -20, -12, -4, +4, +12 and +22% on the link model at tt, ss
        and ff, each final trim within one code of the model's best and trim_error only beyond the
-       range. ``model`` (row ``cal_clocks``) and ``levels`` (``rlm_trimmed`` and its mismatch row).
+       range. ``model`` (row ``cal_clocks``, 1512 word clocks at every corner) and ``levels``
+       (``rlm_trimmed`` and its mismatch row, 0.9949 or more). ``sensor_unit`` gives the ladder
+       step the model uses, 1.674 to 1.849 mV. The model's pad step settles within 0.5% after
+       24 ns, well inside the 24-clock wait.
    * - R8
      - The first power table gave 10.6 to 17.6 pJ/bit.
      - moderate
