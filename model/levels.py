@@ -10,7 +10,6 @@ from model.link_bench import build_link
 from model.train import train
 
 ROOT = Path(__file__).resolve().parent.parent
-TRIM_MID = 32
 AC_START = 10e6
 AC_STOP = 1e9
 AC_POINTS = 40
@@ -19,7 +18,7 @@ AC_POINTS = 40
 def cases(vdd, zq, trim):
     """Static readings at the trained trim, then at mid-scale for the figure before trim."""
     found = []
-    for label, trim_code in (("trained", trim), ("untrimmed", TRIM_MID)):
+    for label, trim_code in (("trained", trim), ("untrimmed", blocks.TRIM_MID)):
         for level in range(4):
             found.append((f"{label}{level}", {"vdd": vdd, "zq": zq, "trim": trim_code, "post": 0,
                                                "msb": level >> 1, "lsb": level & 1, "pm": 1, "pl": 1}))
