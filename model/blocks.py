@@ -4,6 +4,7 @@ import json
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -609,6 +610,7 @@ def read_columns(path, count):
 # runs and readings
 
 def run_deck(folder, name, text, done):
+    """Run one deck in its folder; its log text and the CPU seconds of its own ngspice process."""
     folder = Path(folder)
     # the kit's models need the BSIM nf convention that its spinit sets
     init = folder / ".spiceinit"
@@ -617,18 +619,18 @@ def run_deck(folder, name, text, done):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
-    before = os.times()
     with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    after = os.times()
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        # wait4 gives this process's own usage, which the children's totals can't while decks run side by side
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
     broken = [line for line in text.splitlines()
               if line.lstrip().lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
               or "Timestep too small" in line or "Unable to open" in line or "no such vector" in line]
-    if result.returncode != 0 or broken or done not in text:
-        raise BlockRunError(f"ngspice failed on {deck} (exit {result.returncode}): {' | '.join(broken[:3])}")
-    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-    return text, cpu
+    if process.returncode != 0 or broken or done not in text:
+        raise BlockRunError(f"ngspice failed on {deck} (exit {process.returncode}): {' | '.join(broken[:3])}")
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def figures(text):
@@ -783,42 +785,46 @@ def characterise(folder, header, netlist, corner=None):
             raise FileNotFoundError(f"{path} is missing")
     vdd = header_vdd(header)
     temp = re.search(r"^\.temp\s+(-?[0-9.]+)", header.read_text(), re.M)
-    cpu = {}
+    cells = netlist.read_text()
+    comparators = [cell for cell in ("zqcal", "sensor") if re.search(rf"^\.subckt\s+{cell}\s", cells, re.M | re.I)]
 
-    text, cpu["dc"] = run_deck(folder, "dc", dc_deck(header, netlist, vdd), "dc_done")
-    dc = dc_parameters(figures(text))
-    text, cpu["line"] = run_deck(folder, "line", channel_deck(header, netlist), "line_done")
-    line_input = need(figures(text), "input_ohm")
-    zq = nominal_zq(dc)
-
-    steps = {}
-    for kind in ("main", "post"):
+    def step_run(kind, zq):
         sub = folder / f"step_{kind}"
         sub.mkdir(exist_ok=True)
-        text, cpu[f"step_{kind}"] = run_deck(sub, "step", step_deck(header, netlist, vdd, kind, zq, TRIM_MID),
-                                             "step_done")
+        text, cpu = run_deck(sub, "step", step_deck(header, netlist, vdd, kind, zq, TRIM_MID), "step_done")
         t, pad, rx = read_step(sub / "step.txt")
-        steps[kind] = step_parameters(t, pad, rx, figures(text), kind, UI / 32)
-        steps[kind]["zq"] = zq
-        steps[kind]["trim"] = TRIM_MID
-        steps[kind]["post"] = 0 if kind == "main" else POST_STEP_CODE
+        found = step_parameters(t, pad, rx, figures(text), kind, UI / 32)
+        found.update(zq=zq, trim=TRIM_MID, post=0 if kind == "main" else POST_STEP_CODE)
+        return found, cpu
 
-    # comparators, once their cells are in the netlist
-    cells = netlist.read_text()
-    comparators = {}
-    for cell in ("zqcal", "sensor"):
-        if not re.search(rf"^\.subckt\s+{cell}\s", cells, re.M | re.I):
-            comparators[cell] = None
-            continue
+    def comparator_run(cell):
         sub = folder / cell
         sub.mkdir(exist_ok=True)
         if cell == "zqcal":
-            text, cpu[cell] = run_deck(sub, cell, zqcal_deck(header, netlist, vdd), "zqcal_done")
+            text, cpu = run_deck(sub, cell, zqcal_deck(header, netlist, vdd), "zqcal_done")
             t, out = read_columns(sub / "zqcal.txt", 1)
-            comparators[cell] = zqcal_parameters(t, out, vdd)
-        else:
-            text, cpu[cell] = run_deck(sub, cell, sensor_deck(header, netlist, vdd), "sensor_done")
-            comparators[cell] = sensor_parameters(figures(text))
+            return zqcal_parameters(t, out, vdd), cpu
+        text, cpu = run_deck(sub, cell, sensor_deck(header, netlist, vdd), "sensor_done")
+        return sensor_parameters(figures(text)), cpu
+
+    # The decks are independent ngspice runs, one thread each, except the steps, which need the
+    # ZQ code that the DC sweep finds.
+    cpu = {}
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        slow = {cell: pool.submit(comparator_run, cell) for cell in comparators}
+        line = pool.submit(run_deck, folder, "line", channel_deck(header, netlist), "line_done")
+        text, cpu["dc"] = run_deck(folder, "dc", dc_deck(header, netlist, vdd), "dc_done")
+        dc = dc_parameters(figures(text))
+        zq = nominal_zq(dc)
+        runs = {kind: pool.submit(step_run, kind, zq) for kind in ("main", "post")}
+        text, cpu["line"] = line.result()
+        line_input = need(figures(text), "input_ohm")
+        steps = {}
+        for kind, job in runs.items():
+            steps[kind], cpu[f"step_{kind}"] = job.result()
+        comparators = dict.fromkeys(("zqcal", "sensor"))
+        for cell, job in slow.items():
+            comparators[cell], cpu[cell] = job.result()
 
     params = {
         "format": FORMAT,

@@ -8,13 +8,12 @@ bench receiver sees, and compares the model's eye with it.
 
 import argparse
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from model import measure
+from model import blocks, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 500e-12
@@ -151,22 +150,6 @@ def read_waveforms(path):
     return t, data[:, 1] - data[:, 3], -data[:, 5], (data[:, 1] + data[:, 3]) / 2
 
 
-def simulate(deck_text, folder, name):
-    deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    used = os.times()
-    text = log.read_text(errors="replace")
-    broken = [line for line in text.splitlines()
-              if line.lstrip().lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
-              or "Timestep too small" in line or "Unable to open" in line]
-    if done.returncode != 0 or broken or "lane_done" not in text:
-        raise RuntimeError(f"ngspice failed on {deck} (exit {done.returncode}): {' | '.join(broken[:3])}")
-    return used.children_user + used.children_system
-
-
 def lane(args):
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/lane"))
     folder.mkdir(parents=True, exist_ok=True)
@@ -190,7 +173,7 @@ def lane(args):
     # two UI of margin each side of the compared symbols for the eye scan
     stop = SETTLE + (COMPARED + 6) * UI
     text, levels = lane_deck(header, netlist, stop, {"zq": zq, "post": post, "trim": trim})
-    cpu = simulate(text, folder, "lane")
+    _, cpu = blocks.run_deck(folder, "lane", text, "lane_done")
 
     t, v, current, common = read_waveforms(folder / "lane.txt")
     result = measure.measure_lane(t, v, levels, t_first=FIRST_EDGE, ui=UI, settle=SETTLE, compare=COMPARED)

@@ -157,3 +157,18 @@ def test_figures_and_header(tmp_path):
     assert ".temp 125" in header and ".param vdd=1.71" in header
     with pytest.raises(ValueError):
         blocks.corner_header("sf", tmp_path)
+
+
+def test_run_deck_reads_its_own_process(tmp_path):
+    deck = "run deck\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nlet current = -i(v1) * 1e3\necho \"ma = $&current\"\necho deck_done\n.endc\n.end\n"
+    text, cpu = blocks.run_deck(tmp_path, "plain", deck, "deck_done")
+    assert blocks.figures(text)["ma"] == pytest.approx(1.0)
+    assert 0 <= cpu < 30
+    assert (tmp_path / ".spiceinit").exists()
+
+
+def test_run_deck_fails_on_a_broken_or_unfinished_deck(tmp_path):
+    with pytest.raises(BlockRunError):
+        blocks.run_deck(tmp_path, "broken", "broken\nr1 a 0 1k\n.include missing.spice\n.end\n", "deck_done")
+    with pytest.raises(BlockRunError):
+        blocks.run_deck(tmp_path, "silent", "silent\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n", "deck_done")
