@@ -166,23 +166,27 @@ def main(argv=None):
     unknowns = reset_unknowns(folder)
 
     # the corners' block runs are independent ngspice jobs
-    links, broken = {}, []
+    params, broken = {}, []
     with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         jobs = {corner: pool.submit(corner_params, corner, folder / corner / "blocks", args.params)
                 for corner in CORNERS}
         for corner, job in jobs.items():
             try:
-                links[corner] = Link(job.result())
+                params[corner] = job.result()
+                Link(params[corner])
             except Exception as error:
                 broken.append(corner)
                 print(f"FAIL {corner} link model: {type(error).__name__}: {error}")
     print(f"characterise_wall_s = {time.time() - started:.0f}")
 
+    # each corner's cases run in an Icarus of their own
+    with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        runs = {corner: pool.submit(run_corner, corner, folder / corner, Link(params[corner])) for corner in params}
+        results = {corner: job.result() for corner, job in runs.items()}
+
     # a corner without a link runs none of its cases, and each of them counts as failed
     tests, failures = 0, CASES_PER_CORNER * len(broken)
-    for corner in links:
-        link = links[corner]
-        cases, failed, written = run_corner(corner, folder / corner, link)
+    for corner, (cases, failed, written) in results.items():
         tests += len(cases)
         failures += len(failed)
         clocks = worst_clocks(entry["figures"] for entry in written.values())
@@ -193,7 +197,7 @@ def main(argv=None):
             print(f"zq_{corner} = {nominal['figures']['zq']}")
             print(f"trim_{corner} = {nominal['figures']['trim']}")
         if corner == "tt":
-            result = training.train(link, folder / "tt" / "train")
+            result = training.train(Link(params[corner]), folder / "tt" / "train")
             plot_trace(result["trace"], folder / "trace_tt.png",
                        f"training at tt on the link model: zq {result['zq']}, trim {result['trim']}, "
                        f"done after {result['cal_clocks']} word clocks")
