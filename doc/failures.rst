@@ -295,8 +295,14 @@ Levels deck slowed by the calibration cells
    With the sensor and zqcal on the pads every step of the levels sweep needed gmin stepping, and
    the deck took 455 CPU seconds at tt against about 90 without them. Enabling the sensor as in
    the trim and leaving zqcal out (it sits on its own pad and is off while the levels are read)
-   was the fix tried. A shunt of 1 Tohm on every node changed nothing, so the cause is not a
-   floating node.
+   was the first fix tried. A shunt of 1 Tohm on every node changed nothing, so the cause is not a
+   floating node. Later runs of the same deck took about 12 CPU minutes at tt with 7 of its 9 steps
+   in gmin stepping, and the bench runs 17 times in CI. Raising the Newton limits (itl1 and itl2
+   to 500), finer sweep steps and a transient operating point did not avoid the gmin stepping.
+   The static sweep now runs without the sensor (18 CPU seconds at tt), and a second deck puts
+   the sensor on the pads for the outer level and the return loss (94 CPU seconds). The sensor
+   loads the pads only through its input gates, and the bench prints how far it moves the outer
+   level (``sensor_shift_uv``).
 
 
 Idle release check too early

@@ -185,6 +185,9 @@ PLANES = ("msb", "lsb", "pm", "pl")
 def table_source(name, node, values, kind="V", scale=""):
     """A bench source that takes values[k] at sweep step k of v(case)."""
     pairs = [f"{index}, {value:.6g}" for index, value in enumerate(values)]
+    if len(pairs) == 1:
+        # pwl wants two points or more
+        pairs.append(f"1, {values[0]:.6g}")
     rows = [", ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8)]
     return f"B{name} {node} {kind} = {scale}pwl(v(case),\n+ " + ",\n+ ".join(rows) + ")"
 
@@ -224,11 +227,12 @@ def sweep_deck(title, header, netlist, cases, loads, done, includes=(), after=()
         "",
         ".control",
         "set num_threads=1",
-        f"dc vcase 0 {len(cases) - 1} 1",
+        # a sweep of one case runs it twice, since ngspice makes a single point a scalar
+        f"dc vcase 0 {max(len(cases) - 1, 1)} 1",
         "let current = i(vsense)",
         "let pads = v(padp) - v(padn)",
         "let common = (v(padp) + v(padn)) / 2",
-        f"if length(current) = {len(cases)}",
+        f"if length(current) = {max(len(cases), 2)}",
     ]
     for index, (tag, _) in enumerate(cases):
         lines += [
@@ -612,6 +616,7 @@ def read_columns(path, count):
 def run_deck(folder, name, text, done):
     """Run one deck in its folder; its log text and the CPU seconds of its own ngspice process."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     # the kit's models need the BSIM nf convention that its spinit sets
     init = folder / ".spiceinit"
     if not init.exists():

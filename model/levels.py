@@ -1,6 +1,7 @@
 """Levels bench: static levels, common mode and return loss at the pads with the trained codes."""
 
 import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -25,18 +26,43 @@ def cases(vdd, zq, trim):
     return found
 
 
+def line_loads():
+    return [
+        "* line and bench receiver",
+        "Rlinkp sense linep 1m",
+        "Rlinkn padn linen 1m",
+        "xch linep linen rxp rxn channel",
+        f"Rrx rxp rxn {blocks.RECEIVER}",
+        f"Crxp rxp vss {blocks.RECEIVER_C}",
+        f"Crxn rxn vss {blocks.RECEIVER_C}",
+    ]
+
+
+def outer_state(vdd, zq, trim, post):
+    return {"vdd": vdd, "zq": zq, "trim": trim, "post": post, "msb": 1, "lsb": 1, "pm": 0, "pl": 0}
+
+
 def levels_deck(header, netlist, vdd, zq, trim, post):
-    """The slice with the sensor on its pads, the line and the bench receiver.
+    """The slice on the line and the bench receiver, through the static cases.
 
     The slice comes first and in the order of the block runs' DC deck, so a mismatch sample draws
-    the same devices there as here and the trim found on the model fits these transistors. zqcal
-    sits on its own pad and is off while the levels are read, so it is left out. The
-    last sweep step holds the outer level at the lane's post code for the return loss, which is
-    read with the line opened.
+    the same devices there as here and the trim found on the model fits these transistors. The
+    sensor is left out of this sweep because with it every step needs gmin stepping and the deck
+    takes about 30 times as long. It loads the pads only through its input gates, so the port deck
+    carries it and prints how far it moves the outer level.
+    """
+    readings = cases(vdd, zq, trim) + [("outer", outer_state(vdd, zq, trim, post))]
+    return blocks.sweep_deck("levels: static levels at the pads with the trained codes", header, netlist,
+                             readings, line_loads(), "levels_done",
+                             includes=[ROOT / "build/channel/channel.spice"])
+
+
+def port_deck(header, netlist, vdd, zq, trim, post):
+    """The outer level with the sensor on the pads, then the return loss with the line opened.
+
+    zqcal sits on its own pad and is off while the levels are read, so it is left out.
     """
     text = Path(netlist).read_text()
-    readings = cases(vdd, zq, trim)
-    outer = {"vdd": vdd, "zq": zq, "trim": trim, "post": post, "msb": 1, "lsb": 1, "pm": 0, "pl": 0}
     loads = [
         "* sensor on the pads, enabled as in the trim, between decisions, ladder at mid-scale",
         "Rword vss word 100",
@@ -45,26 +71,19 @@ def levels_deck(header, netlist, vdd, zq, trim, post):
         blocks.instance(text, "xsensor", "sensor", {"clk": "word", "en": "sensor_en", "out": "sensor_out"}),
         "Csensor sensor_out 0 10f",
         "",
-        "* line and bench receiver, opened for the return loss",
-        "Rlinkp sense linep 1m",
-        "Rlinkn padn linen 1m",
-        "xch linep linen rxp rxn channel",
-        f"Rrx rxp rxn {blocks.RECEIVER}",
-        f"Crxp rxp vss {blocks.RECEIVER_C}",
-        f"Crxn rxn vss {blocks.RECEIVER_C}",
+        *line_loads(),
         "",
         "* differential test current for the return loss, idle at DC",
         "Iport padp padn dc 0 ac 1",
     ]
     after = [
-        f"alter vcase dc = {len(readings)}",
         "alter rlinkp = 1e12",
         "alter rlinkn = 1e12",
         f"ac dec {AC_POINTS} {AC_START:.3e} {AC_STOP:.3e}",
         "wrdata port.txt v(padp) - v(padn)",
     ]
-    return blocks.sweep_deck("levels: static levels and return loss at the pads with the trained codes", header,
-                             netlist, readings + [("outer", outer)], loads, "levels_done",
+    return blocks.sweep_deck("levels: outer level and return loss with the sensor on the pads", header, netlist,
+                             [("sensed", outer_state(vdd, zq, trim, post))], loads, "port_done",
                              includes=[ROOT / "build/channel/channel.spice"], after=after)
 
 
@@ -83,13 +102,18 @@ def levels(folder, header, netlist):
     post = link.best_post(zq, trim)
 
     vdd = blocks.header_vdd(header)
-    text, cpu = blocks.run_deck(folder, "levels", levels_deck(header, netlist, vdd, zq, trim, post),
-                                "levels_done")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        port = pool.submit(blocks.run_deck, folder / "port", "port", port_deck(header, netlist, vdd, zq, trim, post),
+                           "port_done")
+        text, cpu = blocks.run_deck(folder / "static", "levels", levels_deck(header, netlist, vdd, zq, trim, post),
+                                    "levels_done")
+        port_text, port_cpu = port.result()
     found = blocks.figures(text)
     trained_levels = [blocks.need(found, f"trained{level}_v") for level in range(4)]
     untrimmed_levels = [blocks.need(found, f"untrimmed{level}_v") for level in range(4)]
     common = [blocks.need(found, f"{tag}_cm") for tag, _ in cases(vdd, zq, trim)]
-    frequency, voltage = read_port(folder / "port.txt")
+    sensed = blocks.need(blocks.figures(port_text), "sensed_v") - blocks.need(found, "outer_v")
+    frequency, voltage = read_port(folder / "port" / "port.txt")
     # Iport pulls the test current out of padp, so the port voltage is minus Z
     loss = measure.return_loss_db(frequency, -voltage, reference=blocks.RECEIVER)
 
@@ -109,7 +133,8 @@ def levels(folder, header, netlist):
     print(f"rl_min_db = {loss['min_db']:.2f}")
     print(f"rl_worst_mhz = {loss['worst_hz'] / 1e6:.0f}")
     print(f"pad_cap_pf = {1e12 * measure.pad_capacitance(frequency, -voltage, AC_STOP):.3f}")
-    print(f"cpu_s = {cpu:.0f}")
+    print(f"sensor_shift_uv = {1e6 * sensed:.3g}")
+    print(f"cpu_s = {cpu + port_cpu:.0f}")
     return 0
 
 
