@@ -24,6 +24,16 @@ Lane slower than planned, and KLU's operating point
    2.2 CPU seconds a simulated bit (777 s at tt) against the plan's 1, and prints the common mode
    at the receiver so that a wrong operating point shows.
 
+Lane run time with the calibration cells
+   With the bandgap and zqcal in the slice the lane's transient took 1334, 692 and 994 CPU seconds
+   at tt, ss and ff with the default solver, and the lane is the longest run of CI. The deck now
+   finds its operating point with the default solver in a run of its own, and the transient
+   runs under KLU from a ``.nodeset`` of every node of that point, so KLU can't settle on another
+   one. Against the default-solver runs of the same netlists and codes the figures moved by
+   +0.22%, 0.00% and +0.09% (eye height, 97.34, 89.92 and 98.30 mV), -0.06%, +0.14% and -0.04%
+   (eye width) and under 0.01% (energy) at tt, ss and ff, inside the 2% allowed, and the
+   transient took 461, 394 and 550 CPU seconds plus 20 to 36 for the operating point.
+
 Channel
 -------
 

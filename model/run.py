@@ -8,6 +8,7 @@ bench receiver sees, and compares the model's eye with it.
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -108,7 +109,13 @@ def code_sources(codes):
     return lines
 
 
-def lane_deck(header, netlist, stop, codes):
+def lane_deck(header, netlist, stop, codes, nodeset=None):
+    """The lane deck; without nodeset it only finds the operating point, with the default solver.
+
+    KLU runs the transient about three times as fast as the default solver, but on its own it once
+    found an operating point at ff with the pads at ground. So the default solver finds the
+    point first, and KLU starts from every node of it.
+    """
     levels = sent_symbols(stop)
     sources = [
         source("vck", "ck250_src", clock(CK250, FIRST_EDGE, stop)),
@@ -119,6 +126,15 @@ def lane_deck(header, netlist, stop, codes):
     ports = " ".join(["ck250_src", "p0_src", "p1_src", "p2_src", "p3_src"]
                      + [f"{name}{j}_{half}s" for name in ("dm", "dl") for j in range(4) for half in range(2)]
                      + [f"{name}{bit}s" for name, width in CODE_WIDTHS for bit in reversed(range(width))])
+    if nodeset is None:
+        control = ["op", "print all > op.txt", "echo op_done"]
+    else:
+        control = [
+            "save v(rxp) v(rxn) i(vtx)",
+            f"tran 10p {stop:.4e} 0 20p",
+            "wrdata lane.txt v(rxp) v(rxn) i(vtx)",
+            "echo lane_done",
+        ]
     return "\n".join([
         "* nanpam4 lane run",
         f".include {header}",
@@ -126,19 +142,33 @@ def lane_deck(header, netlist, stop, codes):
         f".include {ROOT / 'spice/tx.spice'}",
         f".include {ROOT / 'spice/lane.spice'}",
         f".include {ROOT / 'build/channel/channel.spice'}",
+        *([] if nodeset is None else [".options klu", f".include {nodeset}"]),
         "vtx vdd_tx 0 {vdd}",
         *sources,
         f"xlane {ports} rxp rxn vdd_tx 0 lane",
         ".control",
         "set num_threads=1",
-        "save v(rxp) v(rxn) i(vtx)",
-        # KLU would halve the run, but its operating point at ff put the pads at ground
-        f"tran 10p {stop:.4e} 0 20p",
-        "wrdata lane.txt v(rxp) v(rxn) i(vtx)",
-        "echo lane_done",
+        *control,
         ".endc",
         ".end",
     ]) + "\n", levels
+
+
+def nodesets(path):
+    """.nodeset lines for every node voltage of an ngspice 'print all' listing.
+
+    Branch currents and device-internal nodes (names with #) are left out.
+    """
+    lines = []
+    for row in Path(path).read_text().splitlines():
+        match = re.fullmatch(r"\s*([^\s=#]+)\s*=\s*([-+0-9.eE]+)\s*", row)
+        if match:
+            lines.append(f".nodeset v({match.group(1)})={float(match.group(2)):.9g}")
+        elif row.strip() and "#" not in row:
+            raise ValueError(f"{path}: cannot read the operating point line {row!r}")
+    if not lines:
+        raise ValueError(f"{path} holds no node voltage")
+    return "\n".join(lines) + "\n"
 
 
 def read_waveforms(path):
@@ -172,7 +202,11 @@ def lane(args):
 
     # two UI of margin each side of the compared symbols for the eye scan
     stop = SETTLE + (COMPARED + 6) * UI
-    text, levels = lane_deck(header, netlist, stop, {"zq": zq, "post": post, "trim": trim})
+    codes = {"zq": zq, "post": post, "trim": trim}
+    text, _ = lane_deck(header, netlist, stop, codes)
+    _, op_cpu = blocks.run_deck(folder / "op", "op", text, "op_done")
+    (folder / "nodeset.spice").write_text(nodesets(folder / "op" / "op.txt"))
+    text, levels = lane_deck(header, netlist, stop, codes, nodeset=folder / "nodeset.spice")
     _, cpu = blocks.run_deck(folder, "lane", text, "lane_done")
 
     t, v, current, common = read_waveforms(folder / "lane.txt")
@@ -197,6 +231,7 @@ def lane(args):
     print(f"latency_symbols = {result['latency']}")
     inside = (t >= window[0]) & (t <= window[1])
     print(f"rx_common_mode_mv = {1e3 * np.mean(common[inside]):.1f}")
+    print(f"op_cpu_s = {op_cpu:.0f}")
     print(f"cpu_s = {cpu:.0f}")
     return 0
 

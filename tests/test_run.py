@@ -82,3 +82,31 @@ def test_code_out_of_range_fails():
         run.code_sources({"zq": 33, "post": 16, "trim": 1})
     with pytest.raises(ValueError, match="trim"):
         run.code_sources({"zq": 33, "post": 1, "trim": None})
+
+
+def test_nodesets_take_node_voltages_only(tmp_path):
+    listing = tmp_path / "op.txt"
+    listing.write_text("ck250_src = 0.000000e+00\nxlane.xtx.vgl = 6.012345e-01\n"
+                       "vtx#branch = -1.096100e-02\nm.xlane.xtx.xdrv.mx#body = 1.800000e+00\n\n")
+    lines = run.nodesets(listing).splitlines()
+    assert lines == [".nodeset v(ck250_src)=0", ".nodeset v(xlane.xtx.vgl)=0.6012345"]
+
+
+def test_nodesets_refuse_a_garbled_or_empty_listing(tmp_path):
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("xlane.xtx.vgl = nan\n")
+    with pytest.raises(ValueError):
+        run.nodesets(garbled)
+    empty = tmp_path / "empty.txt"
+    empty.write_text("vtx#branch = 1e-3\n")
+    with pytest.raises(ValueError):
+        run.nodesets(empty)
+
+
+def test_lane_deck_runs_klu_only_from_a_nodeset(tmp_path):
+    codes = {"zq": 33, "post": 9, "trim": 32}
+    first, _ = run.lane_deck("header.spice", "cells.spice", 10e-9, codes)
+    assert "print all > op.txt" in first and "klu" not in first and "tran" not in first
+    second, _ = run.lane_deck("header.spice", "cells.spice", 10e-9, codes, nodeset=tmp_path / "nodeset.spice")
+    assert ".options klu" in second and f".include {tmp_path / 'nodeset.spice'}" in second
+    assert "tran 10p" in second
