@@ -20,9 +20,9 @@ Lane slower than planned, and KLU's operating point
    With KLU the lane took 7.4 CPU minutes at tt, but at ff its operating point put the pads near
    ground and the NMOS tail nodes 56 mV below it, so the ff eye shrank to 44 mV while the loop
    recovered, and one ff run stopped on a tiny time step. The
-   default solver finds the right point at every corner. The lane now runs without KLU, at about
+   default solver finds the right point at every corner. The lane then ran without KLU, at about
    2.2 CPU seconds a simulated bit (777 s at tt) against the plan's 1, and prints the common mode
-   at the receiver so that a wrong operating point shows.
+   at the receiver so that a wrong operating point shows (see the nodeset below).
 
 Lane run time with the calibration cells
    With the bandgap and zqcal in the slice the lane's transient took 1334, 692 and 994 CPU seconds
