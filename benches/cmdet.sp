@@ -64,7 +64,7 @@ Bknown known 0 v = 1000 * (v(offset) - 3m)
 .control
 set num_threads=1
 * known answers: the crossing of a line through +3 mV, and the largest error found first or last
-dc voffset -20m 20m 5m
+dc voffset -20m 20m 10m
 meas dc crossing when v(known)=0
 let test_first = abs(vector(5) - 4)
 let test_last = abs(vector(5) - 1)
@@ -91,7 +91,7 @@ foreach millivolts 0 50 -50 100 -100 150 -150 200 -200 250 -250
   alter vdiff dc = $&value
   save @m.xdrv.xmda1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdrv.xmdb1.msky130_fd_pr__nfet_01v8_lvt[id]
   save @m.xdrv.xmda2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdrv.xmdb2.msky130_fd_pr__nfet_01v8_lvt[id]
-  dc voffset -20m 20m 5m
+  dc voffset -20m 20m 10m
   let pad_side = @m.xdrv.xmda1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdrv.xmdb1.msky130_fd_pr__nfet_01v8_lvt[id]
   let reference_side = @m.xdrv.xmda2.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdrv.xmdb2.msky130_fd_pr__nfet_01v8_lvt[id]
   let balance = (pad_side - reference_side) * 1e6

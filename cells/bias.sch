@@ -74,7 +74,7 @@ C {lab_pin.sym} 520 930 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 520 960 0 0 {name=l28 lab=vdd}
 T {opens the amplifier bias resistor} 560 940 0 0 0.25 0.25 {layer=8}
 T {bandgap core} 940 -90 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MPC1 W=8 L=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MPC1 W=32 L=4 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 980 0 0 1 {name=l30 lab=pg}
 C {lab_pin.sym} 1020 -30 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 1020 0 0 0 {name=l32 lab=vdd}
 T {10 uA, the density of the amplifier loads, so pg sits at their level} 1060 -20 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 160 0 0 {name=MPC2 W=8 L=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1000 160 0 0 {name=MPC2 W=32 L=4 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -92,7 +92,7 @@ C {lab_pin.sym} 980 160 0 1 {name=l34 lab=pg}
 C {lab_pin.sym} 1020 130 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 1020 160 0 0 {name=l36 lab=vdd}
 T {equal to MPC1} 1060 140 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 320 0 0 {name=MPC3 W=8 L=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1000 320 0 0 {name=MPC3 W=32 L=4 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -139,9 +139,9 @@ T {eight units, the only bipolars with Q1} 1060 1420 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1600 0 0 {name=CPG model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1570 0 0 {name=l62 lab=vdd}
 C {lab_pin.sym} 1000 1630 0 0 {name=l63 lab=pg}
-T {about 0.8 pF, dominant pole of the core loop} 1060 1580 0 0 0.25 0.25 {layer=8}
+T {about 0.8 pF; with the 8 pF of the mirror gates it sets the dominant pole of the core loop} 1060 1580 0 0 0.25 0.25 {layer=8}
 T {core amplifier} 1440 -90 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 0 0 0 {name=MA0P W=4 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 0 0 0 {name=MA0P W=24 L=12 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -149,8 +149,8 @@ C {lab_pin.sym} 1520 -30 0 0 {name=l64 lab=d0}
 C {lab_pin.sym} 1480 0 0 1 {name=l65 lab=nb}
 C {lab_pin.sym} 1520 30 0 0 {name=l66 lab=t0}
 C {lab_pin.sym} 1520 0 0 0 {name=l67 lab=vss}
-T {non-inverting input; low threshold, the inputs sit near 0.67 V at 125 C} 1560 -20 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 160 0 0 {name=MA0N W=4 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {non-inverting input; low threshold, the inputs sit near 0.67 V at 125 C. Large, because each mV of offset moves vcmref by about 7 mV.} 1560 -20 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 160 0 0 {name=MA0N W=24 L=12 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -159,7 +159,7 @@ C {lab_pin.sym} 1480 160 0 1 {name=l69 lab=na}
 C {lab_pin.sym} 1520 190 0 0 {name=l70 lab=t0}
 C {lab_pin.sym} 1520 160 0 0 {name=l71 lab=vss}
 T {inverting input} 1560 140 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 320 0 0 {name=MA0D W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1500 320 0 0 {name=MA0D W=32 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -167,8 +167,8 @@ C {lab_pin.sym} 1520 350 0 0 {name=l72 lab=d0}
 C {lab_pin.sym} 1480 320 0 1 {name=l73 lab=d0}
 C {lab_pin.sym} 1520 290 0 0 {name=l74 lab=vdd}
 C {lab_pin.sym} 1520 320 0 0 {name=l75 lab=vdd}
-T {load, 5 uA} 1560 300 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 480 0 0 {name=MA0O W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {load, 5 uA, one MPC1 unit, so pg sits at its level; as large as the pair for the same reason} 1560 300 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 480 0 0 {name=MA0O W=32 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -243,7 +243,7 @@ C {lab_pin.sym} 2500 -30 0 0 {name=l107 lab=vtop}
 C {lab_pin.sym} 2500 30 0 0 {name=l108 lab=vref}
 C {lab_pin.sym} 2480 0 0 1 {name=l109 lab=vss}
 T {about 7.7 kohm, vtop 0.16 V above vref} 2560 -20 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2500 160 0 0 {name=RBOT L=187.4 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2500 160 0 0 {name=RBOT L=185.4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 2500 130 0 0 {name=l110 lab=vref}
 C {lab_pin.sym} 2500 190 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 2480 160 0 1 {name=l112 lab=vss}
@@ -411,11 +411,11 @@ C {lab_pin.sym} 4000 450 0 0 {name=l183 lab=ibias[1]}
 C {lab_pin.sym} 4000 510 0 0 {name=l184 lab=vss}
 T {300 um of met2 at 0.2 fF/um to prebias} 4060 460 0 0 0.25 0.25 {layer=8}
 T {termination copy, one drv half at 32 times its resistance} 4440 -90 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 4500 0 0 0 {name=RF[7:0] L=3.84 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 4500 0 0 0 {name=RF[7:0] L=3.6 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 4500 -30 0 0 {name=l185 lab=x,f[6:0]}
 C {lab_pin.sym} 4500 30 0 0 {name=l186 lab=f[6:0],y}
 C {lab_pin.sym} 4480 0 0 1 {name=l187 lab=vss}
-T {eight of the 291 ohm units in series for the four in parallel} 4560 -20 0 0 0.25 0.25 {layer=8}
+T {eight of the 277 ohm units in series for the four in parallel} 4560 -20 0 0 0.25 0.25 {layer=8}
 T {Bit b is 32 >> b unit legs in series where drv has 2^b in parallel. The resistors are on top and the switches below, so every switch source sits near y = vref, as drv's sit on the centre tap.} 4500 70 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/res_high_po_0p35.sym} 4500 160 0 0 {name=RC0[31:0] L=3.773 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 4500 130 0 0 {name=l188 lab=x,c0[30:0]}
@@ -429,8 +429,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 4520 290 0 0 {name=l191 lab=z0,s0[30:0]}
 C {lab_pin.sym} 4480 320 0 1 {name=l192 lab=zq[0]}
 C {lab_pin.sym} 4520 350 0 0 {name=l193 lab=s0[30:0],y}
-C {lab_pin.sym} 4520 320 0 0 {name=l194 lab=vss}
-T {the drv unit switch; a narrower switch has another threshold and misses by 10% at ss and -40 C} 4560 300 0 0 0.25 0.25 {layer=8}
+C {lab_pin.sym} 4520 320 0 0 {name=l194 lab=y}
+T {the drv unit switch, in one isolated p-well on y as drv's sit on the centre tap; a narrower switch has another threshold and misses by 10% at ss and -40 C} 4560 300 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/res_high_po_0p35.sym} 4500 480 0 0 {name=RC1[15:0] L=3.773 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 4500 450 0 0 {name=l195 lab=x,c1[14:0]}
 C {lab_pin.sym} 4500 510 0 0 {name=l196 lab=c1[14:0],z1}
@@ -442,7 +442,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 4520 610 0 0 {name=l198 lab=z1,s1[14:0]}
 C {lab_pin.sym} 4480 640 0 1 {name=l199 lab=zq[1]}
 C {lab_pin.sym} 4520 670 0 0 {name=l200 lab=s1[14:0],y}
-C {lab_pin.sym} 4520 640 0 0 {name=l201 lab=vss}
+C {lab_pin.sym} 4520 640 0 0 {name=l201 lab=y}
 C {sky130_fd_pr/res_high_po_0p35.sym} 4500 800 0 0 {name=RC2[7:0] L=3.773 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 4500 770 0 0 {name=l202 lab=x,c2[6:0]}
 C {lab_pin.sym} 4500 830 0 0 {name=l203 lab=c2[6:0],z2}
@@ -454,7 +454,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 4520 930 0 0 {name=l205 lab=z2,s2[6:0]}
 C {lab_pin.sym} 4480 960 0 1 {name=l206 lab=zq[2]}
 C {lab_pin.sym} 4520 990 0 0 {name=l207 lab=s2[6:0],y}
-C {lab_pin.sym} 4520 960 0 0 {name=l208 lab=vss}
+C {lab_pin.sym} 4520 960 0 0 {name=l208 lab=y}
 C {sky130_fd_pr/res_high_po_0p35.sym} 4500 1120 0 0 {name=RC3[3:0] L=3.773 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 4500 1090 0 0 {name=l209 lab=x,c3[2:0]}
 C {lab_pin.sym} 4500 1150 0 0 {name=l210 lab=c3[2:0],z3}
@@ -466,7 +466,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 4520 1250 0 0 {name=l212 lab=z3,s3[2:0]}
 C {lab_pin.sym} 4480 1280 0 1 {name=l213 lab=zq[3]}
 C {lab_pin.sym} 4520 1310 0 0 {name=l214 lab=s3[2:0],y}
-C {lab_pin.sym} 4520 1280 0 0 {name=l215 lab=vss}
+C {lab_pin.sym} 4520 1280 0 0 {name=l215 lab=y}
 C {sky130_fd_pr/res_high_po_0p35.sym} 4500 1440 0 0 {name=RC4[1:0] L=3.773 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 4500 1410 0 0 {name=l216 lab=x,c4}
 C {lab_pin.sym} 4500 1470 0 0 {name=l217 lab=c4,z4}
@@ -478,7 +478,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 4520 1570 0 0 {name=l219 lab=z4,s4}
 C {lab_pin.sym} 4480 1600 0 1 {name=l220 lab=zq[4]}
 C {lab_pin.sym} 4520 1630 0 0 {name=l221 lab=s4,y}
-C {lab_pin.sym} 4520 1600 0 0 {name=l222 lab=vss}
+C {lab_pin.sym} 4520 1600 0 0 {name=l222 lab=y}
 C {sky130_fd_pr/res_high_po_0p35.sym} 4500 1760 0 0 {name=RC5 L=3.773 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 4500 1730 0 0 {name=l223 lab=x}
 C {lab_pin.sym} 4500 1790 0 0 {name=l224 lab=z5}
@@ -490,10 +490,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 4520 1890 0 0 {name=l226 lab=z5}
 C {lab_pin.sym} 4480 1920 0 1 {name=l227 lab=zq[5]}
 C {lab_pin.sym} 4520 1950 0 0 {name=l228 lab=y}
-C {lab_pin.sym} 4520 1920 0 0 {name=l229 lab=vss}
+C {lab_pin.sym} 4520 1920 0 0 {name=l229 lab=y}
 T {bit 5, one unit leg} 4560 1900 0 0 0.25 0.25 {layer=8}
 T {vcmref buffer} 4940 -90 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5000 0 0 0 {name=MA3P W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 5000 0 0 0 {name=MA3P W=8 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -501,8 +501,8 @@ C {lab_pin.sym} 5020 -30 0 0 {name=l230 lab=d3}
 C {lab_pin.sym} 4980 0 0 1 {name=l231 lab=vcmref}
 C {lab_pin.sym} 5020 30 0 0 {name=l232 lab=t3}
 C {lab_pin.sym} 5020 0 0 0 {name=l233 lab=vss}
-T {non-inverting input, the output} 5060 -20 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 5000 160 0 0 {name=MA3N W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {non-inverting input, the output; 32 um2 against offset. A larger pair slows the recovery from the kick that drv gives vcmref at idle release.} 5060 -20 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 160 0 0 {name=MA3N W=8 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -511,7 +511,7 @@ C {lab_pin.sym} 4980 160 0 1 {name=l235 lab=vref}
 C {lab_pin.sym} 5020 190 0 0 {name=l236 lab=t3}
 C {lab_pin.sym} 5020 160 0 0 {name=l237 lab=vss}
 T {inverting input} 5060 140 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 5000 320 0 0 {name=MA3D W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 5000 320 0 0 {name=MA3D W=16 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -519,8 +519,8 @@ C {lab_pin.sym} 5020 350 0 0 {name=l238 lab=d3}
 C {lab_pin.sym} 4980 320 0 1 {name=l239 lab=d3}
 C {lab_pin.sym} 5020 290 0 0 {name=l240 lab=vdd}
 C {lab_pin.sym} 5020 320 0 0 {name=l241 lab=vdd}
-T {load, 5 uA} 5060 300 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 5000 480 0 0 {name=MA3O W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {load, 5 uA, as large as the pair} 5060 300 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 5000 480 0 0 {name=MA3O W=16 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -555,7 +555,7 @@ C {lab_pin.sym} 5020 990 0 0 {name=l254 lab=vcmref}
 C {lab_pin.sym} 4980 960 0 1 {name=l255 lab=pg}
 C {lab_pin.sym} 5020 930 0 0 {name=l256 lab=vdd}
 C {lab_pin.sym} 5020 960 0 0 {name=l257 lab=vdd}
-T {20 uA pull-up, as MPC3} 5060 940 0 0 0.25 0.25 {layer=8}
+T {20 uA pull-up, the MPC3 ratio at a quarter of its area} 5060 940 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 1120 0 0 {name=CCV model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 5000 1090 0 0 {name=l258 lab=vbuf}
 C {lab_pin.sym} 5000 1150 0 0 {name=l259 lab=vcmref}

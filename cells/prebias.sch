@@ -301,10 +301,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 3020 450 0 0 {name=l136 lab=vgl}
-C {lab_pin.sym} 2980 480 0 1 {name=l137 lab=xl}
+C {lab_pin.sym} 2980 480 0 1 {name=l137 lab=xg}
 C {lab_pin.sym} 3020 510 0 0 {name=l138 lab=vss}
 C {lab_pin.sym} 3020 480 0 0 {name=l139 lab=vss}
-T {shunt, sinks the falling gate charge} 3060 460 0 0 0.25 0.25 {layer=8}
+T {shunt, sinks the falling gate charge; its gate sits 0.25 V below xl} 3060 460 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 640 0 0 {name=MPC W=10 L=2 nf=1 mult=900 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -318,6 +318,24 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 800 0 0 {name=CL model=cap_mim_m3_1 W=30 
 C {lab_pin.sym} 3000 770 0 0 {name=l144 lab=vgl}
 C {lab_pin.sym} 3000 830 0 0 {name=l145 lab=vss}
 T {decoupling over the MOS capacitor, about 36 pF} 3060 780 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3000 960 0 0 {name=RLS L=9.78 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 3000 930 0 0 {name=l191 lab=xl}
+C {lab_pin.sym} 3000 990 0 0 {name=l192 lab=xg}
+C {lab_pin.sym} 2980 960 0 1 {name=l193 lab=vss}
+T {about 10 kohm, with MNLS a 0.25 V level shift. Without it MNF runs out of drain voltage at ff, 125 C and 1.71 V, where the shunt needs only 0.58 V of gate and VGL must reach 0.65 V.} 3060 940 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1120 0 0 {name=MNLS W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3020 1090 0 0 {name=l194 lab=xg}
+C {lab_pin.sym} 2980 1120 0 1 {name=l195 lab=nbias}
+C {lab_pin.sym} 3020 1150 0 0 {name=l196 lab=vss}
+C {lab_pin.sym} 3020 1120 0 0 {name=l197 lab=vss}
+T {25 uA through RLS, off with nbias while disabled} 3060 1100 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 1280 0 0 {name=CLS model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3000 1250 0 0 {name=l198 lab=xl}
+C {lab_pin.sym} 3000 1310 0 0 {name=l199 lab=xg}
+T {about 2 pF across RLS, so the shunt gate follows xl at the edges} 3060 1260 0 0 0.25 0.25 {layer=8}
 T {VGH regulator} 3440 -90 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 0 0 0 {name=MPF W=120 L=0.15 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

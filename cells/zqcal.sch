@@ -43,22 +43,22 @@ C {lab_pin.sym} 520 290 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 520 320 0 0 {name=l12 lab=vdd}
 T {about 5 ohm, 25 mV at 4.5 mA; the ratio does not see the drop, but the switch sources sit at half of vtop and must stay near 0.9 V} 560 300 0 0 0.25 0.25 {layer=8}
 T {replica of one termination half at four times its resistance} 940 -90 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1000 0 0 0 {name=RF_0 L=3.84 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1000 0 0 0 {name=RF_0 L=3.6 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 -30 0 0 {name=l13 lab=vtop}
 C {lab_pin.sym} 1000 30 0 0 {name=l14 lab=f0}
 C {lab_pin.sym} 980 0 0 1 {name=l15 lab=vss}
-T {fixed part: 2 x 2 of the half's 291 ohm gives 291 ohm, four times the half's 72.8 ohm with as many devices, so the same mismatch} 1060 -20 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1000 160 0 0 {name=RF_1 L=3.84 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {fixed part: 2 x 2 of the half's 277 ohm gives 277 ohm, four times the half's 69.3 ohm with as many devices, so the same mismatch} 1060 -20 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1000 160 0 0 {name=RF_1 L=3.6 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 130 0 0 {name=l16 lab=f0}
 C {lab_pin.sym} 1000 190 0 0 {name=l17 lab=rext}
 C {lab_pin.sym} 980 160 0 1 {name=l18 lab=vss}
 T {as RF_0} 1060 140 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1000 320 0 0 {name=RF_2 L=3.84 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1000 320 0 0 {name=RF_2 L=3.6 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 290 0 0 {name=l19 lab=vtop}
 C {lab_pin.sym} 1000 350 0 0 {name=l20 lab=f1}
 C {lab_pin.sym} 980 320 0 1 {name=l21 lab=vss}
 T {as RF_0} 1060 300 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1000 480 0 0 {name=RF_3 L=3.84 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1000 480 0 0 {name=RF_3 L=3.6 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 450 0 0 {name=l22 lab=f1}
 C {lab_pin.sym} 1000 510 0 0 {name=l23 lab=rext}
 C {lab_pin.sym} 980 480 0 1 {name=l24 lab=vss}
@@ -90,8 +90,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1020 1250 0 0 {name=l37 lab=z0}
 C {lab_pin.sym} 980 1280 0 1 {name=l38 lab=zq[0]}
 C {lab_pin.sym} 1020 1310 0 0 {name=l39 lab=rext}
-C {lab_pin.sym} 1020 1280 0 0 {name=l40 lab=vss}
-T {a quarter of the driver's 5.64 um switch, source near 0.9 V as there, so the switch keeps its tenth of the leg} 1060 1260 0 0 0.25 0.25 {layer=8}
+C {lab_pin.sym} 1020 1280 0 0 {name=l40 lab=rext}
+T {a quarter of the driver's 5.64 um switch, source near 0.9 V as there, so the switch keeps its tenth of the leg. Body on the source, as the driver's switches in their isolated p-well} 1060 1260 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1000 1440 0 0 {name=RZ1_0 L=3.773 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 1410 0 0 {name=l41 lab=vtop}
 C {lab_pin.sym} 1000 1470 0 0 {name=l42 lab=z1a}
@@ -109,7 +109,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1020 1730 0 0 {name=l47 lab=z1}
 C {lab_pin.sym} 980 1760 0 1 {name=l48 lab=zq[1]}
 C {lab_pin.sym} 1020 1790 0 0 {name=l49 lab=rext}
-C {lab_pin.sym} 1020 1760 0 0 {name=l50 lab=vss}
+C {lab_pin.sym} 1020 1760 0 0 {name=l50 lab=rext}
 T {a quarter of 11.28 um} 1060 1740 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1000 1920 0 0 {name=RZ2 L=3.773 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 1890 0 0 {name=l51 lab=vtop}
@@ -123,7 +123,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1020 2050 0 0 {name=l54 lab=z2}
 C {lab_pin.sym} 980 2080 0 1 {name=l55 lab=zq[2]}
 C {lab_pin.sym} 1020 2110 0 0 {name=l56 lab=rext}
-C {lab_pin.sym} 1020 2080 0 0 {name=l57 lab=vss}
+C {lab_pin.sym} 1020 2080 0 0 {name=l57 lab=rext}
 T {a quarter of 22.56 um, fingers of 5.64 um as in the driver from here up} 1060 2060 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1000 2240 0 0 {name=RZ3[1:0] L=3.773 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 2210 0 0 {name=l58 lab=vtop}
@@ -137,7 +137,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1020 2370 0 0 {name=l61 lab=z3}
 C {lab_pin.sym} 980 2400 0 1 {name=l62 lab=zq[3]}
 C {lab_pin.sym} 1020 2430 0 0 {name=l63 lab=rext}
-C {lab_pin.sym} 1020 2400 0 0 {name=l64 lab=vss}
+C {lab_pin.sym} 1020 2400 0 0 {name=l64 lab=rext}
 T {a quarter of 45.12 um} 1060 2380 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1000 2560 0 0 {name=RZ4[3:0] L=3.773 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 2530 0 0 {name=l65 lab=vtop}
@@ -151,7 +151,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1020 2690 0 0 {name=l68 lab=z4}
 C {lab_pin.sym} 980 2720 0 1 {name=l69 lab=zq[4]}
 C {lab_pin.sym} 1020 2750 0 0 {name=l70 lab=rext}
-C {lab_pin.sym} 1020 2720 0 0 {name=l71 lab=vss}
+C {lab_pin.sym} 1020 2720 0 0 {name=l71 lab=rext}
 T {a quarter of 90.24 um} 1060 2700 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1000 2880 0 0 {name=RZ5[7:0] L=3.773 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 2850 0 0 {name=l72 lab=vtop}
@@ -165,7 +165,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1020 3010 0 0 {name=l75 lab=z5}
 C {lab_pin.sym} 980 3040 0 1 {name=l76 lab=zq[5]}
 C {lab_pin.sym} 1020 3070 0 0 {name=l77 lab=rext}
-C {lab_pin.sym} 1020 3040 0 0 {name=l78 lab=vss}
+C {lab_pin.sym} 1020 3040 0 0 {name=l78 lab=rext}
 T {a quarter of 180.48 um} 1060 3020 0 0 0.25 0.25 {layer=8}
 T {test legs} 1440 -90 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MNTL W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X

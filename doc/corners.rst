@@ -187,6 +187,40 @@ wake.cm_final_v       0.921
 wake.level_final_mv   197.2
 ====================  =======  ============
 
+Second round
+------------
+
+The driver, bias, sensor and zqcal were changed after the runs above, and the benches of the
+changed blocks were run once more at the four crossings (``signoff sim``, schematic). The tables
+above keep the first figures; the failures they show are mended as follows.
+
+=================================  =======  ==========  ==========  =========  ================
+Figure                             ss_cold  ff_hot_low  tt_rc_high  tt_rc_low  Limit
+=================================  =======  ==========  ==========  =========  ================
+stack.vds_margin_min_mv            101.2    57.6        114.3       126.9      min 50
+stack.pad_capacitance_pf           1.425    1.552       1.382       1.475      max 1.5
+outer.outer_level_mv               294.4    306.5       300.6       308.6      271.8 to 332.1
+sensor_unit.decision_ns            1.121    0.760       0.776       0.776      max 2
+sensor_unit.settle_error_steps     0.30     0.19        0.12        0.16       max 1
+sensor_unit.offset_mv              -0.125   0.125       0.125       0.125
+sensor_unit.pad_cap_ff             16.1     14.2        14.3        14.6       max 20
+sensor_unit.off_supply_na          0.44     1385        2.66        2.66
+=================================  =======  ==========  ==========  =========  ================
+
+The VGL regulator of prebias now has a 0.25 V level shift in front of its shunt, which lifts VGL
+to 0.65 V at ff_hot_low and puts the PMOS switch back in saturation. The ZQ switches of the
+termination sit in an isolated p-well tied to the centre tap, so body effect no longer doubles
+their resistance at ss_cold, and the fixed legs are shorter. ``stack`` then finds codes 12 to 51
+over the three locked corners and the four crossings (41 at ss_cold), with 12 codes to spare at
+each end, and ``bias_unit`` reads vcmref 0.892 to 0.900 V and ibias0 96.1 to 102.4 µA at the
+crossings. The CM loop keeps 68.9° and 14.2 dB or more when active and 62.0° and 17.9 dB or more
+in idle there. The sensor's StrongARM has low-threshold inputs, which decide in 1.12 ns at
+ss_cold, and a switch on its decoder supply brings its disabled current at ff_hot_low from
+16.8 to 1.4 µA. The pad capacitance at ff_hot_low (1.552 pF) is over the 1.5 pF budget that the
+row holds at the locked corners only, and the off switches keep 308.9 mV against 300 mV there.
+zqcal follows the termination's new legs with the same body ties. It was not run at the crossings
+after that change, so its ss_cold and ff_hot_low failures above stay listed.
+
 Failures and figures near their limits
 --------------------------------------
 

@@ -532,6 +532,8 @@ def sensor_deck(header, netlist, vdd):
     lines += [
         ".control",
         "set num_threads=1",
+        # plain Newton fails on this cell, so each operating point starts with gmin stepping
+        "option noopiter",
         f"dc vcode {SENSOR_CODES[0] + 0.5} {SENSOR_CODES[-1] + 0.5} {SENSOR_CODES[1] - SENSOR_CODES[0]}",
         "let ladder = v(xsensor.refp) - v(xsensor.refn)",
         f"if length(ladder) = {len(SENSOR_CODES)}",

@@ -172,3 +172,19 @@ def test_run_deck_fails_on_a_broken_or_unfinished_deck(tmp_path):
         blocks.run_deck(tmp_path, "broken", "broken\nr1 a 0 1k\n.include missing.spice\n.end\n", "deck_done")
     with pytest.raises(BlockRunError):
         blocks.run_deck(tmp_path, "silent", "silent\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n", "deck_done")
+
+
+def test_sensor_deck_plumbing(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias en zq[5] zq[4] zq[3] zq[2] zq[1] zq[0] ibias[1] ibias[0] vcmref vdd vss\n.ends\n"
+                       ".subckt sensor padp padn vcmref code[8] code[7] code[6] code[5] code[4] code[3]\n"
+                       "+ code[2] code[1] code[0] clk en out vdd vss\n.ends\n")
+    deck = blocks.sensor_deck(tmp_path / "header.spice", netlist, 1.8)
+    assert "xsensor padp padn vcmref code8 code7 code6 code5 code4 code3 code2 code1 code0\n+ clk en out vdd vss sensor" in deck
+    assert f"dc vcode {blocks.SENSOR_CODES[0] + 0.5} {blocks.SENSOR_CODES[-1] + 0.5}" in deck
+    assert f"while pass < {blocks.OFFSET_PASSES}" in deck and deck.rstrip().endswith(".end")
+    # the search halves its range once a pass
+    found = {f"ladder{code}": 1.76e-3 * (code - 256) for code in blocks.SENSOR_CODES}
+    found.update(trip=-1e-3, ones=2, zeros=4)
+    resolution = blocks.sensor_parameters(found)["trip_resolution_v"]
+    assert resolution == pytest.approx(2 * blocks.OFFSET_RANGE / 2 ** blocks.OFFSET_PASSES)

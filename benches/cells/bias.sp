@@ -25,7 +25,8 @@ x1 en zq5 zq4 zq3 zq2 zq1 zq0 ibias1 ibias0 vcmref vdd vss bias
 
 * ibias0 into a copy of the tail reference input of drv
 Vsense0 drv_input ibias0 0
-XMPR1 pref pbias vload vload sky130_fd_pr__pfet_01v8 W=74.6 L=0.5 nf=8 mult=1 m=1
+XMPRE pref_top vss vload vload sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=8 mult=1 m=1
+XMPR1 pref pbias pref_top vload sky130_fd_pr__pfet_01v8 W=74.6 L=0.5 nf=8 mult=1 m=1
 XMPR2 pbias drv_input pref vload sky130_fd_pr__pfet_01v8 W=149.2 L=0.5 nf=16 mult=1 m=1
 XRREF drv_input pbias vss sky130_fd_pr__res_high_po_1p41 L=9.63 mult=1 m=1
 
@@ -35,25 +36,26 @@ XMPD prebias_input prebias_input vload vload sky130_fd_pr__pfet_01v8 W=16 L=1 nf
 
 * One termination half copied from drv, for the ZQ search. Its centre tap follows vcmref
 * through a bench buffer, and 3 mA (the outer-level current of one half) runs through it.
-* The kit's resistor ignores m, so every unit is its own instance.
+* The kit's resistor ignores m, so every unit is its own instance, and the switches sit in
+* drv's isolated p-well on the centre tap.
 Ect tct 0 vcmref 0 1
 Itest tct tpad 3m
-XRT0 tct tpad vss sky130_fd_pr__res_high_po_5p73 L=3.84 mult=1 m=1
-XRT1 tct tpad vss sky130_fd_pr__res_high_po_5p73 L=3.84 mult=1 m=1
-XRT2 tct tpad vss sky130_fd_pr__res_high_po_5p73 L=3.84 mult=1 m=1
-XRT3 tct tpad vss sky130_fd_pr__res_high_po_5p73 L=3.84 mult=1 m=1
+XRT0 tct tpad vss sky130_fd_pr__res_high_po_5p73 L=3.6 mult=1 m=1
+XRT1 tct tpad vss sky130_fd_pr__res_high_po_5p73 L=3.6 mult=1 m=1
+XRT2 tct tpad vss sky130_fd_pr__res_high_po_5p73 L=3.6 mult=1 m=1
+XRT3 tct tpad vss sky130_fd_pr__res_high_po_5p73 L=3.6 mult=1 m=1
 XRZ0 tz0 tpad vss sky130_fd_pr__res_high_po_0p35 L=3.773 mult=1 m=1
-XMZ0 tz0 zq0 tct vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.64 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XMZ0 tz0 zq0 tct tct sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.64 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XRZ1_0 tz1 tpad vss sky130_fd_pr__res_high_po_0p35 L=3.773 mult=1 m=1
 XRZ1_1 tz1 tpad vss sky130_fd_pr__res_high_po_0p35 L=3.773 mult=1 m=1
-XMZ1 tz1 zq1 tct vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=11.28 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XMZ1 tz1 zq1 tct tct sky130_fd_pr__nfet_01v8_lvt L=0.15 W=11.28 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XRZ2_0 tz2 tpad vss sky130_fd_pr__res_high_po_0p35 L=3.773 mult=1 m=1
 XRZ2_1 tz2 tpad vss sky130_fd_pr__res_high_po_0p35 L=3.773 mult=1 m=1
 XRZ2_2 tz2 tpad vss sky130_fd_pr__res_high_po_0p35 L=3.773 mult=1 m=1
 XRZ2_3 tz2 tpad vss sky130_fd_pr__res_high_po_0p35 L=3.773 mult=1 m=1
-XMZ2 tz2 zq2 tct vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=22.56 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XMZ2 tz2 zq2 tct tct sky130_fd_pr__nfet_01v8_lvt L=0.15 W=22.56 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XRZ3_0 tz3 tpad vss sky130_fd_pr__res_high_po_0p35 L=3.773 mult=1 m=1
 XRZ3_1 tz3 tpad vss sky130_fd_pr__res_high_po_0p35 L=3.773 mult=1 m=1
@@ -63,7 +65,7 @@ XRZ3_4 tz3 tpad vss sky130_fd_pr__res_high_po_0p35 L=3.773 mult=1 m=1
 XRZ3_5 tz3 tpad vss sky130_fd_pr__res_high_po_0p35 L=3.773 mult=1 m=1
 XRZ3_6 tz3 tpad vss sky130_fd_pr__res_high_po_0p35 L=3.773 mult=1 m=1
 XRZ3_7 tz3 tpad vss sky130_fd_pr__res_high_po_0p35 L=3.773 mult=1 m=1
-XMZ3 tz3 zq3 tct vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=45.12 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XMZ3 tz3 zq3 tct tct sky130_fd_pr__nfet_01v8_lvt L=0.15 W=45.12 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XRZ4_0 tz4 tpad vss sky130_fd_pr__res_high_po_0p35 L=3.773 mult=1 m=1
 XRZ4_1 tz4 tpad vss sky130_fd_pr__res_high_po_0p35 L=3.773 mult=1 m=1
@@ -81,7 +83,7 @@ XRZ4_12 tz4 tpad vss sky130_fd_pr__res_high_po_0p35 L=3.773 mult=1 m=1
 XRZ4_13 tz4 tpad vss sky130_fd_pr__res_high_po_0p35 L=3.773 mult=1 m=1
 XRZ4_14 tz4 tpad vss sky130_fd_pr__res_high_po_0p35 L=3.773 mult=1 m=1
 XRZ4_15 tz4 tpad vss sky130_fd_pr__res_high_po_0p35 L=3.773 mult=1 m=1
-XMZ4 tz4 zq4 tct vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=90.24 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XMZ4 tz4 zq4 tct tct sky130_fd_pr__nfet_01v8_lvt L=0.15 W=90.24 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XRZ5_0 tz5 tpad vss sky130_fd_pr__res_high_po_0p35 L=3.773 mult=1 m=1
 XRZ5_1 tz5 tpad vss sky130_fd_pr__res_high_po_0p35 L=3.773 mult=1 m=1
@@ -115,7 +117,7 @@ XRZ5_28 tz5 tpad vss sky130_fd_pr__res_high_po_0p35 L=3.773 mult=1 m=1
 XRZ5_29 tz5 tpad vss sky130_fd_pr__res_high_po_0p35 L=3.773 mult=1 m=1
 XRZ5_30 tz5 tpad vss sky130_fd_pr__res_high_po_0p35 L=3.773 mult=1 m=1
 XRZ5_31 tz5 tpad vss sky130_fd_pr__res_high_po_0p35 L=3.773 mult=1 m=1
-XMZ5 tz5 zq5 tct vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=180.48 nf=32 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XMZ5 tz5 zq5 tct tct sky130_fd_pr__nfet_01v8_lvt L=0.15 W=180.48 nf=32 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 .control
@@ -196,6 +198,10 @@ echo "ibias0_off_ua = $&off_ua"
 echo "supply_off_ua = $&supply_ua"
 destroy all
 alter ven dc = supply
+
+* Gear integration for both transients: the trapezoidal rule rings from point to point on
+* ibias0 by up to 1%, which the 1% settling reading takes for a late settling
+option method=gear
 
 * Start-up on a 20 us supply ramp from zero with en tied to the supply. The time is taken
 * from the start of the ramp to the first sample after the last one of ibias0 outside 1%

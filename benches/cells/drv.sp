@@ -120,6 +120,7 @@ let supply = @vdd[dc]
 let level = vector(4) * 0 - 1
 let common = vector(4) * 0 - 1
 let current = vector(4) * 0 - 1
+let reference = vector(4) * 0 - 1
 foreach index 0 1 2 3
   let msb = floor($index / 2)
   let lsb = $index - 2 * msb
@@ -135,6 +136,7 @@ foreach index 0 1 2 3
   let level[$index] = v(padp) - v(padn)
   let common[$index] = (v(padp) + v(padn)) / 2
   let current[$index] = -i(vdrv)
+  let reference[$index] = v(vcmref)
   destroy $curplot
 end
 
@@ -170,6 +172,12 @@ if $?readings_ok & $?levels_ok
   echo "cm_p3_v = $&value"
   let value = vecmax(current) * 1000
   echo "supply_ma = $&value"
+  let value = reference[3]
+  echo "vcmref_v = $&value"
+  let value = (common[3] - reference[3]) * 1000
+  echo "cm_p3_offset_mv = $&value"
+  let value = (common[0] - reference[0]) * 1000
+  echo "cm_m3_offset_mv = $&value"
 end
 
 * termination at 1 kHz: the driver's own differential resistance in parallel with the receiver,

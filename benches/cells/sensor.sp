@@ -70,6 +70,22 @@ option noopiter
 setplot const
 let step = 0
 
+* taps of each code: refp takes t[8 c + 4 code[2] + code[0] + 2] and refn
+* t[258 - 8 c - 8 code[3] - 2 code[1]], with c = code[8:4]
+let uppers = vector(512)
+let lowers = vector(512)
+let code = 0
+while code < 512
+  let coarse = floor(code / 16)
+  let bit0 = code - 2 * floor(code / 2)
+  let bit1 = floor(code / 2) - 2 * floor(code / 4)
+  let bit2 = floor(code / 4) - 2 * floor(code / 8)
+  let bit3 = floor(code / 8) - 2 * coarse
+  let uppers[code] = 8 * coarse + 4 * bit2 + bit0 + 2
+  let lowers[code] = 258 - 8 * coarse - 8 * bit3 - 2 * bit1
+  let code = code + 1
+end
+
 * supply current in reset, with the ladder on
 op
 let supply = v(vdd)
@@ -78,18 +94,19 @@ set supply = "$&supply"
 set supply_ua = "$&current"
 echo "supply_ua = $supply_ua"
 
-* ladder: every tap from one operating point, differences t[code] - t[512 - code]
-let taps = vector(513)
+* ladder: every tap from one operating point
+let taps = vector(259)
 let tap = 0
-while tap < 513
+while tap < 259
   let taps[tap] = v("x1.t[$&tap]")
   let tap = tap + 1
 end
 let ladder = vector(512)
 let code = 0
 while code < 512
-  let mirror = 512 - code
-  let ladder[code] = taps[code] - taps[mirror]
+  let upper = uppers[code]
+  let lower = lowers[code]
+  let ladder[code] = taps[upper] - taps[lower]
   let code = code + 1
 end
 let average = (ladder[511] - ladder[0]) / 511
@@ -99,7 +116,7 @@ let dnl_max = vecmax(dnl)
 let step_mv = average * 1000
 let low_mv = ladder[0] * 1000
 let high_mv = ladder[511] * 1000
-let centre_mv = (taps[256] - v(vcmref)) * 1000
+let centre_mv = (taps[129] - v(vcmref)) * 1000
 set average = "$&average"
 let end_low = ladder[0]
 let end_high = ladder[511]
@@ -129,12 +146,13 @@ let check = 0
 while check < length(checks)
   let code = checks[check]
   let value = code + 0.5
-  let mirror = 512 - code
-  set code = "$&code"
-  set mirror = "$&mirror"
+  let upper = uppers[code]
+  let lower = lowers[code]
+  set upper = "$&upper"
+  set lower = "$&lower"
   alter vcode dc = $&value
   op
-  let error = abs(v(x1.refp) - v(x1.refn) - v("x1.t[$code]") + v("x1.t[$mirror]"))
+  let error = abs(v(x1.refp) - v(x1.refn) - v("x1.t[$upper]") + v("x1.t[$lower]"))
   set error = "$&error"
   setplot const
   if $error > decode_error
@@ -155,15 +173,16 @@ while jump < 4
   let start = starts[jump]
   let finish = ends[jump]
   let target = finish - 0.5
-  let mirror = 512 - target
+  let upper = uppers[target]
+  let lower = lowers[target]
   set start = "$&start"
   set finish = "$&finish"
-  set target = "$&target"
-  set mirror = "$&mirror"
+  set upper = "$&upper"
+  set lower = "$&lower"
   alter @vcode[pwl] = [ 0 $start 3.3n $start 3.35n $finish ]
   tran 50p 10.95n
   let differential = v(x1.refp) - v(x1.refn)
-  let final = v("x1.t[$target]") - v("x1.t[$mirror]")
+  let final = v("x1.t[$upper]") - v("x1.t[$lower]")
   let error = abs(differential[length(differential) - 1] - final[0])
   set error = "$&error"
   setplot const

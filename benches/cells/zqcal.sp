@@ -43,22 +43,22 @@ Cout out 0 10f
 * the pad 10 mV above it
 Vct tct 0 0.9
 Vtp tp 0 0.91
-XTF0 tct tp vss sky130_fd_pr__res_high_po_5p73 L=3.84 mult=1
-XTF1 tct tp vss sky130_fd_pr__res_high_po_5p73 L=3.84 mult=1
-XTF2 tct tp vss sky130_fd_pr__res_high_po_5p73 L=3.84 mult=1
-XTF3 tct tp vss sky130_fd_pr__res_high_po_5p73 L=3.84 mult=1
+XTF0 tct tp vss sky130_fd_pr__res_high_po_5p73 L=3.6 mult=1
+XTF1 tct tp vss sky130_fd_pr__res_high_po_5p73 L=3.6 mult=1
+XTF2 tct tp vss sky130_fd_pr__res_high_po_5p73 L=3.6 mult=1
+XTF3 tct tp vss sky130_fd_pr__res_high_po_5p73 L=3.6 mult=1
 XTR0 tz0 tp vss units1
 XTR1 tz1 tp vss units2
 XTR2 tz2 tp vss units4
 XTR3 tz3 tp vss units8
 XTR4 tz4 tp vss units16
 XTR5 tz5 tp vss units32
-XTM0 tz0 zq0 tct vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.64 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XTM1 tz1 zq1 tct vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=11.28 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XTM2 tz2 zq2 tct vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=22.56 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XTM3 tz3 zq3 tct vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=45.12 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XTM4 tz4 zq4 tct vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=90.24 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XTM5 tz5 zq5 tct vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=180.48 nf=32 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XTM0 tz0 zq0 tct tct sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.64 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XTM1 tz1 zq1 tct tct sky130_fd_pr__nfet_01v8_lvt L=0.15 W=11.28 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XTM2 tz2 zq2 tct tct sky130_fd_pr__nfet_01v8_lvt L=0.15 W=22.56 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XTM3 tz3 zq3 tct tct sky130_fd_pr__nfet_01v8_lvt L=0.15 W=45.12 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XTM4 tz4 zq4 tct tct sky130_fd_pr__nfet_01v8_lvt L=0.15 W=90.24 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XTM5 tz5 zq5 tct tct sky130_fd_pr__nfet_01v8_lvt L=0.15 W=180.48 nf=32 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * known answer for the termination reading: 50 ohm between the same two levels
 Vknowntap known_tap 0 0.9

@@ -78,11 +78,29 @@ resistors and capacitors, the fast one 1.89 V and -40 °C with low ones.
 
 The `logic` bench and the `model` bench's timing margin are in the table below it.
 
-The lane at tt and ff was not read in that run. The slice then still carried the level sensor,
-which doubled the lane's run time, and both ran past the bench's 60-minute limit. The sensor has
-since left the slice (see `doc/failures.rst`), and the lane without it was checked only by a 1 ns
-run of its deck. The tt figures in brackets come from one earlier lane run at tt with trained codes
-(zq 33, trim 32, post 10), before the sensor and the final bias cell were in the slice.
+The lane at tt and ff was not read in that run, because the slice then still carried the level
+sensor and both runs passed the bench's 60-minute limit. The tt figures in brackets come from an
+earlier lane run.
+
+Since that run the driver, bias, sensor and zqcal were changed, and the lane, levels, model and
+logic benches were made faster. The figures below come from single-bench `signoff sim` runs of the
+schematic, not from a whole CI run, and each names its bench.
+
+| Figure | Limit | tt | ss | ff | Source | Bench |
+|---|---|---|---|---|---|---|
+| bit errors / smallest sub-eye / width / model error / energy, before the changed cells | 0 / 40 mV / 0.35 UI / 20% / 10 pJ | 0 / 97.3 mV / 0.478 UI / 9.3% / 9.18 pJ | 0 / 89.9 mV / 0.486 UI / 13.3% / 8.40 pJ | 0 / 98.3 mV / 0.462 UI / 13.0% / 10.05 pJ | schematic | `lane` |
+| pad common mode, 8 mismatch samples at tt | 0.84 to 0.96 V | 0.8863 to 0.9183 V | | | schematic | `levels` |
+| level ratio after trim, 8 mismatch samples at tt | 0.95 at least | 0.9963 to 0.9994 | | | schematic | `levels` |
+| capacitance of one pad at 1 GHz | 1.5 pF | 1.425 pF | 1.472 pF | 1.444 pF | schematic | `stack` |
+| Vds - Vdsat of the output stack, least | 50 mV | 120.0 mV | 54.8 mV | 180.8 mV | schematic | `stack` |
+| CM loop phase / gain margin, active | 60° / 10 dB | 70.3° / 16.4 dB | 70.7° / 19.7 dB | 70.0° / 13.4 dB | schematic | `cmloop` |
+| static outer level, post code 0 | 271.8 to 332.1 mV | 304.7 mV | 297.5 mV | 312.1 mV | schematic | `outer` |
+| sensor offset, 8 mismatch samples | ±20 mV | -15.6 to +6.1 mV | | | schematic | `sensor_unit` |
+| zqcal calibration error without mismatch / 8 samples at tt | ±1 step | +0.17 / -0.15 to +1.01 (not met) | -0.70 | +0.07 | schematic | `zqcal` |
+
+The lane figures in that table were read before the driver, bias, sensor and zqcal changes, with
+the faster lane deck of `doc/failures.rst` (KLU from a nodeset of the default solver's operating
+point, within 0.25% of the default solver at every corner).
 
 | Figure | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -107,10 +125,9 @@ a sensor ladder step of 1.674 to 1.849 mV with offsets of -20.1 to +9.6 mV over 
 Crossed corners (ss at -40 °C, ff at 125 °C and 1.71 V, tt with passives high and low) were run
 once outside CI and are in `doc/corners.rst`.
 
-The open rows, with their figures and reasons, are in `signoff/pending`: the common mode over
-mismatch (one sample of eight at 0.966 V), the pad capacitance against its 1.5 pF budget, the
-sensor's offset spread and ladder settling at ss, and zqcal's calibration error over mismatch,
-besides the parts not built yet (IBIS-AMI model, drv layout, the logic's OpenROAD flow).
+The open rows, with their figures and reasons, are in `signoff/pending`: zqcal's calibration error
+over mismatch (one sample of eight at 1.01 steps), besides the parts not built yet (IBIS-AMI
+model, drv layout, the logic's OpenROAD flow).
 
 ![Eye at the receiver at ss, clean-clone run of the lane](doc/eye_ss.png)
 
