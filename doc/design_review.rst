@@ -28,9 +28,10 @@ First review
      - prebias sets VGL and VGH from replicas of both switches at their tail-node voltages, so the
        on switch keeps about 0.25 V of overdrive and the off switch stays 0.3 V below threshold.
      - ``stack`` (rows ``stack_vds_margin``, ``stack_off_margin``, ``stack_pad_capacitance``)
-       at tt, ss and ff with the code trimmed to 50 ohm in the deck: Vds margin 112.6, 54.2 and
-       170.5 mV, off switches 455 mV or more below threshold. The pad reads 1.57 to 1.70 pF
-       against the 1.5 pF budget, which stays open. ``return_loss`` in ``levels``.
+       at tt, ss and ff with the code trimmed to 50 ohm in the deck: Vds margin 120.0, 54.8 and
+       180.8 mV, off switches 448 mV or more below threshold, and the pad 1.425 to 1.472 pF
+       against the 1.5 pF budget, with the P enable switches on the supply side of the tails
+       (single ``signoff sim`` runs of ``stack``). ``return_loss`` in ``levels``.
    * - R2
      - A current-mode pre-driver gives 250 to 600 ps gate edges and closes the sub-eye width
        below 0.35 UI at ss.
