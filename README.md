@@ -88,7 +88,7 @@ schematic, not from a whole CI run, and each names its bench.
 
 | Figure | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| bit errors / smallest sub-eye / width / model error / energy, before the changed cells | 0 / 40 mV / 0.35 UI / 20% / 10 pJ | 0 / 97.3 mV / 0.478 UI / 9.3% / 9.18 pJ | 0 / 89.9 mV / 0.486 UI / 13.3% / 8.40 pJ | 0 / 98.3 mV / 0.462 UI / 13.0% / 10.05 pJ | schematic | `lane` |
+| bit errors / smallest sub-eye / width / model error / energy | 0 / 40 mV / 0.35 UI / 20% / 10 pJ (stretch) | 0 / 97.25 mV / 0.513 UI / 8.5% / 9.23 pJ | 0 / 91.18 mV / 0.520 UI / 12.3% / 8.48 pJ | 0 / 100.68 mV / 0.507 UI / 8.2% / 10.13 pJ | schematic and model | `lane` |
 | pad common mode, 8 mismatch samples at tt | 0.84 to 0.96 V | 0.8863 to 0.9183 V | | | schematic | `levels` |
 | level ratio after trim, 8 mismatch samples at tt | 0.95 at least | 0.9963 to 0.9994 | | | schematic | `levels` |
 | capacitance of one pad at 1 GHz | 1.5 pF | 1.425 pF | 1.472 pF | 1.444 pF | schematic | `stack` |
@@ -98,9 +98,10 @@ schematic, not from a whole CI run, and each names its bench.
 | sensor offset, 8 mismatch samples | ±20 mV | -15.6 to +6.1 mV | | | schematic | `sensor_unit` |
 | zqcal calibration error without mismatch / 8 samples at tt | ±1 step | +0.17 / -0.15 to +1.01 (not met) | -0.70 | +0.07 | schematic | `zqcal` |
 
-The lane figures in that table were read before the driver, bias, sensor and zqcal changes, with
-the faster lane deck of `doc/failures.rst` (KLU from a nodeset of the default solver's operating
-point, within 0.25% of the default solver at every corner).
+The lane figures in that table come from the lane bench of a whole `.ci/run` on a clean clone of
+this commit that was stopped before its verdict. The lane deck runs KLU from a nodeset of the
+default solver's operating point, within 0.25% of the default solver at every corner
+(`doc/failures.rst`).
 
 | Figure | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
