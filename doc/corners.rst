@@ -218,8 +218,25 @@ in idle there. The sensor's StrongARM has low-threshold inputs, which decide in 
 ss_cold, and a switch on its decoder supply brings its disabled current at ff_hot_low from
 16.8 to 1.4 µA. The pad capacitance at ff_hot_low (1.552 pF) is over the 1.5 pF budget that the
 row holds at the locked corners only, and the off switches keep 308.9 mV against 300 mV there.
-zqcal follows the termination's new legs with the same body ties. It was not run at the crossings
-after that change, so its ss_cold and ff_hot_low failures above stay listed.
+zqcal follows the termination's new legs with the same body ties. Run again at ss_cold and
+ff_hot_low on the final cells, it finds its boundary at both:
+
+============================  =======  ==========  =======================
+Figure                        ss_cold  ff_hot_low  Limit
+============================  =======  ==========  =======================
+zqcal.code_boundary           41       20
+zqcal.tracking_error_pct      -0.17    -0.16       -2 to 2
+zqcal.calibrated_error_pct    -0.21    -0.43
+zqcal.offset_steps            -0.53    -0.24       -1 to 1 (tt, 8 samples)
+zqcal.out_delay_ns            1.070    0.826       max 2
+zqcal.test_lo_margin_pct      48.4     50.2        min 30
+zqcal.test_hi_margin_pct      97.4     103.5       min 30
+zqcal.supply_disabled_ua      0.08     77.08       max 5
+============================  =======  ==========  =======================
+
+The 800 µm standard-threshold header still leaks 77 µA at ff_hot_low with the cell disabled, which
+stays listed. A 400 µm high-threshold header cut it to 1.2 µA but moved the calibration at ss by
+2.76 steps (``doc/failures.rst``), so it was not kept.
 
 Failures and figures near their limits
 --------------------------------------
@@ -256,7 +273,9 @@ ZQ calibration finds no boundary at ss_cold
    resistance depends on Vds most where their overdrive is least, at ss, -40 °C and 1.71 V. The
    termination itself has hardly any range left there either. ``stack`` finds code 63 at
    50.07 ohm with 1 mA and ``bias_unit`` code 63 at 54.36 ohm with 3 mA, so the code range of
-   about ±30% does not cover the resistor's high corner at -40 °C with the slow switch.
+   about ±30% does not cover the resistor's high corner at -40 °C with the slow switch. With the
+   switches' bodies on the centre tap and shorter fixed legs, the second round finds the boundary
+   at code 41 there.
 
 Outer level at its lower limit at ss_cold
    ``outer.outer_level_mv`` reads 272.93 mV, 1.1 mV above the 271.8 mV row (-9.6% of the

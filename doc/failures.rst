@@ -34,6 +34,20 @@ Lane run time with the calibration cells
    (eye width) and under 0.01% (energy) at tt, ss and ff, inside the 2% allowed, and the
    transient took 461, 394 and 550 CPU seconds plus 20 to 36 for the operating point.
 
+DC sweeps of the slice fell back to gmin stepping at every point
+   The characterisation DC deck took 160 CPU seconds for its 37 cases, about a thousand Newton
+   iterations a case, and CI ran it 23 times. A ``dc`` sweep of a dummy source that changes
+   nothing still started dynamic gmin stepping at every point, while an ``op`` started from a
+   ``.nodeset`` of its own solution converged in 7 iterations, so the slice is not the cause.
+   Options did not help (itl2 up to 1000, abstol, reltol, vntol, gmin, rshunt, KLU). The sweep
+   now holds each case for 50 us in one backward-Euler transient (``method=gear maxord=1``,
+   ``trtol=50``) and reads it at the end of its hold, where the capacitors carry no current.
+   At tt the 37 cases agree with the DC sweep to 10 nA and 1 uV and the deck takes 26 CPU
+   seconds. Each reading is also taken at 80% of its hold and the run gives no figures if one
+   moved by more than 10 nA, 1 uV across the pads or 0.1 mV on a pad. Decks with the line
+   attached keep the DC sweep, because the line's fitted poles hold a transient to picosecond
+   steps. Second-order Gear was tried first and left a 14 uV tail at 80% of a 1 us RC's hold.
+
 Channel
 -------
 

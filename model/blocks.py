@@ -38,6 +38,10 @@ TRIM_MID = 32
 ZQ_MID = 32
 POST_STEP_CODE = 15
 LOAD_OHMS = [1e-3, 100.0]
+HOLD = 50e-6               # a case of the DC sweeps; the slowest node settles in about 20 us
+SETTLED_A = 1e-8            # a thousandth of a trim step
+SETTLED_V = 1e-6
+SETTLED_CM = 1e-4
 
 
 class BlockRunError(RuntimeError):
@@ -192,13 +196,54 @@ def table_source(name, node, values, kind="V", scale=""):
     return f"B{name} {node} {kind} = {scale}pwl(v(case),\n+ " + ",\n+ ".join(rows) + ")"
 
 
-def sweep_deck(title, header, netlist, cases, loads, done, includes=(), after=()):
-    """The slice through a list of (tag, state) cases, the steps of one DC sweep.
+def staircase(count, hold):
+    """Vcase at k through hold k, moving to k + 1 in a thousandth of a hold.
 
-    Each operating point starts from the last one instead of stepping gmin from zero, which cuts
-    the run to a fraction. loads connect the pads through vsense (padp to sense) to padn, and each
-    case prints the current through vsense, the pad differential and the pad common mode. after
-    holds control lines that run once the sweep has printed.
+    Every reading time of settled_readings is a corner of the staircase, so ngspice puts a time
+    point there and the reading needs no interpolation.
+    """
+    points = []
+    for step in range(count):
+        start = step * hold if step == 0 else (step + 1e-3) * hold
+        points.append(f"{start:.6g} {step} {(step + 0.8) * hold:.6g} {step} {(step + 1) * hold:.6g} {step}")
+    rows = [" ".join(points[i:i + 2]) for i in range(0, len(points), 2)]
+    return "Vcase case 0 pwl(" + "\n+ ".join(rows) + ")"
+
+
+def settled_readings(count, probes, hold=HOLD):
+    """Control lines that run the staircase of Vcase and read every probe at the end of each hold.
+
+    probes holds (name, expression, bound). A reading is also taken a fifth of a hold earlier, and
+    the vector unsettled counts the readings that moved by more than their bound in between.
+    """
+    lines = [
+        "option method=gear maxord=1 trtol=50",
+        f"tran {hold / 4:.6g} {count * hold:.6g} 0 {hold / 4:.6g}",
+        "let unsettled = 0",
+    ]
+    for step in range(count):
+        end, early = (step + 1) * hold, (step + 0.8) * hold
+        for name, expression, bound in probes:
+            lines += [
+                f"meas tran {name}{step} find {expression} at={end:.6g}",
+                f"meas tran {name}{step}_early find {expression} at={early:.6g}",
+                f"if abs({name}{step} - {name}{step}_early) gt {bound:g}",
+                "  let unsettled = unsettled + 1",
+                "end",
+            ]
+    return lines + ["option method=trap trtol=7"]
+
+
+def sweep_deck(title, header, netlist, cases, loads, done, includes=(), after=(), settled=True):
+    """The slice through a list of (tag, state) cases, one after another in a settled transient.
+
+    A DC sweep or an op of this slice falls back to gmin stepping at every point, about a thousand
+    Newton iterations each. Held for HOLD instead, each case settles from the last one in a few
+    time steps, and its end point is the DC solution. A deck with the line attached keeps the DC
+    sweep (settled=False), because the line's fitted poles hold a transient to picosecond steps.
+    loads connect the pads through vsense (padp to sense) to padn, and each case prints the current
+    through vsense, the pad differential and the pad common mode. after holds control lines that
+    run once the cases have printed.
     """
     lines = [
         title,
@@ -208,7 +253,7 @@ def sweep_deck(title, header, netlist, cases, loads, done, includes=(), after=()
         *slice_front(Path(netlist).read_text(), code_sources=False),
         "",
         "* case index, and the code and plane sources that follow it",
-        "Vcase case 0 0",
+        staircase(len(cases), HOLD) if settled else "Vcase case 0 0",
     ]
     for name, width in (("zq", 6), ("trim", 6), ("post", 4)):
         for bit in range(width):
@@ -220,30 +265,47 @@ def sweep_deck(title, header, netlist, cases, loads, done, includes=(), after=()
                   table_source(f"{plane}n", f"{plane}n_source 0",
                                [state["vdd"] * (1 - state[plane]) for _, state in cases]),
                   f"R{plane}n {plane}n_source {plane}n {SOURCE_DATA}"]
+    probes = [("current", "i(vsense)", SETTLED_A), ("pads", "v(pads_diff)", SETTLED_V),
+              ("high", "v(padp)", SETTLED_CM), ("low", "v(padn)", SETTLED_CM)]
     lines += [
         "",
         "Vsense padp sense 0",
+        "Bpads pads_diff 0 v = v(padp) - v(padn)",
         *loads,
         "",
         ".control",
         "set num_threads=1",
-        # a sweep of one case runs it twice, since ngspice makes a single point a scalar
-        f"dc vcase 0 {max(len(cases) - 1, 1)} 1",
-        "let current = i(vsense)",
-        "let pads = v(padp) - v(padn)",
-        "let common = (v(padp) + v(padn)) / 2",
-        f"if length(current) = {max(len(cases), 2)}",
     ]
-    for index, (tag, _) in enumerate(cases):
+    if settled:
+        lines += [*settled_readings(len(cases), probes), "if unsettled = 0"]
+        for index, (tag, _) in enumerate(cases):
+            lines += [
+                f"  echo \"{tag}_i = $&current{index}\"",
+                f"  echo \"{tag}_v = $&pads{index}\"",
+                f"  let value = (high{index} + low{index}) / 2",
+                f"  echo \"{tag}_cm = $&value\"",
+            ]
+        lines += ["else", "  echo \"$&unsettled readings did not settle within their hold\"", "end"]
+    else:
+        # a sweep of one case runs it twice, since ngspice makes a single point a scalar
         lines += [
-            f"  let value = current[{index}]",
-            f"  echo \"{tag}_i = $&value\"",
-            f"  let value = pads[{index}]",
-            f"  echo \"{tag}_v = $&value\"",
-            f"  let value = common[{index}]",
-            f"  echo \"{tag}_cm = $&value\"",
+            f"dc vcase 0 {max(len(cases) - 1, 1)} 1",
+            "let current = i(vsense)",
+            "let pads = v(padp) - v(padn)",
+            "let common = (v(padp) + v(padn)) / 2",
+            f"if length(current) = {max(len(cases), 2)}",
         ]
-    lines += ["else", "  echo \"the sweep stopped early\"", "end", *after, f"echo {done}", ".endc", ".end"]
+        for index, (tag, _) in enumerate(cases):
+            lines += [
+                f"  let value = current[{index}]",
+                f"  echo \"{tag}_i = $&value\"",
+                f"  let value = pads[{index}]",
+                f"  echo \"{tag}_v = $&value\"",
+                f"  let value = common[{index}]",
+                f"  echo \"{tag}_cm = $&value\"",
+            ]
+        lines += ["else", "  echo \"the sweep stopped early\"", "end"]
+    lines += [*after, f"echo {done}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

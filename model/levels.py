@@ -47,14 +47,13 @@ def levels_deck(header, netlist, vdd, zq, trim, post):
 
     The slice comes first and in the order of the block runs' DC deck, so a mismatch sample draws
     the same devices there as here and the trim found on the model fits these transistors. The
-    sensor is left out of this sweep because with it every step needs gmin stepping and the deck
-    takes about 30 times as long. It loads the pads only through its input gates, so the port deck
+    sensor loads the pads only through its input gates, so it is left out here, and the port deck
     carries it and prints how far it moves the outer level.
     """
     readings = cases(vdd, zq, trim) + [("outer", outer_state(vdd, zq, trim, post))]
     return blocks.sweep_deck("levels: static levels at the pads with the trained codes", header, netlist,
                              readings, line_loads(), "levels_done",
-                             includes=[ROOT / "build/channel/channel.spice"])
+                             includes=[ROOT / "build/channel/channel.spice"], settled=False)
 
 
 def port_deck(header, netlist, vdd, zq, trim, post):
@@ -84,7 +83,7 @@ def port_deck(header, netlist, vdd, zq, trim, post):
     ]
     return blocks.sweep_deck("levels: outer level and return loss with the sensor on the pads", header, netlist,
                              [("sensed", outer_state(vdd, zq, trim, post))], loads, "port_done",
-                             includes=[ROOT / "build/channel/channel.spice"], after=after)
+                             includes=[ROOT / "build/channel/channel.spice"], after=after, settled=False)
 
 
 def read_port(path):

@@ -188,3 +188,33 @@ def test_sensor_deck_plumbing(tmp_path):
     found.update(trip=-1e-3, ones=2, zeros=4)
     resolution = blocks.sensor_parameters(found)["trip_resolution_v"]
     assert resolution == pytest.approx(2 * blocks.OFFSET_RANGE / 2 ** blocks.OFFSET_PASSES)
+
+
+def staircase_deck(drive, tau, probe="v(out)"):
+    """Four cases into an RC of time constant tau; out settles to drive at each case."""
+    lines = ["settled staircase", blocks.staircase(4, blocks.HOLD), f"Bdrive drive 0 v = {drive}",
+             "Rout drive out 1k", f"Cout out 0 {tau / 1e3:g}", ".control", "set num_threads=1",
+             *blocks.settled_readings(4, [("out", probe, blocks.SETTLED_V)]),
+             "if unsettled = 0", *[f"  echo \"level{case} = $&out{case}\"" for case in range(4)],
+             "else", "  echo \"unsettled = $&unsettled\"", "end", "echo deck_done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("drive, expected", [("0.05 + 0.1 * v(case)", [0.05, 0.15, 0.25, 0.35]),
+                                             ("0.4 - 0.1 * v(case)", [0.4, 0.3, 0.2, 0.1])])
+def test_settled_readings_give_each_case_its_own_level(tmp_path, drive, expected):
+    text, _ = blocks.run_deck(tmp_path, "up", staircase_deck(drive, 1e-6), "deck_done")
+    found = blocks.figures(text)
+    assert [found[f"level{case}"] for case in range(4)] == pytest.approx(expected, abs=1e-6)
+    assert "unsettled" not in found
+
+
+def test_settled_readings_refuse_a_slow_node(tmp_path):
+    text, _ = blocks.run_deck(tmp_path, "slow", staircase_deck("0.05 + 0.1 * v(case)", 20e-6), "deck_done")
+    found = blocks.figures(text)
+    assert found["unsettled"] == 3 and "level1" not in found
+
+
+def test_settled_readings_fail_on_a_missing_node(tmp_path):
+    with pytest.raises(BlockRunError):
+        blocks.run_deck(tmp_path, "missing", staircase_deck("0.1", 1e-6, probe="v(nowhere)"), "deck_done")
