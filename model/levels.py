@@ -94,7 +94,20 @@ def read_port(path):
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
-def levels(folder, header, netlist):
+def reads_port(environment):
+    """True unless the run is a mismatch sample or away from its corner's own temperature.
+
+    The return loss and the sensor's load are rows at the corners only, so the port deck, about a
+    third of a run's own simulation, is left out of the sample and temperature runs.
+    """
+    if environment.get("SIGNOFF_SEED", ""):
+        return False
+    corner = blocks.CORNERS.get(environment.get("SIGNOFF_CORNER", ""))
+    temp = environment.get("SIGNOFF_TEMP", "")
+    return corner is None or temp == "" or float(temp) == corner["temp"]
+
+
+def levels(folder, header, netlist, port=True):
     link, _ = build_link(folder)
     trained = train(link, folder / "train")
     zq, trim = trained["zq"], trained["trim"]
@@ -102,19 +115,17 @@ def levels(folder, header, netlist):
 
     vdd = blocks.header_vdd(header)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        port = pool.submit(blocks.run_deck, folder / "port", "port", port_deck(header, netlist, vdd, zq, trim, post),
-                           "port_done")
+        if port:
+            port_job = pool.submit(blocks.run_deck, folder / "port", "port",
+                                   port_deck(header, netlist, vdd, zq, trim, post), "port_done")
         text, cpu = blocks.run_deck(folder / "static", "levels", levels_deck(header, netlist, vdd, zq, trim, post),
                                     "levels_done")
-        port_text, port_cpu = port.result()
+        if port:
+            port_text, port_cpu = port_job.result()
     found = blocks.figures(text)
     trained_levels = [blocks.need(found, f"trained{level}_v") for level in range(4)]
     untrimmed_levels = [blocks.need(found, f"untrimmed{level}_v") for level in range(4)]
     common = [blocks.need(found, f"{tag}_cm") for tag, _ in cases(vdd, zq, trim)]
-    sensed = blocks.need(blocks.figures(port_text), "sensed_v") - blocks.need(found, "outer_v")
-    frequency, voltage = read_port(folder / "port" / "port.txt")
-    # Iport pulls the test current out of padp, so the port voltage is minus Z
-    loss = measure.return_loss_db(frequency, -voltage, reference=blocks.RECEIVER)
 
     print(f"zq = {zq}")
     print(f"trim = {trim}")
@@ -129,14 +140,20 @@ def levels(folder, header, netlist):
     print(f"outer_level_mv = {1e3 * trained_levels[3]:.1f}")
     print(f"vcm_min_v = {min(common):.4f}")
     print(f"vcm_max_v = {max(common):.4f}")
-    print(f"rl_min_db = {loss['min_db']:.2f}")
-    print(f"rl_worst_mhz = {loss['worst_hz'] / 1e6:.0f}")
-    print(f"pad_cap_pf = {1e12 * measure.pad_capacitance(frequency, -voltage, AC_STOP):.3f}")
-    print(f"sensor_shift_uv = {1e6 * sensed:.3g}")
-    print(f"cpu_s = {cpu + port_cpu:.0f}")
+    if port:
+        sensed = blocks.need(blocks.figures(port_text), "sensed_v") - blocks.need(found, "outer_v")
+        frequency, voltage = read_port(folder / "port" / "port.txt")
+        # Iport pulls the test current out of padp, so the port voltage is minus Z
+        loss = measure.return_loss_db(frequency, -voltage, reference=blocks.RECEIVER)
+        print(f"rl_min_db = {loss['min_db']:.2f}")
+        print(f"rl_worst_mhz = {loss['worst_hz'] / 1e6:.0f}")
+        print(f"pad_cap_pf = {1e12 * measure.pad_capacitance(frequency, -voltage, AC_STOP):.3f}")
+        print(f"sensor_shift_uv = {1e6 * sensed:.3g}")
+        cpu += port_cpu
+    print(f"cpu_s = {cpu:.0f}")
     return 0
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/levels"))
-    return levels(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    return levels(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], port=reads_port(os.environ))

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from model import measure
+from model.levels import reads_port
 
 
 def test_even_levels_give_one():
@@ -72,3 +73,16 @@ def test_pad_capacitance_is_twice_the_differential():
 def test_bad_ports_fail(frequency, impedance):
     with pytest.raises(ValueError):
         measure.return_loss_db(frequency, impedance)
+
+
+@pytest.mark.parametrize("environment, expected", [
+    ({"SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "25", "SIGNOFF_SEED": ""}, True),
+    ({"SIGNOFF_CORNER": "ss", "SIGNOFF_TEMP": "125", "SIGNOFF_SEED": ""}, True),
+    ({"SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "-40", "SIGNOFF_SEED": ""}, False),
+    ({"SIGNOFF_CORNER": "ff", "SIGNOFF_TEMP": "125", "SIGNOFF_SEED": ""}, False),
+    ({"SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "25", "SIGNOFF_SEED": "3"}, False),
+    ({"SIGNOFF_CORNER": "ss_cold", "SIGNOFF_TEMP": "-40", "SIGNOFF_SEED": ""}, True),
+    ({}, True),
+])
+def test_port_deck_runs_at_the_corners_only(environment, expected):
+    assert reads_port(environment) is expected
