@@ -20,14 +20,22 @@ Rtrim2 vss trim2 100
 Rtrim1 vss trim1 100
 Rtrim0 vss trim0 100
 
-* post code, stepped by the control loop
-Vpost3 post3_source 0 0
+* Every state of the de-emphasis table is held for one interval of the settled transient
+* below. State s = 2 k + plane runs from 0 to 31, and each source is one bit of s, so it
+* moves at the start of an interval and holds for the rest of it.
+.param hold = 50u
+.param edge = {hold / 1000}
+.csparam hold = {hold}
+.csparam edge = {edge}
+
+* post code k, bits 1 to 4 of s
+Vpost3 post3_source 0 pulse(0 {vdd} {16 * hold} {edge} {edge} {16 * hold - edge} {32 * hold})
 Rpost3 post3_source post3 100
-Vpost2 post2_source 0 0
+Vpost2 post2_source 0 pulse(0 {vdd} {8 * hold} {edge} {edge} {8 * hold - edge} {16 * hold})
 Rpost2 post2_source post2 100
-Vpost1 post1_source 0 0
+Vpost1 post1_source 0 pulse(0 {vdd} {4 * hold} {edge} {edge} {4 * hold - edge} {8 * hold})
 Rpost1 post1_source post1 100
-Vpost0 post0_source 0 0
+Vpost0 post0_source 0 pulse(0 {vdd} {2 * hold} {edge} {edge} {2 * hold - edge} {4 * hold})
 Rpost0 post0_source post0 100
 
 * main planes at the outer level (msb = lsb = 1)
@@ -40,14 +48,15 @@ Rlsb lsb_source lsb 100
 Vlsbn lsbn_source 0 0
 Rlsbn lsbn_source lsbn 100
 
-* post planes, set per state by the control loop
-Vpm pm_source 0 0
+* Post planes, bit 0 of s. At 0 they equal the main planes, whose gate nodes are the
+* inverse of the post ones, so the post segments subtract (de-emphasised). At 1 they add.
+Vpm pm_source 0 pulse(0 {vdd} {hold} {edge} {edge} {hold - edge} {2 * hold})
 Rpm pm_source pm 100
-Vpmn pmn_source 0 {vdd}
+Vpmn pmn_source 0 pulse({vdd} 0 {hold} {edge} {edge} {hold - edge} {2 * hold})
 Rpmn pmn_source pmn 100
-Vpl pl_source 0 0
+Vpl pl_source 0 pulse(0 {vdd} {hold} {edge} {edge} {hold - edge} {2 * hold})
 Rpl pl_source pl 100
-Vpln pln_source 0 {vdd}
+Vpln pln_source 0 pulse({vdd} 0 {hold} {edge} {edge} {hold - edge} {2 * hold})
 Rpln pln_source pln 100
 
 xprebias ibias1 vcmref vgl vgh en vdd vss prebias
@@ -122,43 +131,82 @@ else
   echo "known answers of level_db or largest_step failed"
 end
 
-* results stay in the const plot, and every op plot is destroyed after it is
-* read, so a failed op leaves its entry at -1 instead of an older level
+* Settled transient in place of 32 operating points: every op here falls back to gmin
+* stepping, while a transient step starts Newton from the last state. Gear with a loose
+* truncation tolerance lets the step grow to a quarter interval, so every capacitor is
+* discharged by the end of its interval and the reading there is the DC solution.
 setplot const
 let supply = @vdd[dc]
 let deemphasised = vector(16) * 0 - 1
 let boosted = vector(16) * 0 - 1
 let common = vector(16) * 0 - 1
+let read_states = vector(32) * 0 - 1
+let level_drift = vector(32) * 0 + 1
+let common_drift = vector(32) * 0 + 1
+let settle_step = hold / 4
+let settle_stop = 32 * hold
 
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let bit = floor($k / 8) * supply
-  alter vpost3 dc = $&bit
-  let bit = (floor($k / 4) - 2 * floor($k / 8)) * supply
-  alter vpost2 dc = $&bit
-  let bit = (floor($k / 2) - 2 * floor($k / 4)) * supply
-  alter vpost1 dc = $&bit
-  let bit = ($k - 2 * floor($k / 2)) * supply
-  alter vpost0 dc = $&bit
+* The line copy stays at its first level meanwhile, and its four line delays are set far
+* beyond the run. A T line taking steps much longer than its delay rings from step to step
+* and keeps the time step at nanoseconds, and its step would echo for the whole run.
+let package_delay = @t.xchannel.tpackagep[td]
+let strip_delay = @t.xchannel.tstripp[td]
+alter @t.xchannel.tpackagep[td] = 1
+alter @t.xchannel.tpackagen[td] = 1
+alter @t.xchannel.tstripp[td] = 1
+alter @t.xchannel.tstripn[td] = 1
+alter @vstep[pwl] = [ 0 0 1 0 ]
+alter @vstepn[pwl] = [ 0 $&supply 1 $&supply ]
+option method=gear maxord=2 trtol=50
+tran $&settle_step $&settle_stop 0 $&settle_step
+let difference = v(padp) - v(padn)
+let average = (v(padp) + v(padn)) / 2
+let code = (8 * v(post3) + 4 * v(post2) + 2 * v(post1) + v(post0)) / supply
+let plane = (v(pm) + v(pl) + 2 * supply - v(pmn) - v(pln)) / (4 * supply)
+let state = 2 * code + plane
 
-  * post planes equal to the main planes: the post gate nodes are the
-  * inverse of the main ones, so the post segments subtract
-  alter vpm dc = 0
-  alter vpmn dc = $&supply
-  alter vpl dc = 0
-  alter vpln dc = $&supply
-  op
-  let deemphasised[$k] = v(padp) - v(padn)
-  let common[$k] = (v(padp) + v(padn)) / 2
-  destroy $curplot
+* Each state is read just before the next one starts and again a fifth of an interval
+* earlier. The measures write to /dev/null to keep some 160 readings out of the log, and
+* one that fails still reports and leaves no vector behind, so its entry keeps the value
+* set above and the run fails.
+foreach s 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let at = hold * ($s + 1) - edge
+  let early = hold * ($s + 1) - hold / 5
+  meas tran state_$s find state at=$&at > /dev/null
+  meas tran level_$s find difference at=$&at > /dev/null
+  meas tran level_early_$s find difference at=$&early > /dev/null
+  meas tran common_$s find average at=$&at > /dev/null
+  meas tran common_early_$s find average at=$&early > /dev/null
+  let read_states[$s] = state_$s
+  let level_drift[$s] = abs(level_$s - level_early_$s)
+  let common_drift[$s] = abs(common_$s - common_early_$s)
+  let k = floor($s / 2)
+  if $s eq 2 * k
+    let deemphasised[$&k] = level_$s
+    let common[$&k] = common_$s
+  else
+    let boosted[$&k] = level_$s
+  end
+end
+destroy $curplot
+alter @t.xchannel.tpackagep[td] = package_delay
+alter @t.xchannel.tpackagen[td] = package_delay
+alter @t.xchannel.tstripp[td] = strip_delay
+alter @t.xchannel.tstripn[td] = strip_delay
+alter @vstep[pwl] = [ 0 0 1n 0 1.04n $&supply ]
+alter @vstepn[pwl] = [ 0 $&supply 1n $&supply 1.04n 0 ]
+option method=trap trtol=7
 
-  * post planes opposite: the post segments add
-  alter vpm dc = $&supply
-  alter vpmn dc = 0
-  alter vpl dc = $&supply
-  alter vpln dc = 0
-  op
-  let boosted[$k] = v(padp) - v(padn)
-  destroy $curplot
+* a state off by one, or a level still moving by 1 uV, voids the run
+let state_error = vecmax(abs(read_states - vector(32)))
+let drift_max = vecmax(level_drift)
+if vecmax(common_drift) gt drift_max
+  let drift_max = vecmax(common_drift)
+end
+if state_error lt 1e-6 & drift_max lt 1u
+  set settled
+else
+  echo "a state was misread or its levels had not settled: state off by $&state_error, $&drift_max V of drift"
 end
 
 if vecmin(deemphasised) gt 0 & vecmin(boosted) gt 0
@@ -168,7 +216,7 @@ else
   print deemphasised boosted
 end
 
-if $?readings_ok & $?levels_ok
+if $?readings_ok & $?settled & $?levels_ok
   let levels_db = level_db(boosted, deemphasised)
   let zero_db = levels_db[0]
   let max_db = levels_db[15]

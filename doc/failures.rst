@@ -48,6 +48,26 @@ DC sweeps of the slice fell back to gmin stepping at every point
    attached keep the DC sweep, because the line's fitted poles hold a transient to picosecond
    steps. Second-order Gear was tried first and left a 14 uV tail at 80% of a 1 us RC's hold.
 
+Review decks spent their time in operating points
+   deemph's 32 operating points and cmdet's 56 sweep points each ran gmin stepping, 273 and 339
+   CPU seconds for deemph at tt and ff and 242 for cmdet's two temperatures at tt. Both decks now
+   hold each state for 50 us in one settled transient (second-order Gear, ``trtol=50``) and fail
+   when a level moves by 1 uV (deemph) or the detector balance by 1 nA (cmdet) in the last fifth
+   of its hold. The figures agree with the old decks within 1e-5 dB and 1e-8 mV at tt and ff, and
+   deemph's line readings at ss within 2.5e-4 dB. deemph then takes 65 to 141 CPU seconds and
+   cmdet 25 for its two temperatures. The planted cmdet fault still reads 5.72 and 5.77 mV.
+
+deemph's settled transient held at nanosecond steps
+   The line copy's T lines, stepped far beyond their 0.12 and 7.4 ns delays, rang by volts from
+   step to step and held the first settled deemph deck near 5 ns steps, slower than the ops it
+   replaced. The deck sets the four line delays to 1 s and holds the line's step source flat
+   during the settled transient, then restores both for the 15 ns line transient.
+
+cmdet's Vhold point at the wrong offset
+   An ngspice op takes a pwl source at its time-zero value, so with the offset stepped in time the
+   op that sets Vhold would have stood at -20 mV offset. The sources now start with an interval
+   at zero offset and differential, and the deck checks that the op saw both at zero.
+
 Channel
 -------
 
