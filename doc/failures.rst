@@ -53,8 +53,8 @@ Review decks spent their time in operating points
    CPU seconds for deemph at tt and ff and 242 for cmdet's two temperatures at tt. Both decks now
    hold each state for 50 us in one settled transient (second-order Gear, ``trtol=50``) and fail
    when a level moves by 1 uV (deemph) or the detector balance by 1 nA (cmdet) in the last fifth
-   of its hold. The figures agree with the old decks within 1e-5 dB and 1e-8 mV at tt and ff, and
-   deemph's line readings at ss within 2.5e-4 dB. deemph then takes 65 to 141 CPU seconds and
+   of its hold. deemph agrees with the old deck within 1e-5 dB at tt and ff and its line readings
+   at ss within 2.5e-4 dB, and cmdet within 1e-8 mV at tt. deemph then takes 65 to 141 CPU seconds and
    cmdet 25 for its two temperatures. The planted cmdet fault still reads 5.72 and 5.77 mV.
 
 deemph's settled transient held at nanosecond steps
