@@ -45,98 +45,105 @@ largest smallest sub-eye.
 
 ## Results
 
-All figures come from transistor-level schematics of the cells (no layout is drawn yet), from the
-link model built on them, or from our channel model, as the Source column says. They were printed
-by one run of `.ci/run` on a clean clone of this repository (the `signoff run` of
-`signoff/nanpam4.toml`, bench named in the last column), except where a note says otherwise.
-ngspice devices are noiseless in transient, so a lane run shows no error rate below one in its 262
-bits; it proves only that those bits arrive. The slow corner is 1.71 V and 125 °C with high
-resistors and capacitors, the fast one 1.89 V and -40 °C with low ones.
+Every figure below was printed by one run of `.ci/run` on a clean clone of this repository at
+commit 3949899, on 8 cores: the `signoff run` of `signoff/nanpam4.toml`, bench named in the last
+column. That run took 31.8 minutes and ended SIGNOFF OPEN, with every failing item on
+`signoff/pending`. The cells are transistor-level schematics (no layout is drawn yet), the model is
+the link model built on them at the same corner, and the channel is our own model. The slow corner
+is 1.71 V and 125 °C with high resistors and capacitors, the fast one 1.89 V and -40 °C with low
+ones. A range is the spread over the row's runs at that corner (-40 and 125 °C, or 8 mismatch
+samples at tt). The eye rows hold at ss; figures in brackets were printed at the other corners and
+judge nothing. ngspice devices are noiseless in transient, so a lane run shows no error rate below
+one in its 262 bits, only that those bits arrive.
 
-| Figure | Limit | tt | ss | ff | Source | Bench |
-|---|---|---|---|---|---|---|
-| trained zq / trim / post code | | 33 / 32 / 9 | 59 / 32 / 9 | 15 / 33 / 9 | model and logic | `lane`, `levels` |
-| calibration, word clocks from reset release | 2048 at most | 1512 | 1512 | 1512 | model and logic | `lane`, `model` |
-| bit errors, 131 symbols (262 bits) of Gray-coded PRBS7 | 0 | (0) | 0 | not read | schematic | `lane` |
-| smallest sub-eye height at the receiver | 40 mV at ss | (95.4 mV) | 89.97 mV | not read | schematic | `lane` |
-| smallest sub-eye width at the receiver | 0.35 UI at ss | (0.517 UI) | 0.486 UI | not read | schematic | `lane` |
-| model's smallest sub-eye against the lane's | 20% at most | (11.6%) | 13.2% | not read | model and schematic | `lane` |
-| energy per bit (slice supply over the compared bits) | 10 pJ (stretch) | (9.03 pJ) | 8.40 pJ | not read | schematic | `lane` |
-| level-separation ratio at the pads after trim | 0.95 at least | 0.9988 | 0.9977 | 0.9955 | schematic | `levels` |
-| the same before trim (mid-scale code) | printed | 0.9988 | 0.9977 | 0.9992 | schematic | `levels` |
-| level ratio after trim, 8 mismatch samples at tt | 0.95 at least | 0.9963 to 0.9994 | | | schematic | `levels` |
-| pad common mode, all four levels, -40 and 125 °C | 0.84 to 0.96 V | 0.8898 to 0.9095 V | 0.9045 to 0.9196 V | 0.8723 to 0.8938 V | schematic | `levels` |
-| pad common mode, 8 mismatch samples at tt | 0.84 to 0.96 V | 0.843 to 0.966 V (not met) | | | schematic | `levels` |
-| differential return loss up to 1 GHz, with pads, over temperature | 10 dB at least | 14.03 dB | 11.92 dB | 12.81 dB | schematic | `levels` |
-| de-emphasis at post code 0 / 15 | ±0.1 / 6 dB | 0.00 / 8.77 dB | 0.00 / 8.76 dB | 0.00 / 8.76 dB | schematic | `deemph` |
-| largest de-emphasis step | 1 dB at most | 0.64 dB | 0.64 dB | 0.65 dB | schematic | `deemph` |
-| common mode settled within 20 mV after idle release | 150 ns at ss | | 21.8 ns | | schematic | `wake` |
-| outer level within 5% after idle release | 150 ns at ss | | 6.4 ns | | schematic | `wake` |
-| common-mode settling, 8 mismatch samples at tt | 150 ns at most | 16.9 to 110.2 ns | | | schematic | `wake` |
-| channel loss at 1 GHz (package and 42.5 in of stripline) | 7.9 to 8.1 dB | 8.006 dB | | | model in ngspice | `channel` |
-| channel pulse error against its S21 | 5% at most | 0.15% | | | model in ngspice | `channel` |
-
-The `logic` bench and the `model` bench's timing margin are in the table below it.
-
-The lane at tt and ff was not read in that run, because the slice then still carried the level
-sensor and both runs passed the bench's 60-minute limit. The tt figures in brackets come from an
-earlier lane run.
-
-Since that run the driver, bias, sensor and zqcal were changed, and the lane, levels, model and
-logic benches were made faster. The figures below come from single-bench `signoff sim` runs of the
-schematic, not from a whole CI run, and each names its bench.
-
-| Figure | Limit | tt | ss | ff | Source | Bench |
-|---|---|---|---|---|---|---|
-| bit errors / smallest sub-eye / width / model error / energy | 0 / 40 mV / 0.35 UI / 20% / 10 pJ (stretch) | 0 / 97.25 mV / 0.513 UI / 8.5% / 9.23 pJ | 0 / 91.18 mV / 0.520 UI / 12.3% / 8.48 pJ | 0 / 100.68 mV / 0.507 UI / 8.2% / 10.13 pJ | schematic and model | `lane` |
-| pad common mode, 8 mismatch samples at tt | 0.84 to 0.96 V | 0.8863 to 0.9183 V | | | schematic | `levels` |
-| level ratio after trim, 8 mismatch samples at tt | 0.95 at least | 0.9963 to 0.9994 | | | schematic | `levels` |
-| capacitance of one pad at 1 GHz | 1.5 pF | 1.425 pF | 1.472 pF | 1.444 pF | schematic | `stack` |
-| Vds - Vdsat of the output stack, least | 50 mV | 120.0 mV | 54.8 mV | 180.8 mV | schematic | `stack` |
-| CM loop phase / gain margin, active | 60° / 10 dB | 70.3° / 16.4 dB | 70.7° / 19.7 dB | 70.0° / 13.4 dB | schematic | `cmloop` |
-| static outer level, post code 0 | 271.8 to 332.1 mV | 304.7 mV | 297.5 mV | 312.1 mV | schematic | `outer` |
-| sensor offset, 8 mismatch samples | ±20 mV | -15.6 to +6.1 mV | | | schematic | `sensor_unit` |
-| zqcal calibration error without mismatch / 8 samples at tt | ±1 step | +0.17 / -0.15 to +1.01 (not met) | -0.70 | +0.07 | schematic | `zqcal` |
-
-The lane figures in that table come from the lane bench of a whole `.ci/run` on a clean clone of
-this commit that was stopped before its verdict. The lane deck runs KLU from a nodeset of the
-default solver's operating point, within 0.25% of the default solver at every corner
-(`doc/failures.rst`).
-
-| Figure | Limit | tt | ss | ff | Source | Bench |
-|---|---|---|---|---|---|---|
-| logic bench on the model at tt, ss and ff: cases run, failed; unknown outputs after reset | 6 at least, 0; 0 | 51, 0; 0 | | | logic on the model | `logic` |
-| level ratio that the model predicts at the trained codes | 0.95 at least | 0.9990 | 0.9990 | 0.9952 | model | `model` |
-| model's smallest sub-eye at the best post code (9) | | 106.4 mV | 101.9 mV | | model | `model` |
-| timing margin at 1e-12, least of the three sub-eyes | 0.2 UI (stretch) | 0.390 UI | 0.392 UI | 0.383 UI | model | `model` |
-| Vds - Vdsat of the output stack at post code 15, least | 50 mV | 112.6 mV | 54.2 mV | 170.5 mV | schematic | `stack` |
-| off switches below threshold, least | 300 mV | 579 mV | 455 mV | 616 mV | schematic | `stack` |
-| capacitance of one pad at 1 GHz | 1.5 pF (not met) | 1.574 pF | 1.589 pF | 1.699 pF | schematic | `stack` |
-| CM loop phase / gain margin, active | 60° / 10 dB | 61.5° / 13.7 dB | 62.2° / 17.8 dB | 61.0° / 10.0 dB | schematic | `cmloop` |
-| CM loop phase / gain margin, idle | 60° / 10 dB | 62.7° / 19.5 dB | 63.5° / 19.6 dB | 61.8° / 19.0 dB | schematic | `cmloop` |
-| static outer level, post code 0, into 100 ohm | 271.8 to 332.1 mV | 301.9 mV | 291.9 mV | 312.1 mV | schematic | `outer` |
-| vcmref at -40 and 125 °C | 0.88 to 0.92 V | 0.8988 to 0.9017 V | 0.8988 to 0.9013 V | 0.8987 to 0.9012 V | schematic | `bias_unit` |
+| Figure | Limit | tt | ss | ff | Unit | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| codes the logic found on the model: zq / trim / post | | 28 / 32 / 10 | 49 / 32 / 10 | 12 / 33 / 10 | | logic on the model | `lane` |
+| bit errors, 127-symbol Gray-coded PAM4 PRBS7 at 2 GBd through package and stripline | ≤ 0 | 0 |  |  |  | schematic | `lane` |
+| bit errors, 127-symbol Gray-coded PAM4 PRBS7 at 2 GBd, every corner | ≤ 0 | 0 | 0 | 0 |  | schematic | `lane` |
+| symbols compared with those sent in the lane run | ≥ 127 | 131 | 131 | 131 |  | schematic | `lane` |
+| smallest sub-eye height at the receiver termination | ≥ 40 | (97.25) | 91.18 | (100.7) | mV | schematic | `lane` |
+| smallest sub-eye width at the receiver termination | ≥ 0.35 | (0.513) | 0.52 | (0.507) | UI | schematic | `lane` |
+| link model against the transistor lane, smallest sub-eye height | ≤ 20 | 8.510 | 12.34 | 8.230 | % | model and schematic | `lane` |
+| lane supply energy per bit during PRBS | ≤ 10 (stretch) | 9.228 | 8.480 | 10.13 | pJ/bit | schematic | `lane` |
+| level-separation ratio at the driver pads on static patterns, after trim | ≥ 0.95 | 0.999 | 0.9984 | 0.9953 |  | schematic | `levels` |
+| level-separation ratio after trim over fixed-seed mismatch samples | ≥ 0.95 | 0.996 to 0.9993 |  |  |  | schematic | `levels` |
+| level-separation ratio before trim, printed | printed (stretch) | 0.999 | 0.9984 | 0.9993 |  | schematic | `levels` |
+| lowest output common mode over the static levels | ≥ 0.84 | 0.8889 to 0.9017 | 0.9057 to 0.9139 | 0.8695 to 0.8853 | V | schematic | `levels` |
+| highest output common mode over the static levels | ≤ 0.96 | 0.889 to 0.9017 | 0.9057 to 0.9141 | 0.8698 to 0.8855 | V | schematic | `levels` |
+| lowest output common mode over mismatch samples | ≥ 0.84 | 0.8841 to 0.9153 |  |  | V | schematic | `levels` |
+| highest output common mode over mismatch samples | ≤ 0.96 | 0.8845 to 0.9161 |  |  | V | schematic | `levels` |
+| smallest differential return loss up to 1 GHz with pad and ESD, after calibration | ≥ 10 | 13.92 | 13.95 | 13.86 | dB | schematic | `levels` |
+| de-emphasis at the lowest post-cursor code | ≥ -0.1 and ≤ 0.1 | 5.64e-06 | 0.0007047 | 0 | dB | schematic | `deemph` |
+| de-emphasis at the highest post-cursor code | ≥ 6 | 8.772 | 8.766 | 8.765 | dB | schematic | `deemph` |
+| largest de-emphasis step between adjacent codes | ≤ 1 | 0.6433 | 0.6382 | 0.6458 | dB | schematic | `deemph` |
+| from idle release until the common mode stays within 20 mV of final | ≤ 150 |  | 26.23 |  | ns | schematic | `wake` |
+| from idle release until the outer level stays within 5% of final | ≤ 150 |  | 7.590 |  | ns | schematic | `wake` |
+| idle release common-mode settling over fixed-seed mismatch samples, where the CM amplifier's offset acts | ≤ 150 | 22.92 to 105.5 |  |  | ns | schematic | `wake` |
+| word clocks from reset release to calibration done | ≤ 2048 | 1512 | 1512 | 1512 |  | logic on the model | `model` |
+| timing margin of the smallest sub-eye at 1e-12, an estimate with the noise and jitter that the model states | ≥ 0.2 (stretch) | 0.4202 | 0.4258 | 0.4138 | UI | model | `model` |
+| differential insertion loss of package and stripline at 1 GHz | ≥ 7.9 and ≤ 8.1 | 8.006 |  |  | dB | channel model in ngspice | `channel` |
+| ngspice pulse response against an FFT of the channel's S21, largest error as a share of the peak | ≤ 5 | 0.15 |  |  | % | channel model in ngspice | `channel` |
+| failed checks of the self-checking logic bench on the link model | ≤ 0 | 0 |  |  |  | logic on the model | `logic` |
+| tests run by the logic bench, the calibration-failure case among them | ≥ 6 | 51 |  |  |  | logic on the model | `logic` |
+| outputs unknown after reset in the Icarus reset test | ≤ 0 | 0 |  |  |  | logic on the model | `logic` |
+| smallest Vds - Vdsat of the four stack devices of each segment at k = 15 peak current | ≥ 50 | 120.0 | 54.77 | 180.8 | mV | schematic | `stack` |
+| smallest Vt - Vgs of the off switches at k = 15 peak current | ≥ 300 | 577.2 | 447.5 | 614.3 | mV | schematic | `stack` |
+| slowest 10-90% edge of the switch gate nodes with PRBS data | ≤ 100 | 54.48 | 93.89 |  | ps | schematic | `edges` |
+| CM detector reading against the pad average for 0 to 250 mV differential, largest error | ≤ 2 | 0.02965 to 0.1184 | 0.1039 to 0.1183 | 0.02741 to 0.1238 | mV | schematic | `cmdet` |
+| CM loop phase margin with the channel attached | ≥ 60 | 70.32 | 70.70 | 69.98 | deg | schematic | `cmloop` |
+| CM loop gain margin with the channel attached, at the line's half-wave peak | ≥ 10 | 16.40 | 19.66 | 13.37 | dB | schematic | `cmloop` |
+| CM loop phase margin in idle, closed through the tail replica, with the channel attached | ≥ 60 | 63.15 | 64.15 | 62.36 | deg | schematic | `cmloop` |
+| CM loop gain margin in idle, closed through the tail replica, with the channel attached | ≥ 10 | 19.75 | 19.85 | 19.66 | dB | schematic | `cmloop` |
+| capacitance looking into one pad with the pad block at 1 GHz, trimmed code, k = 15 | ≤ 1.5 | 1.425 | 1.472 | 1.444 | pF | schematic | `stack` |
+| static outer level (+3, post code 0) at the pads into 100 ohm differential and 1 pF a side, with the ZQ code found for 50 ohm and trim at mid-scale, within 10% of the 301.9 mV read at tt | ≥ 271.8 and ≤ 332.1 | 304.7 | 297.5 | 312.1 | mV | schematic | `outer` |
+| common-mode reference from the bandgap, every corner and both temperature ends | ≥ 0.88 and ≤ 0.92 | 0.8949 to 0.8996 | 0.892 to 0.9 | 0.8946 to 0.8994 | V | schematic | `bias_unit` |
+| replica against a copy of the termination half (centre tap 0.9 V) at the code where the comparator turns with the 200 ohm bench resistor | ≥ -2 and ≤ 2 | 0.2663 | -0.325 | 0.1725 | % | schematic | `zqcal` |
+| bench resistance where the comparator turns against four times the termination half, in zq steps, with comparator, replica and termination mismatch | ≥ -1 and ≤ 1 | -0.1528 to 1.010 (not met) |  |  | steps | schematic | `zqcal` |
+| bench resistance where the comparator turns against four times the termination half, in zq steps, at each corner without mismatch | ≥ -1 and ≤ 1 | 0.172 | -0.7001 | 0.07405 | steps | schematic | `zqcal` |
+| zqcal comparator input offset at its turning point, about half a zq step at tt | ≥ -2 and ≤ 2 | -0.6058 to 0.5905 |  |  | mV | schematic | `zqcal` |
+| with test_lo the replica reads this far below the termination's code-63 value | ≥ 30 | 48.80 | 50.74 | 48.41 | % | schematic | `zqcal` |
+| with test_hi the replica reads this far above the termination's code-0 value | ≥ 30 | 103.9 | 83.51 | 132.4 | % | schematic | `zqcal` |
+| with test_lo the comparator reads 0 at every code | ≥ 1 | 1 | 1 | 1 |  | schematic | `zqcal` |
+| with test_hi the comparator reads 1 at every code | ≥ 1 | 1 | 1 | 1 |  | schematic | `zqcal` |
+| clock edge to out at half supply, slowest decision | ≤ 2 | 0.8397 | 1.112 | 0.5628 | ns | schematic | `zqcal` |
+| zqcal supply current with en low, leakage only | ≤ 5 | 0.1684 | 1.485 | 0.1188 | uA | schematic | `zqcal` |
+| level ratio 3 min(s)/sum(s) that the link model predicts at the codes the logic found on it | ≥ 0.95 | 0.999 | 0.999 | 0.9953 |  | model | `model` |
+| sensor input-referred offset at code 256 over fixed-seed mismatch samples | ≥ -20 and ≤ 20 | -15.62 to 6.375 |  |  | mV | schematic | `sensor_unit` |
+| average differential ladder step, 1.76 mV within 10% | ≥ 1.584 and ≤ 1.936 | 1.759 | 1.660 | 1.860 | mV | schematic | `sensor_unit` |
+| largest deviation of one ladder step from the average over all 511 steps | ≤ 0.5 | 1.02e-06 | 0.0003545 | 8.31e-07 | step | schematic | `sensor_unit` |
+| ladder DNL over fixed-seed mismatch samples | ≤ 0.5 | 0.1619 to 0.2857 |  |  | step | schematic | `sensor_unit` |
+| top of the ladder against the +321 mV static outer level | ≥ 340 and ≤ 500 | 448.6 | 423.4 | 474.4 | mV | schematic | `sensor_unit` |
+| bottom of the ladder against the -321 mV static outer level | ≥ -500 and ≤ -340 | -450.4 | -425.1 | -476.2 | mV | schematic | `sensor_unit` |
+| refp - refn through both trees against the taps at codes setting every bit both ways | ≤ 0.5 | 0.0002681 | 0.003626 | 0.00019 | mV | schematic | `sensor_unit` |
+| ladder error at the next edge after a 128-code change 0.3 ns after an edge | ≤ 1 | 0.08936 | 0.09543 | 0.08472 | step | schematic | `sensor_unit` |
+| clock edge to out at 1 mV overdrive after a decision of the other sign | ≤ 2 | 0.7759 | 1.005 | 0.5994 | ns | schematic | `sensor_unit` |
+| largest pad disturbance from the sensor's clock edges, pads from 50 ohm | ≤ 2 | 0.0264 | 0.0147 | 0.0589 | mV | schematic | `sensor_unit` |
+| sensor load on one pad at 1 GHz, reset and decided | ≤ 20 | 14.09 | 14.78 | 13.14 | fF | schematic | `sensor_unit` |
+| sensor supply current with en low, leakage only | ≤ 1000 | 2.704 | 68.89 | 0.9322 | nA | schematic | `sensor_unit` |
+| sensor out with en low | ≤ 0.1 | 3.608e-07 | 1.077e-05 | 5.955e-08 | V | schematic | `sensor_unit` |
 
 The model's timing margin assumes 1 mV rms of noise at the receiver, 1 ps rms of random jitter and
 25 ps of deterministic jitter (the budget of each output UI), and the bench prints them with the
-figure. The planted faults had not run in the clean-clone run when these notes were written. The
-same run gave vcmref 0.8987 to 0.9017 V at -40 and 125 °C at every corner, zqcal tracking within
-0.8% at tt, ss and ff with a calibration error of up to 1.90 zq steps over 8 mismatch samples, and
-a sensor ladder step of 1.674 to 1.849 mV with offsets of -20.1 to +9.6 mV over 8 samples.
-Crossed corners (ss at -40 °C, ff at 125 °C and 1.71 V, tt with passives high and low) were run
-once outside CI and are in `doc/corners.rst`.
+figure. The three planted faults (a degeneration resistor of the CM detector, a narrow LSB tail
+and a sign slip in the level trim) were each caught in the same run.
 
-The open rows, with their figures and reasons, are in `signoff/pending`: zqcal's calibration error
-over mismatch (one sample of eight at 1.01 steps), besides the parts not built yet (IBIS-AMI
-model, drv layout, the logic's OpenROAD flow).
+Still open, with figures and reasons in `signoff/pending`: zqcal's calibration error over mismatch
+(one sample of eight at 1.01 steps), two crossed corners at ff, 125 °C and 1.71 V (pad capacitance
+1.552 pF, zqcal disabled current 77 µA), the sensor ladder centred on half the supply instead of
+vcmref, a planted CM-detector slip that cmdet does not catch, and the parts not built yet: the
+IBIS-AMI model, the drv layout and the logic's OpenROAD flow. The energy per bit at ff
+(10.13 pJ/bit) misses the 10 pJ stretch row, which gates nothing. Crossed corners (ss at -40 °C,
+ff at 125 °C and 1.71 V, tt with passives high and low) were run once outside CI and are in
+`doc/corners.rst`.
 
-![Eye at the receiver at ss, clean-clone run of the lane](doc/eye_ss.png)
+![Eye at the receiver at ss, lane bench of the clean-clone run above (schematic)](doc/eye_ss.png)
 
-![Channel loss](doc/channel_loss.png)
+![Channel loss of package and stripline, our channel model (channel bench)](doc/channel_loss.png)
 
-![Training at tt on the link model, clean-clone run of the logic bench](doc/training_tt.png)
+![Training at tt on the link model, logic bench of the clean-clone run above](doc/training_tt.png)
 
-![Bathtub of the smallest sub-eye at tt, link model, clean-clone run of the model bench](doc/bathtub_tt.png)
+![Bathtub of the smallest sub-eye at tt, model bench of the clean-clone run above](doc/bathtub_tt.png)
 
 ## Getting started
 
