@@ -265,27 +265,21 @@ def sweep_deck(title, header, netlist, cases, loads, done, includes=(), after=()
                   table_source(f"{plane}n", f"{plane}n_source 0",
                                [state["vdd"] * (1 - state[plane]) for _, state in cases]),
                   f"R{plane}n {plane}n_source {plane}n {SOURCE_DATA}"]
-    probes = [("current", "i(vsense)", SETTLED_A), ("pads", "v(pads_diff)", SETTLED_V),
-              ("high", "v(padp)", SETTLED_CM), ("low", "v(padn)", SETTLED_CM)]
     lines += [
         "",
         "Vsense padp sense 0",
-        "Bpads pads_diff 0 v = v(padp) - v(padn)",
+        *(["Bpads pads_diff 0 v = v(padp) - v(padn)"] if settled else []),
         *loads,
         "",
         ".control",
         "set num_threads=1",
     ]
     if settled:
+        probes = [("current", "i(vsense)", SETTLED_A), ("pads", "v(pads_diff)", SETTLED_V),
+                  ("high", "v(padp)", SETTLED_CM), ("low", "v(padn)", SETTLED_CM)]
         lines += [*settled_readings(len(cases), probes), "if unsettled = 0"]
-        for index, (tag, _) in enumerate(cases):
-            lines += [
-                f"  echo \"{tag}_i = $&current{index}\"",
-                f"  echo \"{tag}_v = $&pads{index}\"",
-                f"  let value = (high{index} + low{index}) / 2",
-                f"  echo \"{tag}_cm = $&value\"",
-            ]
-        lines += ["else", "  echo \"$&unsettled readings did not settle within their hold\"", "end"]
+        readings = lambda index: (f"current{index}", f"pads{index}", f"(high{index} + low{index}) / 2")
+        failed = "$&unsettled readings did not settle within their hold"
     else:
         # a sweep of one case runs it twice, since ngspice makes a single point a scalar
         lines += [
@@ -295,16 +289,12 @@ def sweep_deck(title, header, netlist, cases, loads, done, includes=(), after=()
             "let common = (v(padp) + v(padn)) / 2",
             f"if length(current) = {max(len(cases), 2)}",
         ]
-        for index, (tag, _) in enumerate(cases):
-            lines += [
-                f"  let value = current[{index}]",
-                f"  echo \"{tag}_i = $&value\"",
-                f"  let value = pads[{index}]",
-                f"  echo \"{tag}_v = $&value\"",
-                f"  let value = common[{index}]",
-                f"  echo \"{tag}_cm = $&value\"",
-            ]
-        lines += ["else", "  echo \"the sweep stopped early\"", "end"]
+        readings = lambda index: (f"current[{index}]", f"pads[{index}]", f"common[{index}]")
+        failed = "the sweep stopped early"
+    for index, (tag, _) in enumerate(cases):
+        for suffix, expression in zip(("i", "v", "cm"), readings(index)):
+            lines += [f"  let value = {expression}", f"  echo \"{tag}_{suffix} = $&value\""]
+    lines += ["else", f"  echo \"{failed}\"", "end"]
     lines += [*after, f"echo {done}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
