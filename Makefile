@@ -6,9 +6,11 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM  := xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIG  := signoff/nanpam4.toml
 
-.PHONY: all venv netlists channel rtl-check test lane signoff clean
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: netlists channel rtl-check
+.PHONY: all venv netlists channel rtl-check gds pex layout-png test lane signoff clean
+
+all: netlists channel rtl-check gds pex
 
 venv: .venv/.done
 
@@ -24,6 +26,25 @@ build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem
 	$(XSCHEM) -o build/cells -N $*.spice $< > build/cells/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { cat build/cells/$*.log; echo "xschem wrote no subcircuit $*"; exit 1; }
+
+# drv layout: Magic runs the script in build/gds, so that no .mag lands in the tree
+gds: build/gds/drv.gds
+
+build/gds/drv.gds: layout/drv.tcl
+	@mkdir -p build/gds
+	rm -f $@
+	cd build/gds && timeout 1200 $(MAGIC) ../../layout/drv.tcl < /dev/null > drv.log 2>&1 || { tail -20 drv.log; exit 1; }
+	@if grep -q '^Error' build/gds/drv.log || [ ! -s $@ ]; then grep '^Error' build/gds/drv.log; echo "Magic wrote no layout"; rm -f $@; exit 1; fi
+
+# extracted drv for the benches: signoff's extraction with each device's fingers folded back
+pex: build/pex/drv.spice
+
+build/pex/drv.spice: build/gds/drv.gds build/cells/drv.spice model/pex.py .venv/.done
+	signoff extract signoff/drv.toml drv
+	$(PYTHON) -m model.pex build/extracted/drv.spice $@ --schematic build/cells/drv.spice
+
+layout-png: build/gds/drv.gds
+	$(PYTHON_EXE) layout/render.py build/gds/drv.gds doc/layout_drv.png
 
 # Yosys reads the logic with its built-in slang front end; any warning stops the build
 rtl-check:
