@@ -36,15 +36,16 @@ build/gds/drv.gds: layout/drv.tcl
 	cd build/gds && timeout 1200 $(MAGIC) ../../layout/drv.tcl < /dev/null > drv.log 2>&1 || { tail -20 drv.log; exit 1; }
 	@if grep -q '^Error' build/gds/drv.log || [ ! -s $@ ]; then grep '^Error' build/gds/drv.log; echo "Magic wrote no layout"; rm -f $@; exit 1; fi
 
+# the layout plot in doc/ is made by hand from this target and committed
+layout-png: build/gds/drv.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py build/gds/drv.gds doc/layout_drv.png --cell drv --width 1400 --height 700
+
 # extracted drv for the benches: signoff's extraction with each device's fingers folded back
 pex: build/pex/drv.spice
 
 build/pex/drv.spice: build/gds/drv.gds build/cells/drv.spice model/pex.py .venv/.done
 	signoff extract signoff/drv.toml drv
 	$(PYTHON) -m model.pex build/extracted/drv.spice $@ --schematic build/cells/drv.spice
-
-layout-png: build/gds/drv.gds
-	$(PYTHON_EXE) layout/render.py build/gds/drv.gds doc/layout_drv.png
 
 # Yosys reads the logic with its built-in slang front end; any warning stops the build
 rtl-check:

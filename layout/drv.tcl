@@ -256,6 +256,19 @@ proc draw_term {} {
     term_rect nwell -93.4 -37.8 93.4 -36.2
     term_rect nwell -93.4 -37.8 -91.5 -25.8
     term_rect nwell 91.5 -37.8 93.4 -25.8
+
+    # Magic's full rules want the taps all round a ring this long, so the ring carries an
+    # n-tap strip on every side, joined in li to the tap on the right.
+    term_rect nsubdiff -92.9 -27.1 92.9 -26.2
+    term_rect nsubdiff -92.9 -37.4 92.9 -36.6
+    term_rect nsubdiff -92.9 -37.4 -92.0 -26.2
+    term_rect nsubdiff 92.0 -37.4 92.9 -26.2
+    term_rect li -92.8 -26.9 92.8 -26.4
+    term_rect li -92.8 -37.2 92.8 -36.8
+    term_rect li -92.7 -37.2 -92.2 -26.4
+    term_rect li 92.2 -37.2 92.7 -26.4
+    term_rect nsubdiffcont -92.6 -26.735 92.6 -26.565
+    term_rect nsubdiffcont -92.6 -37.085 92.6 -36.915
     term_rect nsubdiff 92.0 -31.0 92.9 -29.0
     term_rect li 92.2 -30.9 92.7 -28.4
     term_rect nsubdiffcont 92.365 -30.8 92.535 -30.1
@@ -571,10 +584,11 @@ proc out_tracks {x0 x1 reserved} {
     return $found
 }
 
-# kinds of spine in a leg column: 1 supply or tail, 2 leg, 3 enable gate,
-# 4 bias gate, 0 none. Wide columns leave every other track empty, because
+# kinds of spine in a leg column: 1 supply, 2 leg, 3 enable gate, 4 bias
+# gate, 5 tail, 0 none. Wide columns leave every other track empty, because
 # long tail and leg spines side by side at minimum space added about 0.3 pF
-# to the MSB tail node.
+# to the MSB tail node, and keep a tail spine 3.2 um or more from the nearest
+# leg spine.
 proc out_kinds {count} {
     if {$count < 4} {
         error "leg column too narrow for its spines"
@@ -588,7 +602,7 @@ proc out_kinds {count} {
     }
     set kinds {}
     for {set i 0} {$i < $count} {incr i} {
-        lappend kinds [lindex {1 0 2 0 3 0 1 0 2 0 4 0 1 0 2 0} [expr {$i % 16}]]
+        lappend kinds [lindex {1 0 2 0 3 0 1 0 0 0 5 0 1 0 4 0} [expr {$i % 16}]]
     }
     if {4 ni $kinds} {
         lset kinds [expr {$count - 1 - ($count % 2 == 0)}] 4
@@ -600,19 +614,181 @@ proc out_half {wf type} {
     expr {$wf / 2.0 + ($type eq "pfet" ? 0.32 : 0.275) + 0.62}
 }
 
+# Generator instance without source and drain contacts, which are drawn
+# here. The first net of order gets its m1 and m2 bar in a band at the top of
+# the fingers, the second at the bottom (mid puts a net across the middle).
+# A net in full has li and contacts along its whole stripe, less short at the
+# far end; any other net has them under its band only, so its stripes face
+# the other net's on li for a short length. Bars of a row that share a net
+# take the band position of its narrowest finger (anchor), stay inset from
+# the gate bars, and a shared gate bar reaches the contacts of the widest.
+proc out_band {name type wf length fingers xl yc stripes gates bx0 bx1 order bands {spans {}} {anchor 0} {inset 0} {reach 0} {full {}} {mid {}} {short 0}} {
+    set pitch [out_pitch $length]
+    set xc [expr {$xl + [out_width $length $fingers] / 2.0}]
+    set options [list w $wf l $length nf $fingers guard 0 viasrc 0 viadrn 0 diffcov 1]
+    set ycell $yc
+    if {[lindex $gates 0] eq ""} {
+        # without the lower gate contacts the generator's origin sits above the diffusion centre
+        lappend options botc 0
+        set ycell [expr {$yc + ($type eq "pfet" ? 0.18 : 0.155)}]
+    }
+    device $name sky130_fd_pr__${type}_01v8 [out_fmt $xc] [out_fmt $ycell] {*}$options
+    set offset [expr {$type eq "pfet" ? 0.32 : 0.275}]
+    set first [expr {$xc - $fingers * $pitch / 2.0}]
+    set contact [expr {$type eq "pfet" ? "pdc" : "ndc"}]
+
+    # gate bars
+    foreach side {-1 1} net $gates {
+        if {$net eq ""} continue
+        set contacts {}
+        for {set j 0} {$j < $fingers} {incr j} {
+            if {$length < 0.26 && $fingers > 1 && (($j % 2 == 0) != ($side < 0))} continue
+            lappend contacts [expr {$first + ($j + 0.5) * $pitch}]
+        }
+        set cx0 [lindex $contacts 0]
+        set cx1 [lindex $contacts end]
+        set gy [expr {$yc + $side * ($wf / 2.0 + $offset + 0.03)}]
+        out_rect m1 [expr {$cx0 - 0.16}] [expr {$gy - 0.145}] [expr {$cx1 + 0.16}] [expr {$gy + 0.145}]
+        out_rect via1 [expr {$cx0 - 0.13}] [expr {$gy - 0.13}] [expr {$cx1 + 0.13}] [expr {$gy + 0.13}]
+        lassign [dict get [dict merge [list $net [list $bx0 $bx1]] $spans] $net] x0 x1
+
+        # a gate bar shared with wider devices reaches up to their contacts
+        set far [expr {$yc + $side * (max($wf, $reach) / 2.0 + $offset + 0.03)}]
+        out_bar $net $x0 [expr {min($gy, $far) - 0.15}] $x1 [expr {max($gy, $far) + 0.15}]
+    }
+
+    # source and drain bands, each no taller than the finger allows; a row of
+    # devices with a bar in common anchors the bands at its narrowest finger
+    if {$anchor == 0} {
+        set anchor $wf
+    }
+    set inset [expr {max(0.0, min($inset, ($anchor - 0.4) / 2.0 - 0.34))}]
+
+    # A drain band across the middle of the fingers halves the path its
+    # current spreads through the diffusion; fingers too short for it keep
+    # the bands at the ends, contacted along their whole length.
+    set midband 0
+    if {$mid ne ""} {
+        set midband [expr {min([lindex $bands [lsearch $order $mid]], $anchor - 1.3)}]
+        if {$midband < 0.34} {
+            set mid ""
+            lappend full {*}$order
+        }
+    }
+    # The generator leaves one small contact at the centre of every stripe,
+    # so li of a band either keeps 0.17 um clear of it or runs into it.
+    foreach net $order band $bands side {1 -1} {
+        set band [expr {min($band, ($anchor - 0.4) / 2.0 - $inset)}]
+        if {$mid ne ""} {
+            set band [expr {min($band, $anchor / 2.0 - 0.06 - $inset - $midband / 2.0 - 0.25)}]
+        }
+        if {$net eq $mid} {
+            set y0 [out_fmt [expr {$yc - $midband / 2.0}]]
+            set y1 [out_fmt [expr {$yc + $midband / 2.0}]]
+            set li0 $y0
+            set li1 $y1
+        } elseif {$side > 0} {
+            set y1 [out_fmt [expr {$yc + $anchor / 2.0 - 0.06 - $inset}]]
+            set y0 [out_fmt [expr {$y1 - $band}]]
+            set li0 [expr {$y0 - $yc < 0.34 ? $yc - 0.1 : $y0}]
+            set li1 $y1
+        } else {
+            set y0 [out_fmt [expr {$yc - $anchor / 2.0 + 0.06 + $inset}]]
+            set y1 [out_fmt [expr {$y0 + $band}]]
+            set li0 $y0
+            set li1 [expr {$yc - $y1 < 0.34 ? $yc + 0.1 : $y1}]
+        }
+
+        # Contacts run along the whole stripe where its current must not
+        # spread through the diffusion, which is unsilicided. Short of the far
+        # end by a little (short) they still keep the spreading small, and two
+        # facing stripes of the two nets then overlap for less of their length.
+        set c0 [expr {max($y0 + 0.08, $side > 0 ? $yc + 0.255 : -1e6)}]
+        set c1 [expr {min($y1 - 0.08, $side < 0 ? $yc - 0.255 : 1e6)}]
+        if {$net eq $mid} {
+            set c0 [expr {$y0 + 0.08}]
+            set c1 [expr {$y1 - 0.08}]
+        } elseif {$net in $full} {
+            set li0 [expr {$yc - $wf / 2.0 + 0.06 + ($side > 0 ? $short : 0)}]
+            set li1 [expr {$yc + $wf / 2.0 - 0.06 - ($side < 0 ? $short : 0)}]
+            set c0 [expr {$li0 + 0.08}]
+            set c1 [expr {$li1 - 0.08}]
+        }
+        set i 0
+        foreach stripe $stripes {
+            if {$stripe eq $net} {
+                set x [expr {$first + $i * $pitch}]
+                out_rect li [expr {$x - 0.085}] $li0 [expr {$x + 0.085}] $li1
+                foreach {p0 p1} [list $c0 [expr {min($c1, $yc - 0.255)}] [expr {max($c0, $yc + 0.255)}] $c1] {
+                    if {$p1 - $p0 >= 0.17} {
+                        out_rect $contact [expr {$x - 0.085}] $p0 [expr {$x + 0.085}] $p1
+                    }
+                }
+                out_rect mcon [expr {$x - 0.085}] [expr {$y0 + 0.06}] [expr {$x + 0.085}] [expr {$y1 - 0.06}]
+                out_rect m1 [expr {$x - 0.13}] [expr {$y0 - 0.03}] [expr {$x + 0.13}] [expr {$y1 + 0.03}]
+                out_rect via1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
+            }
+            incr i
+        }
+        lassign [dict get [dict merge [list $net [list $bx0 $bx1]] $spans] $net] x0 x1
+        out_bar $net $x0 [expr {$y0 - 0.03}] $x1 [expr {$y1 + 0.03}]
+    }
+}
+
+# free spine positions in the switch bank: grid points inside x0..x1 whose
+# column is clear of other bank spines over y0..y1 and of the pad straps
+proc out_pick {x0 x1 y0 y1 count} {
+    set found {}
+    for {set x [expr {$::out_grid + 0.7 * ceil(($x0 + 0.35 - $::out_grid) / 0.7)}]} {$x <= $x1 - 0.35 + 1e-6 && [llength $found] < $count} {set x [expr {$x + 0.7}]} {
+        set clear 1
+        foreach keep $::out_keepout {
+            lassign $keep k0 k1
+            if {$x > $k0 - 0.6 && $x < $k1 + 0.6} {
+                set clear 0
+            }
+        }
+        foreach used $::out_used {
+            lassign $used ux uy0 uy1
+            if {abs($ux - $x) < 0.65 && $uy0 < $y1 + 0.5 && $uy1 > $y0 - 0.5} {
+                set clear 0
+            }
+        }
+        if {$clear} {
+            lappend found [out_fmt $x]
+            lappend ::out_used [list $x $y0 $y1]
+        }
+    }
+    if {[llength $found] < $count} {
+        error "bank spines: [llength $found] of $count found in $x0..$x1"
+    }
+    return $found
+}
+
 proc draw_out {} {
     load drv_out -silent
     set ::out_bars {}
     set ::out_log {}
     set ::out_spines {}
+    set ::out_used {}
+    set ::out_keepout {}
 
-    # segments: switch slots (fingers, P and N finger width, gates), then legs
-    # {pleg nleg P gate N gate A rows wf B rows wf F rows wf G rows wf}
+    # segments from the left, MSB next to the switch bank: switch fingers a
+    # pad (P, P finger width, N, N finger width), then legs
+    # {name pleg nleg P gate N gate A rows wf B rows wf F rows wf G rows wf}
     set segments {
-        msb {msb_ptail msb_ntail gm gmb {22 22 22 22} 8.0 {8 8 8 8} 4.0} {
-            {MSB msb_pleg msb_nleg idle active {107 107 106} 8.0 {63 63 62 62 62 62} 7.98 {71 71} 4.0 {55 55 54} 5.95}
+        postl {postl_ptail postl_ntail gpl gplb 11 7.5 4 3.75} {
+            {POSTLK3 postl_plegk3 postl_nlegk3 post_off3 post_on3 {14 13 13} 8.0 {8 8 8 8 8 8} 7.77 {9 9} 3.94 {8 7 7} 5.55}
+            {POSTLK2 postl_plegk2 postl_nlegk2 post_off2 post_on2 {7 7 6} 8.0 {4 4 4 4 4 4} 7.77 {5 5} 3.55 {4 4 4} 5.08}
+            {POSTLK1 postl_plegk1 postl_nlegk1 post_off1 post_on1 {4 4 4} 6.67 {2 2 2 2 2 2} 7.77 {3 3} 2.96 {2 2 2} 5.08}
+            {POSTLK0 postl_plegk0 postl_nlegk0 post_off0 post_on0 {3 3 2} 5.0 {1 1 1 1 1 1} 7.77 {2 2} 2.22 {2 1 1} 3.81}
         }
-        lsb {lsb_ptail lsb_ntail gl glb {11 11 11 11} 8.0 {4 4 4 4} 4.0} {
+        postm {postm_ptail postm_ntail gpm gpmb 22 7.5 8 3.75} {
+            {POSTMK3 postm_plegk3 postm_nlegk3 post_off3 post_on3 {27 27 26} 8.0 {16 16 16 16 15 15} 7.94 {18 18} 3.94 {14 14 14} 5.81}
+            {POSTMK2 postm_plegk2 postm_nlegk2 post_off2 post_on2 {14 13 13} 8.0 {8 8 8 8 8 8} 7.77 {9 9} 3.94 {8 7 7} 5.55}
+            {POSTMK1 postm_plegk1 postm_nlegk1 post_off1 post_on1 {7 7 6} 8.0 {4 4 4 4 4 4} 7.77 {5 5} 3.55 {4 4 4} 5.08}
+            {POSTMK0 postm_plegk0 postm_nlegk0 post_off0 post_on0 {4 4 4} 6.67 {2 2 2 2 2 2} 7.77 {3 3} 2.96 {2 2 2} 5.08}
+        }
+        lsb {lsb_ptail lsb_ntail gl glb 22 8.0 8 4.0} {
             {LSBBASE lsb_plegbase lsb_nlegbase idle active {45 45 46} 7.91 {26 26 26 26 27 27} 7.93 {30 30} 3.98 {24 23 23} 5.86}
             {LSBT5 lsb_plegt5 lsb_nlegt5 trim_off5 trim_on5 {10 9 9} 7.31 {5 5 5 5 5 5} 7.96 {6 6} 3.79 {5 5 4} 5.58}
             {LSBT4 lsb_plegt4 lsb_nlegt4 trim_off4 trim_on4 {6 5 5} 6.4 {3 3 3 3 2 2} 7.46 {3 3} 3.79 {3 3 2} 4.88}
@@ -621,64 +797,60 @@ proc draw_out {} {
             {LSBT1 lsb_plegt1 lsb_nlegt1 trim_off1 trim_on1 {1 1 0} 6.4 {1 1 0 0 0 0} 7.46 {1 0} 2.84 {1 0 0} 4.88}
             {LSBT0 lsb_plegt0 lsb_nlegt0 trim_off0 trim_on0 {1 1 0} 3.2 {1 0 0 0 0 0} 7.46 {1 0} 1.42 {1 0 0} 2.44}
         }
-        postm {postm_ptail postm_ntail gpm gpmb {11 11 11 11} 7.5 {4 4 4 4} 3.75} {
-            {POSTMK3 postm_plegk3 postm_nlegk3 post_off3 post_on3 {27 27 26} 8.0 {16 16 16 16 15 15} 7.94 {18 18} 3.94 {14 14 14} 5.81}
-            {POSTMK2 postm_plegk2 postm_nlegk2 post_off2 post_on2 {14 13 13} 8.0 {8 8 8 8 8 8} 7.77 {9 9} 3.94 {8 7 7} 5.55}
-            {POSTMK1 postm_plegk1 postm_nlegk1 post_off1 post_on1 {7 7 6} 8.0 {4 4 4 4 4 4} 7.77 {5 5} 3.55 {4 4 4} 5.08}
-            {POSTMK0 postm_plegk0 postm_nlegk0 post_off0 post_on0 {4 4 4} 6.67 {2 2 2 2 2 2} 7.77 {3 3} 2.96 {2 2 2} 5.08}
-        }
-        postl {postl_ptail postl_ntail gpl gplb {6 6 5 5} 7.5 {2 2 2 2} 3.75} {
-            {POSTLK3 postl_plegk3 postl_nlegk3 post_off3 post_on3 {14 13 13} 8.0 {8 8 8 8 8 8} 7.77 {9 9} 3.94 {8 7 7} 5.55}
-            {POSTLK2 postl_plegk2 postl_nlegk2 post_off2 post_on2 {7 7 6} 8.0 {4 4 4 4 4 4} 7.77 {5 5} 3.55 {4 4 4} 5.08}
-            {POSTLK1 postl_plegk1 postl_nlegk1 post_off1 post_on1 {4 4 4} 6.67 {2 2 2 2 2 2} 7.77 {3 3} 2.96 {2 2 2} 5.08}
-            {POSTLK0 postl_plegk0 postl_nlegk0 post_off0 post_on0 {3 3 2} 5.0 {1 1 1 1 1 1} 7.77 {2 2} 2.22 {2 1 1} 3.81}
+        msb {msb_ptail msb_ntail gm gmb 44 8.0 16 4.0} {
+            {MSB msb_pleg msb_nleg idle active {107 107 106} 8.0 {63 63 62 62 62 62} 7.98 {71 71} 4.0 {55 55 54} 5.95}
         }
     }
 
-    # rows from the bottom
+    # N rows from the bottom
     set top(bottom) 11.4
     set below bottom
-    foreach {row wf type} {G3 5.95 nfet G2 5.95 nfet G1 5.95 nfet F2 4.0 nfet F1 4.0 nfet} {
-        set yc($row) [out_fmt [expr {$top($below) + [out_half $wf $type]}]]
-        set top($row) [out_fmt [expr {$yc($row) + [out_half $wf $type]}]]
+    foreach {row wf} {G3 5.95 G2 5.95 G1 5.95 F2 4.0 F1 4.0} {
+        set yc($row) [out_fmt [expr {$top($below) + [out_half $wf nfet]}]]
+        set top($row) [out_fmt [expr {$yc($row) + [out_half $wf nfet]}]]
         set below $row
     }
     set ntaps [list $top(bottom) $top(G3) $top(G2) $top(G1) $top(F2) $top(F1)]
 
-    # gate tracks and tail collectors under the N switches
-    set nets {active trim_on0 trim_on1 trim_on2 trim_on3 trim_on4 trim_on5 post_on0 post_on1 post_on2 post_on3}
+    # N enable gate tracks, then the N tail tracks
     set y [expr {$top(F1) + 0.75}]
-    foreach net $nets {
+    foreach net {active trim_on0 trim_on1 trim_on2 trim_on3 trim_on4 trim_on5 post_on0 post_on1 post_on2 post_on3} {
         set track($net) [out_fmt $y]
         set y [expr {$y + 0.8}]
     }
-    set ncollect [list [out_fmt [expr {$y + 0.25}]] [out_fmt [expr {$y + 2.75}]]]
-    set tap(Elow) [out_fmt [expr {[lindex $ncollect 1] + 0.75}]]
-    set yc(E) [out_fmt [expr {$tap(Elow) + [out_half 4.0 nfet]}]]
-    set top(E) [out_fmt [expr {$yc(E) + [out_half 4.0 nfet]}]]
-    lappend ntaps $tap(Elow) $top(E)
+    set edge [expr {$y - 0.8 + 1.7}]
+    foreach segment {msb lsb postm postl} width {2.0 1.5 0.8 0.8} {
+        set ntrack($segment) [list [out_fmt $edge] [out_fmt [expr {$edge + $width}]]]
+        set edge [expr {$edge + $width + 2.5}]
+    }
 
-    # pad straps
-    set strap(padp_low) [list [out_fmt [expr {$top(E) + 1.0}]] [out_fmt [expr {$top(E) + 4.5}]]]
-    set strap(padn) [list [out_fmt [expr {$top(E) + 6.0}]] [out_fmt [expr {$top(E) + 12.0}]]]
-    set strap(padp_high) [list [out_fmt [expr {$top(E) + 13.5}]] [out_fmt [expr {$top(E) + 17.0}]]]
-
-    # P switches, then the collectors and gate lines above them
-    set tap(Clow) [out_fmt [expr {$top(E) + 19.5}]]
-    set yc(C) [out_fmt [expr {$tap(Clow) + [out_half 8.0 pfet]}]]
-    set top(C) [out_fmt [expr {$yc(C) + [out_half 8.0 pfet]}]]
-    set gbline [out_fmt [expr {$top(C) + 0.75}]]
-    set gline [out_fmt [expr {$top(C) + 1.55}]]
-    set pcollect [list [out_fmt [expr {$top(C) + 2.2}]] [out_fmt [expr {$top(C) + 4.7}]]]
-    set tap(B6) [out_fmt [expr {$top(C) + 5.45}]]
-    set ptaps [list $tap(Clow) $top(C) $tap(B6)]
+    # P tails, the P tail tracks, P enables
+    set tap(B6) [out_fmt [expr {$edge + 0.5}]]
+    set ptaps [list $tap(B6)]
     set below B6
-    foreach {row wf} {B6 7.98 B5 7.98 B4 7.98 B3 7.98 B2 7.98 B1 7.98 A3 8.0 A2 8.0 A1 8.0} {
+    foreach row {B6 B5 B4 B3 B2 B1} {
         if {$row ne "B6"} {
             set tap($row) $top($below)
         }
-        set yc($row) [out_fmt [expr {$tap($row) + [out_half $wf pfet]}]]
-        set top($row) [out_fmt [expr {$yc($row) + [out_half $wf pfet]}]]
+        set yc($row) [out_fmt [expr {$tap($row) + [out_half 8.0 pfet]}]]
+        set top($row) [out_fmt [expr {$yc($row) + [out_half 8.0 pfet]}]]
+        lappend ptaps $top($row)
+        set below $row
+    }
+    set edge [expr {$top(B1) + 1.5}]
+    foreach segment {msb lsb postm postl} width {2.0 1.5 0.8 0.8} {
+        set ptrack($segment) [list [out_fmt $edge] [out_fmt [expr {$edge + $width}]]]
+        set edge [expr {$edge + $width + 2.5}]
+    }
+    set tap(A3) [out_fmt [expr {$edge + 0.5}]]
+    lappend ptaps $tap(A3)
+    set below A3
+    foreach row {A3 A2 A1} {
+        if {$row ne "A3"} {
+            set tap($row) $top($below)
+        }
+        set yc($row) [out_fmt [expr {$tap($row) + [out_half 8.0 pfet]}]]
+        set top($row) [out_fmt [expr {$yc($row) + [out_half 8.0 pfet]}]]
         lappend ptaps $top($row)
         set below $row
     }
@@ -686,7 +858,8 @@ proc draw_out {} {
     # supply bus and gate tracks over the P enables, pins above them
     set vddbus [list [out_fmt [expr {$top(A1) + 0.75}]] [out_fmt [expr {$top(A1) + 9.75}]]]
     set y [expr {[lindex $vddbus 1] + 0.6}]
-    foreach net {pbias idle trim_off0 trim_off1 trim_off2 trim_off3 trim_off4 trim_off5 post_off0 post_off1 post_off2 post_off3} {
+    foreach net {pbias idle trim_off0 trim_off1 trim_off2 trim_off3 trim_off4 trim_off5 post_off0 post_off1 post_off2 post_off3
+        gm gmb gl glb gpm gpmb gpl gplb} {
         set track($net) [out_fmt $y]
         set y [expr {$y + 0.8}]
     }
@@ -695,182 +868,18 @@ proc draw_out {} {
     set vssbus {0.5 9.5}
     set track(ngate) 10.3
 
-    # leg columns
-    set x 2.5
+    # switch gate pins at the left edge
     set pins {}
-    foreach {segment shared legs} $segments {
-        lassign $shared ptail ntail gate gateb slots pwf nslots nwf
-        set column($segment) $x
-        set x [expr {$x + 1.8}]
-        set first $x
-        set spans {}
-        foreach leg $legs {
-            lassign $leg name pleg nleg pgate fgate arows awf brows bwf frows fwf grows gwf
-            set width 3.3
-            foreach rows [list $arows $brows $frows $grows] length {0.15 0.5 0.15 0.35} {
-                foreach fingers $rows {
-                    set width [expr {max($width, [out_width $length $fingers] + 0.4)}]
-                }
-            }
-            set width [expr {ceil($width * 10.0) / 10.0}]
-            lappend spans [list $x [expr {$x + $width}]]
-            set x [expr {$x + $width}]
-        }
-        set last $x
-        set x [expr {$x + 1.8}]
-        set end($segment) $x
-
-        # switch slots centred over the legs
-        set total -1.0
-        foreach fingers $slots {
-            set total [expr {$total + [out_width 0.15 $fingers] + 1.0}]
-        }
-        set sx [out_fmt [expr {($first + $last - $total) / 2.0}]]
-        set slotx {}
-        foreach fingers $slots {
-            set w [out_width 0.15 $fingers]
-            lappend slotx [list $sx [expr {$sx + $w}]]
-            set sx [out_fmt [expr {$sx + $w + 1.0}]]
-        }
-        set centres {}
-        foreach span $slotx {
-            lappend centres [out_fmt [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]]
-        }
-        set reserved [list [lindex $centres 0] [lindex $centres 1]]
-        lappend pins [list $gate [lindex $centres 0] 1.0] [list $gateb [lindex $centres 1] 1.0]
-
-        # legs: enables, tails, N enables, N tails
-        foreach leg $legs span $spans {
-            lassign $leg name pleg nleg pgate fgate arows awf brows bwf frows fwf grows gwf
-            lassign $span lx0 lx1
-            set bx0 [expr {$lx0 + 0.2}]
-            set bx1 [expr {$lx1 - 0.2}]
-            set i 0
-            foreach row {A1 A2 A3} fingers $arows {
-                if {$fingers} {
-                    set xl [out_fmt [expr {($lx0 + $lx1 - [out_width 0.15 $fingers]) / 2.0}]]
-                    out_mos XMPE${name}_[incr i] pfet $awf 0.15 $fingers $xl $yc($row) [out_alternate vdd $pleg $fingers] [list $pgate $pgate] $bx0 $bx1
-                }
-            }
-            set i 0
-            foreach row {B1 B2 B3 B4 B5 B6} fingers $brows {
-                if {$fingers} {
-                    set xl [out_fmt [expr {($lx0 + $lx1 - [out_width 0.5 $fingers]) / 2.0}]]
-                    out_mos XMPT${name}_[incr i] pfet $bwf 0.5 $fingers $xl $yc($row) [out_alternate $pleg $ptail $fingers] {"" pbias} $bx0 $bx1
-                }
-            }
-            set i 0
-            foreach row {F1 F2} fingers $frows {
-                if {$fingers} {
-                    set xl [out_fmt [expr {($lx0 + $lx1 - [out_width 0.15 $fingers]) / 2.0}]]
-                    out_mos XMNE${name}_[incr i] nfet $fwf 0.15 $fingers $xl $yc($row) [out_alternate $nleg $ntail $fingers] [list $fgate $fgate] $bx0 $bx1
-                }
-            }
-            set i 0
-            foreach row {G1 G2 G3} fingers $grows {
-                if {$fingers} {
-                    set xl [out_fmt [expr {($lx0 + $lx1 - [out_width 0.35 $fingers]) / 2.0}]]
-                    out_mos XMNT${name}_[incr i] nfet $gwf 0.35 $fingers $xl $yc($row) [out_alternate vss $nleg $fingers] {"" ngate} $bx0 $bx1
-                }
-            }
-        }
-
-        # dummies at the ends of the tail rows
-        foreach row {B1 B2 B3 B4 B5 B6} {
-            out_dummy XDP${segment}_${row}_l pfet 7.98 0.5 [expr {$column($segment) + 0.2}] $yc($row) $top($row)
-            out_dummy XDP${segment}_${row}_r pfet 7.98 0.5 [expr {$end($segment) - 0.2 - [out_width 0.5 1]}] $yc($row) $top($row)
-        }
-        foreach row {G1 G2 G3} {
-            out_dummy XDN${segment}_${row}_l nfet 5.95 0.35 [expr {$column($segment) + 0.2}] $yc($row) $top($row)
-            out_dummy XDN${segment}_${row}_r nfet 5.95 0.35 [expr {$end($segment) - 0.2 - [out_width 0.35 1]}] $yc($row) $top($row)
-        }
-
-        # switches, outer stripes on the tail node
-        set i 0
-        foreach span $slotx fingers $slots nfingers $nslots pad {padp padn padn padp} net [list $gate $gateb $gateb $gate] {
-            lassign $span qx0 qx1
-            incr i
-            out_mos XMPS${segment}_$i pfet $pwf 0.15 $fingers $qx0 $yc(C) [out_alternate $ptail $pad $fingers] [list $net $net] [expr {$qx0 - 0.015}] [expr {$qx1 + 0.015}]
-            set xl [out_fmt [expr {($qx0 + $qx1 - [out_width 0.15 $nfingers]) / 2.0}]]
-            out_mos XMNS${segment}_$i nfet $nwf 0.15 $nfingers $xl $yc(E) [out_alternate $ntail $pad $nfingers] [list $net $net] $qx0 $qx1
-        }
-
-        # collectors and gate lines
-        out_bar $ptail [expr {$first + 0.2}] [lindex $pcollect 0] [expr {$last - 0.2}] [lindex $pcollect 1]
-        out_bar $ntail [expr {$first + 0.2}] [lindex $ncollect 0] [expr {$last - 0.2}] [lindex $ncollect 1]
-        out_bar $gate [expr {[lindex $centres 0] - 0.3}] [expr {$gline - 0.2}] [expr {[lindex $centres 3] + 0.3}] [expr {$gline + 0.2}]
-        out_bar $gateb [expr {[lindex $centres 1] - 0.3}] [expr {$gbline - 0.2}] [expr {[lindex $centres 2] + 0.3}] [expr {$gbline + 0.2}]
-
-        # spines of the legs
-        foreach leg $legs span $spans {
-            lassign $leg name pleg nleg pgate fgate
-            lassign $span lx0 lx1
-            set xs [out_tracks $lx0 $lx1 $reserved]
-            foreach sx $xs kind [out_kinds [llength $xs]] {
-                switch $kind {
-                    1 {
-                        out_spine vdd $sx [expr {$top(B1) + 0.2}] [lindex $vddbus 1]
-                        out_spine $ptail $sx [expr {[lindex $pcollect 0] + 1.4}] [expr {$top(B1) - 0.2}]
-                        out_spine $ntail $sx [expr {$top(G1) + 0.2}] [expr {[lindex $ncollect 1] - 1.4}]
-                        out_spine vss $sx [lindex $vssbus 0] [expr {$top(G1) - 0.2}]
-                    }
-                    2 {
-                        out_spine $pleg $sx $tap(B6) $top(A1)
-                        out_spine $nleg $sx $top(bottom) $top(F1)
-                    }
-                    3 {
-                        out_spine $pgate $sx [expr {$top(B1) + 0.2}] [expr {$track($pgate) + 0.2}]
-                        out_spine $fgate $sx [expr {$top(G1) + 0.2}] [expr {$track($fgate) + 0.2}]
-                    }
-                    4 {
-                        out_spine pbias $sx $tap(B6) [expr {$track(pbias) + 0.2}]
-                        out_spine ngate $sx [expr {$track(ngate) - 0.2}] [expr {$top(G1) - 0.2}]
-                    }
-                }
-            }
-        }
-
-        # spines of the switches
-        foreach span $slotx pad {padp padn padn padp} net [list $gate $gateb $gateb $gate] centre $centres i {0 1 2 3} {
-            lassign $span qx0 qx1
-            set local {}
-            for {set d 0.8} {$centre - $d >= $qx0 + 0.4 - 1e-6} {set d [expr {$d + 0.8}]} {
-                lappend local [expr {$centre - $d}]
-                if {$centre + $d <= $qx1 - 0.4 + 1e-6} {
-                    lappend local [expr {$centre + $d}]
-                }
-            }
-            set local [lsort -real $local]
-            if {[llength $local] >= 6} {
-                set sparse {}
-                foreach {keep skip} $local {
-                    lappend sparse $keep
-                }
-                set local $sparse
-            }
-            set k 0
-            foreach sx $local {
-                if {[incr k] % 2} {
-                    out_spine $ptail $sx [expr {$tap(Clow) + 0.2}] [expr {[lindex $pcollect 1] - 1.4}]
-                    out_spine $ntail $sx [expr {[lindex $ncollect 0] + 1.4}] [expr {$top(E) - 0.2}]
-                } else {
-                    set strapped [expr {$pad eq "padp" ? "padp_high" : "padn"}]
-                    out_spine $pad $sx [lindex $strap($strapped) 0] [expr {$top(C) - 0.2}]
-                    set strapped [expr {$pad eq "padp" ? "padp_low" : "padn"}]
-                    out_spine $pad $sx [expr {$tap(Elow) + 0.2}] [lindex $strap($strapped) 1]
-                }
-            }
-            if {$i < 2} {
-                out_spine $net $centre [expr {$tap(Elow) + 0.2}] $ytop
-            } else {
-                out_spine $net $centre [expr {$tap(Elow) + 0.2}] [expr {($net eq $gate ? $gline : $gbline) + 0.2}]
-            }
-        }
+    set x 3.0
+    foreach net {gm gmb gl glb gpm gpmb gpl gplb} {
+        out_spine $net $x [expr {$track($net) - 0.2}] $ytop
+        lappend pins [list $net $x 1.0]
+        set x [expr {$x + 2.0}]
     }
-    set colend $x
 
     # decode logic: one column a bit, then the two tail_en inverters
-    set lx0 [expr {$colend + 1.0}]
+    set lx0 [expr {$x + 0.5}]
+    set logic0 $lx0
     set bits {post[3] post_off3 post_on3 post[2] post_off2 post_on2 post[1] post_off1 post_on1 post[0] post_off0 post_on0
         trim[5] trim_off5 trim_on5 trim[4] trim_off4 trim_on4 trim[3] trim_off3 trim_on3
         trim[2] trim_off2 trim_on2 trim[1] trim_off1 trim_on1 trim[0] trim_off0 trim_on0}
@@ -912,70 +921,358 @@ proc draw_out {} {
     out_spine vdd [expr {$lx0 + 0.4}] [expr {$ypen - 9.0}] [lindex $vddbus 1]
     out_spine vss [expr {$lx0 + 0.4}] [lindex $vssbus 0] [expr {$top(F1) - 0.2}]
 
-    # trunks to the pins
-    set sx [expr {$logicend + 1.5}]
-    set padpx [expr {$sx + 3.0}]
-    set padnx [expr {$sx + 10.5}]
-    set vddx [expr {$sx + 19.0}]
-    set vssx [expr {$sx + 28.5}]
-    set rx [expr {$sx + 34.0}]
+    # trunks to the supply and bias pins
+    set tx [expr {$logicend + 1.5}]
+    set vddx [expr {$tx + 4.0}]
+    set vssx [expr {$tx + 14.0}]
+    set rx [expr {$tx + 19.5}]
     foreach net {active idle ngate pbias} {
         set trunk($net) $rx
         set rx [expr {$rx + 2.0}]
     }
-    set right [expr {$rx - 0.5}]
-
-    # buses, straps and tracks
-    out_bar vdd 0.5 [lindex $vddbus 0] [expr {$vddx + 4.0}] [lindex $vddbus 1]
-    out_bar vss 0.5 [lindex $vssbus 0] [expr {$vssx + 4.0}] [lindex $vssbus 1]
-    out_bar padp 2.0 [lindex $strap(padp_low) 0] [expr {$padpx + 3.0}] [lindex $strap(padp_low) 1]
-    out_bar padp 2.0 [lindex $strap(padp_high) 0] [expr {$padpx + 3.0}] [lindex $strap(padp_high) 1]
-    out_bar padn 2.0 [lindex $strap(padn) 0] [expr {$padnx + 3.0}] [lindex $strap(padn) 1]
-    foreach net [array names track] {
-        if {[info exists trunk($net)]} {
-            set x1 [expr {$trunk($net) + 0.5}]
-        } else {
-            set x1 [expr {$logicend - 0.5}]
-        }
-        out_bar $net 2.0 [expr {$track($net) - 0.2}] $x1 [expr {$track($net) + 0.2}]
-    }
-    out_spine padp $padpx [lindex $strap(padp_low) 0] $ytop 6.0
-    out_spine padn $padnx [lindex $strap(padn) 0] $ytop 6.0
-    out_spine vdd $vddx [lindex $vddbus 0] $ytop 8.0
-    out_spine vss $vssx [lindex $vssbus 0] $ytop 8.0
-    foreach net {active idle ngate pbias} {
-        out_spine $net $trunk($net) [expr {$track($net) - 0.2}] $ytop 1.0
-    }
-    lappend pins [list padp $padpx 6.0] [list padn $padnx 6.0] [list vdd $vddx 8.0] [list vss $vssx 8.0]
+    lappend pins [list vdd $vddx 8.0] [list vss $vssx 8.0]
     foreach net {active idle ngate pbias} {
         lappend pins [list $net $trunk($net) 1.0]
     }
 
-    # taps, tied at the left edge
+    # leg columns
+    set x [expr {$rx + 1.0}]
+    foreach {segment shared legs} $segments {
+        lassign $shared ptail ntail gate gateb
+        set column($segment) $x
+        set x [expr {$x + 1.8}]
+        set first($segment) $x
+        set spans {}
+        foreach leg $legs {
+            lassign $leg name pleg nleg pgate fgate arows awf brows bwf frows fwf grows gwf
+            set width 3.3
+            foreach rows [list $arows $brows $frows $grows] length {0.15 0.5 0.15 0.35} {
+                foreach fingers $rows {
+                    set width [expr {max($width, [out_width $length $fingers] + 0.4)}]
+                }
+            }
+            set width [expr {ceil($width * 10.0) / 10.0}]
+            lappend spans [list $x [expr {$x + $width}]]
+            set x [expr {$x + $width}]
+        }
+        set last $x
+        set x [expr {$x + 1.8}]
+        set end($segment) $x
+
+        # Tail and bias bars run across every leg of the segment, so a few
+        # spines serve them all.
+        set common [list [expr {$first($segment) + 0.2}] [expr {$last - 0.2}]]
+        set ncommon $common
+        foreach leg $legs span $spans {
+            if {[lindex $leg 10] < 2.8} {
+                set ncommon [list [lindex $common 0] [expr {[lindex $span 0] - 0.2}]]
+                break
+            }
+        }
+        set anchor(B) 8.0
+        set anchor(F) 4.0
+        set anchor(G) 6.0
+        set reach(B) 0
+        set reach(G) 0
+        foreach leg $legs {
+            set reach(B) [expr {max($reach(B), [lindex $leg 8])}]
+            set reach(G) [expr {max($reach(G), [lindex $leg 12])}]
+            set anchor(G) [expr {min($anchor(G), [lindex $leg 12])}]
+            set anchor(B) [expr {min($anchor(B), [lindex $leg 8])}]
+            if {[lindex $leg 10] >= 2.8} {
+                set anchor(F) [expr {min($anchor(F), [lindex $leg 10])}]
+            }
+        }
+
+        # legs: enables, tails, N enables, N tails
+        foreach leg $legs span $spans {
+            lassign $leg name pleg nleg pgate fgate arows awf brows bwf frows fwf grows gwf
+            lassign $span lx0 lx1
+            set bx0 [expr {$lx0 + 0.2}]
+            set bx1 [expr {$lx1 - 0.2}]
+            set i 0
+            foreach row {A1 A2 A3} fingers $arows {
+                if {$fingers} {
+                    set xl [out_fmt [expr {($lx0 + $lx1 - [out_width 0.15 $fingers]) / 2.0}]]
+                    out_band XMPE${name}_[incr i] pfet $awf 0.15 $fingers $xl $yc($row) [out_alternate vdd $pleg $fingers] [list $pgate $pgate] $bx0 $bx1 [list vdd $pleg] {2.9 2.9} \
+                        {} 0 0 0 [list vdd $pleg]
+                }
+            }
+            set i 0
+            foreach row {B1 B2 B3 B4 B5 B6} fingers $brows {
+                if {$fingers} {
+                    set xl [out_fmt [expr {($lx0 + $lx1 - [out_width 0.5 $fingers]) / 2.0}]]
+                    out_band XMPT${name}_[incr i] pfet $bwf 0.5 $fingers $xl $yc($row) [out_alternate $pleg $ptail $fingers] {"" pbias} $bx0 $bx1 [list $pleg $ptail] {2.0 1.2} \
+                        [list $ptail $common pbias $common] $anchor(B) 0 $reach(B) $pleg $ptail
+                }
+            }
+            set i 0
+            foreach row {F1 F2} fingers $frows {
+                if {$fingers} {
+                    set xl [out_fmt [expr {($lx0 + $lx1 - [out_width 0.15 $fingers]) / 2.0}]]
+                    out_band XMNE${name}_[incr i] nfet $fwf 0.15 $fingers $xl $yc($row) [out_alternate $nleg $ntail $fingers] [list $fgate $fgate] $bx0 $bx1 [list $nleg $ntail] {0.8 1.0} \
+                        [expr {$fwf < 2.8 ? {} : [list $ntail $ncommon]}] [expr {$fwf < 2.8 ? 0 : $anchor(F)}] 0 0 $nleg $ntail
+                }
+            }
+            set i 0
+            foreach row {G1 G2 G3} fingers $grows {
+                if {$fingers} {
+                    set xl [out_fmt [expr {($lx0 + $lx1 - [out_width 0.35 $fingers]) / 2.0}]]
+                    out_band XMNT${name}_[incr i] nfet $gwf 0.35 $fingers $xl $yc($row) [out_alternate vss $nleg $fingers] {"" ngate} $bx0 $bx1 [list vss $nleg] {2.0 2.0} \
+                        [list ngate $common] $anchor(G) 0 $reach(G) [list vss $nleg]
+                }
+            }
+        }
+
+        # dummies at the ends of the tail rows
+        foreach row {B1 B2 B3 B4 B5 B6} {
+            out_dummy XDP${segment}_${row}_l pfet 7.98 0.5 [expr {$column($segment) + 0.2}] $yc($row) $top($row)
+            out_dummy XDP${segment}_${row}_r pfet 7.98 0.5 [expr {$end($segment) - 0.2 - [out_width 0.5 1]}] $yc($row) $top($row)
+        }
+        foreach row {G1 G2 G3} {
+            out_dummy XDN${segment}_${row}_l nfet 5.95 0.35 [expr {$column($segment) + 0.2}] $yc($row) $top($row)
+            out_dummy XDN${segment}_${row}_r nfet 5.95 0.35 [expr {$end($segment) - 0.2 - [out_width 0.35 1]}] $yc($row) $top($row)
+        }
+
+        # spines of the legs
+        set supply {}
+        set bias {}
+        set tails {}
+        foreach leg $legs span $spans {
+            lassign $leg name pleg nleg pgate fgate
+            lassign $span lx0 lx1
+            set xs [out_tracks $lx0 $lx1 {}]
+            foreach sx $xs kind [out_kinds [llength $xs]] {
+                switch $kind {
+                    1 {
+                        out_spine vdd $sx [expr {$tap(A3) + 0.2}] [lindex $vddbus 1]
+                        out_spine vss $sx [lindex $vssbus 0] [expr {$top(G1) - 0.2}]
+                        lappend supply $sx
+                    }
+                    2 {
+                        out_spine $pleg $sx $tap(B6) $top(A1)
+                        out_spine $nleg $sx $top(bottom) $top(F1)
+                    }
+                    3 {
+                        out_spine $pgate $sx [expr {$tap(A3) + 0.2}] [expr {$track($pgate) + 0.2}]
+                        out_spine $fgate $sx [expr {$top(G1) + 0.2}] [expr {$track($fgate) + 0.2}]
+                    }
+                    4 {
+                        lappend bias $sx
+                    }
+                    5 {
+                        lappend tails $sx
+                    }
+                }
+            }
+        }
+
+        # Only a few tail spines a segment, spread over its supply tracks:
+        # each one added about 0.2 fF per um to its tail node.
+        set count [expr {max(0, [dict get {msb 4 lsb 2 postm 2 postl 2} $segment] - [llength $tails])}]
+        for {set i 0} {$i < $count} {incr i} {
+            lappend tails [lindex $supply [expr {int(($i + 0.5) * [llength $supply] / $count)}]]
+        }
+        foreach sx $tails {
+            out_spine $ptail $sx [expr {$tap(B6) + 0.2}] [lindex $ptrack($segment) 1]
+            out_spine $ntail $sx [expr {$top(G1) + 0.2}] [lindex $ntrack($segment) 1]
+        }
+
+        # legs too small for the common N tail bar get a spine of their own
+        foreach leg $legs span $spans {
+            if {[lindex $leg 10] < 2.8} {
+                set sx [lindex [out_tracks {*}$span {}] 0]
+                out_spine $ntail $sx [expr {$top(G1) + 0.2}] [lindex $ntrack($segment) 1]
+            }
+        }
+        foreach i {0 1} {
+            set sx [lindex $bias [expr {int(($i + 0.5) * [llength $bias] / 2)}]]
+            out_spine pbias $sx $tap(B6) [expr {$track(pbias) + 0.2}]
+            out_spine ngate $sx [expr {$track(ngate) - 0.2}] [expr {$top(G1) - 0.2}]
+        }
+        set switch($segment) $shared
+    }
+    set colend $x
+
+    # Switch bank: P switches in a row either side of the P tail tracks, N
+    # switches in one row just above the N tail tracks, padp devices left of
+    # the centre and padn devices right of it, so each pad has one bar a row
+    # and one strap, 40 um from the other pad's.
+    set bank0 [expr {$colend + 2.0}]
+    set ::out_grid [expr {$bank0 + 0.4}]
+    set bankrows [list SA $yc(A3) pfet {lsb postm postl} SB $yc(B1) pfet {msb} SN $yc(B6) nfet {msb lsb postm postl}]
+    set half 0
+    foreach {row y type order} $bankrows {
+        set w -1.2
+        set narrow($row) 8.0
+        foreach segment $order {
+            lassign $switch($segment) ptail ntail gate gateb pf pwf nf nwf
+            set w [expr {$w + [out_width 0.15 [expr {$type eq "pfet" ? $pf : $nf}]] + 1.2}]
+            set narrow($row) [expr {min($narrow($row), $type eq "pfet" ? $pwf : $nwf)}]
+        }
+        set rowhalf($row) $w
+        set half [expr {max($half, $w)}]
+    }
+    set centre [out_fmt [expr {$bank0 + $half + 2.0}]]
+    set bank1 [expr {$centre + 2.0 + $half}]
+    set strap(padp) [expr {$centre - 20.0}]
+    set strap(padn) [expr {$centre + 20.0}]
+    foreach pad {padp padn} {
+        lappend ::out_keepout [list [expr {$strap($pad) - 1.5}] [expr {$strap($pad) + 1.5}]]
+    }
+    set devices {}
+    foreach {row y type order} $bankrows {
+        set x [expr {$centre - 2.0 - $rowhalf($row)}]
+        set sides {}
+        foreach segment $order {
+            lappend sides $segment padp
+        }
+        foreach segment [lreverse $order] {
+            lappend sides $segment padn
+        }
+        foreach {segment pad} $sides {
+            if {$pad eq "padn" && $x < $centre} {
+                set x [expr {$centre + 2.0}]
+            }
+            lassign $switch($segment) ptail ntail gate gateb pf pwf nf nwf
+            if {$type eq "pfet"} {
+                set fingers $pf
+                set wf $pwf
+                set tail $ptail
+            } else {
+                set fingers $nf
+                set wf $nwf
+                set tail $ntail
+            }
+            set net [expr {$pad eq "padp" ? $gate : $gateb}]
+            set w [out_width 0.15 $fingers]
+            set x0 [out_fmt $x]
+            set x1 [out_fmt [expr {$x + $w}]]
+            if {$pad eq "padp"} {
+                set padspan [list [expr {$centre - 2.0 - $rowhalf($row)}] [expr {$centre - 2.0}]]
+            } else {
+                set padspan [list [expr {$centre + 2.0}] [expr {$centre + 2.0 + $rowhalf($row)}]]
+            }
+            set bands [expr {$type eq "pfet" ? {2.5 2.5} : {1.3 1.3}}]
+            set bandorder [expr {$row eq "SB" ? [list $tail $pad] : [list $pad $tail]}]
+            set name [expr {$type eq "pfet" ? "XMPS" : "XMNS"}]${segment}_$pad
+            out_band $name $type $wf 0.15 $fingers $x0 $y [out_alternate $tail $pad $fingers] [list $net $net] \
+                [expr {$x0 - 0.015}] [expr {$x1 + 0.015}] $bandorder $bands [list $pad $padspan] $narrow($row) \
+                [expr {$type eq "pfet" ? 0.5 : 0.4}] 0 [list $pad $tail] {} [expr {$type eq "pfet" ? 2.0 : 0.8}]
+            lappend devices [list $row $segment $net $tail $x0 $x1 $y $wf $type]
+            set x [expr {$x + $w + 1.2}]
+            set extent($tail) $x1
+        }
+    }
+
+    # bank spines: gates up to their tracks, tails to their tracks, the
+    # longest first
+    foreach wanted {SN SB SA} {
+        foreach device $devices {
+            lassign $device row segment net tail x0 x1 y wf type
+            if {$row ne $wanted} continue
+            set offset [expr {$type eq "pfet" ? 0.32 : 0.275}]
+            set y0 [expr {$y - $wf / 2.0 - $offset - 0.03 - 0.2}]
+            set y1 [expr {$track($net) + 0.2}]
+            foreach sx [out_pick $x0 $x1 $y0 $y1 1] {
+                out_spine $net $sx $y0 $y1
+            }
+            switch $row {
+                SA {
+                    set y0 [lindex $ptrack($segment) 0]
+                    set y1 [expr {$y - $wf / 2.0 + 1.5}]
+                    set count [dict get {lsb 3 postm 2 postl 2} $segment]
+                }
+                SB {
+                    set y0 [expr {$y + $wf / 2.0 - 1.5}]
+                    set y1 [lindex $ptrack($segment) 1]
+                    set count 5
+                }
+                SN {
+                    set y0 [lindex $ntrack($segment) 0]
+                    set y1 [expr {$y - $wf / 2.0 + 1.2}]
+                    set count [dict get {msb 3 lsb 2 postm 2 postl 1} $segment]
+                }
+            }
+            foreach sx [out_pick $x0 $x1 $y0 $y1 $count] {
+                out_spine $tail $sx $y0 $y1
+            }
+        }
+    }
+
+    # pad straps from the pins down to the N switches
+    foreach pad {padp padn} {
+        out_spine $pad $strap($pad) $yc(B6) $ytop 3.0
+        lappend pins [list $pad $strap($pad) 6.0]
+    }
+
+    # tail tracks from the columns to the bank
+    foreach segment {postl postm lsb msb} {
+        lassign $switch($segment) ptail ntail
+        out_bar $ptail [expr {$first($segment) + 0.2}] [lindex $ptrack($segment) 0] [expr {$extent($ptail) + 0.2}] [lindex $ptrack($segment) 1]
+        out_bar $ntail [expr {$first($segment) + 0.2}] [lindex $ntrack($segment) 0] [expr {$extent($ntail) + 0.2}] [lindex $ntrack($segment) 1]
+    }
+
+    # N switch row taps, tied down to the vss bus at the right edge
+    set right [expr {$bank1 + 2.5}]
+    foreach y [list [expr {$yc(B6) - 2.895}] [expr {$yc(B6) + 2.895}]] {
+        out_tap p $bank0 [expr {$bank1 + 2.0}] $y
+        out_tap_drop vss [expr {$bank1 + 1.2}] $y
+    }
+    out_spine vss [expr {$bank1 + 1.2}] [lindex $vssbus 0] [expr {$yc(B6) + 3.2}] 0.6
+
+    # buses and tracks
+    out_bar vdd 0.5 [lindex $vddbus 0] $colend [lindex $vddbus 1]
+    out_bar vss 0.5 [lindex $vssbus 0] [expr {$bank1 + 2.0}] [lindex $vssbus 1]
+    foreach net [array names track] {
+        if {$net in {gm gmb gl glb gpm gpmb gpl gplb}} {
+            set x0 2.0
+            set x1 $bank1
+        } else {
+            set x0 [expr {$logic0 + 0.1}]
+            set x1 [expr {$colend - 0.5}]
+        }
+        out_bar $net $x0 [expr {$track($net) - 0.2}] $x1 [expr {$track($net) + 0.2}]
+    }
+    out_spine vdd $vddx [expr {$tap(B6) - 0.3}] $ytop 8.0
+    out_spine vss $vssx [lindex $vssbus 0] $ytop 8.0
+    foreach net {active idle ngate pbias} {
+        out_spine $net $trunk($net) [expr {$track($net) - 0.2}] $ytop 1.0
+    }
+
+    # taps, tied at the left edge and under the supply trunks
     set cut [list [expr {$enx - 0.5}] $logicend]
     foreach y $ptaps {
+        set x1 [expr {$y in [list $top(B2) $top(B1) $tap(A3) $top(A3)] ? $bank1 : $colend}]
         if {$y == $top(B3)} {
             out_tap n 0.5 [lindex $cut 0] $y
+            out_tap n [lindex $cut 1] $x1 $y
         } else {
-            out_tap n 0.5 $logicend $y
+            out_tap n 0.5 $x1 $y
         }
         out_tap_drop vdd 1.0 $y
+        out_rect via1 [expr {$vddx - 3.8}] [expr {$y - 0.13}] [expr {$vddx + 3.8}] [expr {$y + 0.13}]
+        out_bar vdd [expr {$vddx - 4.0}] [expr {$y - 0.16}] [expr {$vddx + 4.0}] [expr {$y + 0.16}]
     }
     foreach y $ntaps {
         if {$y == $top(G2)} {
             out_tap p 0.5 [lindex $cut 0] $y
+            out_tap p [lindex $cut 1] $colend $y
         } else {
-            out_tap p 0.5 $logicend $y
+            out_tap p 0.5 $colend $y
         }
         out_tap_drop vss 1.0 $y
+        out_rect via1 [expr {$vssx - 3.8}] [expr {$y - 0.13}] [expr {$vssx + 3.8}] [expr {$y + 0.13}]
+        out_bar vss [expr {$vssx - 4.0}] [expr {$y - 0.16}] [expr {$vssx + 4.0}] [expr {$y + 0.16}]
     }
-    out_spine vdd 1.0 [expr {$tap(Clow) - 0.3}] [lindex $vddbus 1] 0.6
-    out_spine vss 1.0 [lindex $vssbus 0] [expr {$top(E) + 0.3}] 0.6
-    out_rect nwell 0 [expr {$tap(Clow) - 0.45}] [expr {$logicend + 0.3}] [expr {$top(A1) + 0.45}]
+    out_spine vdd 1.0 [expr {$tap(B6) - 0.3}] [lindex $vddbus 1] 0.6
+    out_spine vss 1.0 [lindex $vssbus 0] [expr {$top(F1) + 0.3}] 0.6
+    out_rect nwell 0 [expr {$tap(B6) - 0.45}] [expr {$colend + 0.3}] [expr {$top(A1) + 0.45}]
+    out_rect nwell $colend [expr {$top(B2) - 0.45}] [expr {$bank1 + 0.5}] [expr {$top(A3) + 0.45}]
 
-    # pins in port order
+    # pins in port order, the pads last
     set order {gm gmb gl glb gpm gpmb gpl gplb post[3] post[2] post[1] post[0] trim[5] trim[4] trim[3] trim[2] trim[1] trim[0]
-        tail_en padp padn vdd vss active idle ngate pbias}
+        tail_en vdd vss active idle ngate pbias padp padn}
     foreach name $order {
         foreach entry $pins {
             lassign $entry net px width
@@ -1687,7 +1984,8 @@ proc draw_drv {} {
             label $net FreeSans 0.5um 0 0 0 c m4
             port make
         }
-        set y [expr {$y + $w + $track_gap}]
+        # the pad tracks keep their distance from each other and from the supply tracks
+        set y [expr {$y + $w + ($net in {padp padn} ? 4.0 : $track_gap)}]
     }
     foreach net $single {
         lassign [lindex $pin_spans($net) 0] x0 x1
