@@ -297,6 +297,68 @@ vcmref buffer too slow for idle release
    pair with 16/2 um loads settles that sample in 27.6 ns.
 
 
+Driver layout
+-------------
+
+drv is drawn by ``layout/drv.tcl`` in three regions (output stage, termination, CM loop) wired on
+metal 4 above them. Figures here are from the extracted layout unless a run says otherwise.
+
+Extracted driver 25 times slower than the schematic
+   Magic extracts one transistor a finger, 3466 in drv against 215 in the schematic. With every
+   finger a device of its own the ``edges`` deck ran past 2700 CPU s against 106 s, and ``stack``
+   took 1173 CPU s against 41 s, so the lane would have taken hours a corner. Magic's own
+   ``ext2spice merge`` keeps only the first finger's junction area, up to a factor of two on the
+   pad nets. ``model/pex.py`` now folds the parallel fingers of signoff's extraction into one
+   multi-finger device each, adding their areas and perimeters and keeping every coupling
+   capacitor, and names each device after the schematic's. ``edges`` then took 110 CPU s.
+
+Latch-up distance in the MOS capacitors
+   The centre-tap capacitor drawn as two rows of 42 long fingers, and the integrator capacitor as
+   one device of seven 80 um fingers, left diffusion up to 100 um from a tap (LU.2 allows 15 um).
+   Both are now units of a few fingers whose tap rings share their sides: the centre tap is 20
+   units of four 99.9 um fingers and the integrator seven single 80 um fingers.
+
+Abutting rings and untied bodies in the CM loop
+   Rings of unlike devices placed edge to edge put their tap contacts too close (licon.2), and the
+   first detector had no ring tied to vss in metal, so LVS saw every NMOS body on a net of its
+   own. Unlike devices now sit 0.6 um apart with an li strip between their rings, and every ring
+   is taken to a vss trunk.
+
+Bottom tail row left open
+   LVS counted 85 NMOS groups against 72: the row stacker of the output stage wrote the bottom
+   tap position over the first row's top, so 13 leg spines missed the lowest tail row. The
+   bottom tap has a position of its own now.
+
+Wiring capacitance on the tail and pad nodes
+   The first output stage put 1395 fF of coupling on msb_ptail and 536 fF on padp, where the
+   schematic's wire loads allowed 30 and 18 fF. The generator's source and drain metal ran the
+   full finger, four bars crossed each device and the spines of tail and leg ran side by side.
+   Contacting each stripe only under its own bar and spacing the spines gave 615 and 346 fF.
+   Contacting the switch and source stripes at one end only gave 66 fF on padp, but the
+   unsilicided diffusion would then drop about 180 mV along the MSB switch (hand estimate), so
+   the contacts run along the stripes again. All switches of all segments now sit in one bank
+   under the pad pins, which gives 238 fF on msb_ptail and 103 fF on padp in the output stage.
+
+Ring taps of the isolated p-well
+   The assembled layout failed Magic's nwell.4 on the ring of the ZQ switches' p-well, which
+   had one n-tap at its right end, 187 um from its left end; the region alone had passed. The
+   ring now has an n-tap strip on every side.
+
+Pad capacitance on the extracted driver, attempts 1 to 4 (2.181, 2.012, 1.738, 1.735 pF)
+   ``stack`` at ss reads the pad at 2.181 pF with the first assembled layout, against 1.472 pF on
+   the schematic and a budget of 1.5 pF. Placing the switches next to the termination with thin
+   taps to the detector gave 2.012 pF (attempt 2), the switch bank above gave 1.738 pF (attempt
+   3), and pad tracks kept 4 um from the others 1.735 pF (attempt 4). The pad nets still carry
+   about 250 fF of wiring and the tail nodes 100 to 240 fF, so the budget can't be met by wiring
+   alone, and the row stays open. The locked return loss row holds: 10.68 dB at tt with the
+   first layout, 12.26 dB at ss with attempt 3 (``levels``).
+
+Idle CM loop phase margin at ss
+   On the extracted driver ``cmloop`` read 59.8 degrees in idle at ss against 60, because the
+   drawn ngate net carries about 500 fF against the 80 fF estimate. The replica node's capacitor
+   went from 9 to 11.5 pF (MCREP, three fingers of 46.67 um), which gave 64.6 degrees (idle) and
+   66.1 degrees (active) at ss.
+
 Bandgap and V-to-I
 ------------------
 

@@ -1859,8 +1859,8 @@ proc draw_cmfb {} {
     set ybot [expr {$cmfb_yt - 81.57}]
     set xq [expr {$xl - 1.4}]
     cmfb_mos MQC $n01 $xq [expr {$ybot + 25.785}] 50 10 1 up {vss qgate vss} {0 0 0} cap 1 yrail $yrail
-    set xr [expr {$xf - 7.515}]
-    cmfb_mos MCREP $n01 $xr [expr {$ybot + 28.285}] 55 10 2 up {vss rep vss} {0 5.145 0} cap 1 yrail $yrail
+    set xr [expr {$xf + 7.92}]
+    cmfb_mos MCREP $n01 $xr [expr {$ybot + 24.12}] 46.67 10 3 up {vss rep vss} {0 -10.29 0} cap 1 yrail $yrail
 
     # integrator capacitor
     cmfb_skip t 1.2

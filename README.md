@@ -24,6 +24,12 @@ with the reason for each size written beside its device. The slice and the lane 
 are hand-written SPICE (`spice/tx.spice`, `spice/lane.spice`). The logic is SystemVerilog in `rtl/`.
 The channel is our own model (`model/channel.py`).
 
+The main driver, drv, is also drawn: `layout/drv.tcl` places the kit's devices with Magic's
+generators and wires them on straight metal, and every bench simulates its extracted netlist in
+place of the schematic. Magic extracts one transistor a finger, which made the benches some 25
+times slower, so `model/pex.py` folds the parallel fingers of each device back into one
+multi-finger device, adding their junction areas and keeping every coupling capacitor.
+
 ## How the lane is checked
 
 The link model (`model/link.py`) is built at each corner from block runs of that corner
@@ -147,8 +153,8 @@ ff at 125 °C and 1.71 V, tt with passives high and low) were run once outside C
 
 ## Getting started
 
-The project needs ngspice, xschem, Icarus Verilog, Yosys with its built-in slang front end, GNU make,
-Python 3.11 with venv, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that
+The project needs ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys with its built-in
+slang front end, GNU make, Python 3.11 with venv, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that
 judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
 The Python packages (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb) are installed into
@@ -168,12 +174,19 @@ Run one bench at one corner while designing:
 
     signoff sim signoff/nanpam4.toml levels --corner ss
 
+Build the drv layout (`build/gds/drv.gds`) and its folded extraction (`build/pex/drv.spice`), and
+check the layout and its common mode:
+
+    make gds pex
+    signoff run signoff/drv.toml
+
 The design decks of the leaf cells carry no row and stay out of CI. They run by hand from their
 own configuration, for example `signoff sim benches/cells/cells.toml retime4_unit --corner ss`.
 
-CI (`.ci/run`) installs the Python packages into `.venv`, builds the netlists, the channel and the
-Yosys check of the logic, runs `make test`, then `signoff run` on every configuration in `signoff/`,
-and prints `signoff/pending`.
+CI (`.ci/run`) installs the Python packages into `.venv`, builds the netlists, the channel, the
+Yosys check of the logic and the drv layout with its extraction, runs `make test`, then
+`signoff run` on every configuration in `signoff/` (`nanpam4.toml` for the lane and the blocks,
+`drv.toml` for the drawn driver), and prints `signoff/pending`.
 
 ## Layout of the repository
 
@@ -181,9 +194,10 @@ and prints `signoff/pending`.
 |---|---|
 | `cells/` | leaf cells as xschem schematics |
 | `spice/` | the slice (`tx`) and the lane bench above the cells |
+| `layout/` | the drv layout script, and the KLayout render of its plot |
 | `rtl/` | the logic: pattern and 2:1, sequencer, ZQ search, level trim, registers |
-| `model/` | channel model, block runs, link model, and the lane, levels, model and logic benches |
+| `model/` | channel model, block runs, link model, the lane, levels, model and logic benches, and the extraction fold |
 | `benches/` | review decks, and the design decks of the cells in `benches/cells/` |
-| `signoff/` | sign-off configuration, the locked rows and the open items |
+| `signoff/` | sign-off configurations (the slice, and the drawn drv), the locked rows and the open items |
 | `doc/` | design review, failures met, crossed corners, plots |
 | `tests/` | pytest tests, the logic's cocotb bench and reset test in `tests/logic/`, planted faults in `tests/faults/` |
