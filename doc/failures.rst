@@ -353,6 +353,14 @@ Pad capacitance on the extracted driver, attempts 1 to 4 (2.181, 2.012, 1.738, 1
    alone, and the row stays open. The locked return loss row holds: 10.68 dB at tt with the
    first layout, 12.26 dB at ss with attempt 3 (``levels``).
 
+Switch gate edge at ss on the extracted driver
+   ``edges`` read the slowest switch gate edge at 126 ps at ss against 100 ps (93.9 ps on the
+   schematic), because the gate nets ran 300 um side by side from pins at the far end of the
+   output stage and carried 92 to 133 fF each against 16 to 40 fF of estimate. With the gate pins
+   above the switch bank and short tracks the gate nets carry 19 to 42 fF and the edge read
+   100.07 ps. The pre-drivers are now 1.22 times wider (PMOS 176 um, NMOS 28 um), since the
+   bank's own gate straps stay.
+
 Idle CM loop phase margin at ss
    On the extracted driver ``cmloop`` read 59.8 degrees in idle at ss against 60, because the
    drawn ngate net carries about 500 fF against the 80 fF estimate. The replica node's capacitor

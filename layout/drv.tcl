@@ -438,6 +438,23 @@ proc out_spine_draw {net x y0 y1 width} {
     }
 }
 
+# The switch gates keep their m1 bars and meet a spine through a small m2
+# landing, because full m2 bars added to the gate load.
+proc out_land_draw {net x y0 y1} {
+    if {![dict exists $::out_lands $net]} {
+        return
+    }
+    foreach land [dict get $::out_lands $net] {
+        lassign $land dx0 dx1 mx0 mx1 gy
+        if {$x < $dx0 || $x > $dx1 || $gy - 0.15 < $y0 + 0.03 || $gy + 0.15 > $y1 - 0.03} continue
+        out_rect m1 [expr {min($x - 0.25, $mx1)}] [expr {$gy - 0.145}] [expr {max($x + 0.25, $mx0)}] [expr {$gy + 0.145}]
+        out_rect via1 [expr {$x - 0.13}] [expr {$gy - 0.13}] [expr {$x + 0.13}] [expr {$gy + 0.13}]
+        out_rect m2 [expr {$x - 0.3}] [expr {$gy - 0.15}] [expr {$x + 0.3}] [expr {$gy + 0.15}]
+        out_rect via2 [expr {$x - 0.14}] [expr {$gy - 0.15}] [expr {$x + 0.14}] [expr {$gy + 0.15}]
+        lappend ::out_log [list m2 $net [expr {$x - 0.3}] [expr {$gy - 0.15}] [expr {$x + 0.3}] [expr {$gy + 0.15}]]
+    }
+}
+
 proc out_pitch {length} {
     dict get {0.15 0.48 0.35 0.64 0.5 0.79} $length
 }
@@ -622,7 +639,7 @@ proc out_half {wf type} {
 # the other net's on li for a short length. Bars of a row that share a net
 # take the band position of its narrowest finger (anchor), stay inset from
 # the gate bars, and a shared gate bar reaches the contacts of the widest.
-proc out_band {name type wf length fingers xl yc stripes gates bx0 bx1 order bands {spans {}} {anchor 0} {inset 0} {reach 0} {full {}} {mid {}} {short 0}} {
+proc out_band {name type wf length fingers xl yc stripes gates bx0 bx1 order bands {spans {}} {anchor 0} {inset 0} {reach 0} {full {}} {mid {}} {short 0} {landing 0}} {
     set pitch [out_pitch $length]
     set xc [expr {$xl + [out_width $length $fingers] / 2.0}]
     set options [list w $wf l $length nf $fingers guard 0 viasrc 0 viadrn 0 diffcov 1]
@@ -649,6 +666,10 @@ proc out_band {name type wf length fingers xl yc stripes gates bx0 bx1 order ban
         set cx1 [lindex $contacts end]
         set gy [expr {$yc + $side * ($wf / 2.0 + $offset + 0.03)}]
         out_rect m1 [expr {$cx0 - 0.16}] [expr {$gy - 0.145}] [expr {$cx1 + 0.16}] [expr {$gy + 0.145}]
+        if {$landing} {
+            dict lappend ::out_lands $net [list [expr {$bx0 + 0.3}] [expr {$bx1 - 0.3}] [expr {$cx0 - 0.16}] [expr {$cx1 + 0.16}] $gy]
+            continue
+        }
         out_rect via1 [expr {$cx0 - 0.13}] [expr {$gy - 0.13}] [expr {$cx1 + 0.13}] [expr {$gy + 0.13}]
         lassign [dict get [dict merge [list $net [list $bx0 $bx1]] $spans] $net] x0 x1
 
@@ -767,6 +788,7 @@ proc out_pick {x0 x1 y0 y1 count} {
 proc draw_out {} {
     load drv_out -silent
     set ::out_bars {}
+    set ::out_lands {}
     set ::out_log {}
     set ::out_spines {}
     set ::out_used {}
@@ -858,8 +880,7 @@ proc draw_out {} {
     # supply bus and gate tracks over the P enables, pins above them
     set vddbus [list [out_fmt [expr {$top(A1) + 0.75}]] [out_fmt [expr {$top(A1) + 9.75}]]]
     set y [expr {[lindex $vddbus 1] + 0.6}]
-    foreach net {pbias idle trim_off0 trim_off1 trim_off2 trim_off3 trim_off4 trim_off5 post_off0 post_off1 post_off2 post_off3
-        gm gmb gl glb gpm gpmb gpl gplb} {
+    foreach net {pbias idle trim_off0 trim_off1 trim_off2 trim_off3 trim_off4 trim_off5 post_off0 post_off1 post_off2 post_off3} {
         set track($net) [out_fmt $y]
         set y [expr {$y + 0.8}]
     }
@@ -868,14 +889,18 @@ proc draw_out {} {
     set vssbus {0.5 9.5}
     set track(ngate) 10.3
 
-    # switch gate pins at the left edge
-    set pins {}
-    set x 3.0
-    foreach net {gm gmb gl glb gpm gpmb gpl gplb} {
-        out_spine $net $x [expr {$track($net) - 0.2}] $ytop
-        lappend pins [list $net $x 1.0]
-        set x [expr {$x + 2.0}]
+    # Switch gate tracks sit over the bank just above its top row and reach
+    # only their own spines, 0.8 um between them, because tracks that ran side by
+    # side across the region carried most of the gate load.
+    set y [expr {$top(A3) + 1.1}]
+    foreach net {gm gl gpm gpl gplb gpmb glb gmb} {
+        set track($net) [out_fmt $y]
+        set y [expr {$y + 1.2}]
     }
+
+    # the logic column stays at x = 19.5, so the other pins keep their places
+    set pins {}
+    set x 19.0
 
     # decode logic: one column a bit, then the two tail_en inverters
     set lx0 [expr {$x + 0.5}]
@@ -1158,7 +1183,7 @@ proc draw_out {} {
             set name [expr {$type eq "pfet" ? "XMPS" : "XMNS"}]${segment}_$pad
             out_band $name $type $wf 0.15 $fingers $x0 $y [out_alternate $tail $pad $fingers] [list $net $net] \
                 [expr {$x0 - 0.015}] [expr {$x1 + 0.015}] $bandorder $bands [list $pad $padspan] $narrow($row) \
-                [expr {$type eq "pfet" ? 0.5 : 0.4}] 0 [list $pad $tail] {} [expr {$type eq "pfet" ? 2.0 : 0.8}]
+                [expr {$type eq "pfet" ? 0.5 : 0.4}] 0 [list $pad $tail] {} [expr {$type eq "pfet" ? 2.0 : 0.8}] 1
             lappend devices [list $row $segment $net $tail $x0 $x1 $y $wf $type]
             set x [expr {$x + $w + 1.2}]
             set extent($tail) $x1
@@ -1174,8 +1199,30 @@ proc draw_out {} {
             set offset [expr {$type eq "pfet" ? 0.32 : 0.275}]
             set y0 [expr {$y - $wf / 2.0 - $offset - 0.03 - 0.2}]
             set y1 [expr {$track($net) + 0.2}]
-            foreach sx [out_pick $x0 $x1 $y0 $y1 1] {
-                out_spine $net $sx $y0 $y1
+
+            # An N switch spine inside the span of its P switch serves both,
+            # so the P switch needs no spine of its own.
+            set served 0
+            foreach spine $::out_spines {
+                lassign $spine snet sx sy0 sy1
+                if {$snet eq $net && $sx > $x0 + 0.3 && $sx < $x1 - 0.3 && $sy0 < $y0 && $sy1 >= $y1} {
+                    set served 1
+                }
+            }
+            if {!$served} {
+                set picked {}
+                foreach other $devices {
+                    lassign $other orow osegment onet otail ox0 ox1
+                    if {$row eq "SN" && $orow ne "SN" && $onet eq $net && min($x1, $ox1) - max($x0, $ox0) > 0.8} {
+                        catch {set picked [out_pick [expr {max($x0, $ox0)}] [expr {min($x1, $ox1)}] $y0 $y1 1]}
+                    }
+                }
+                if {$picked eq ""} {
+                    set picked [out_pick $x0 $x1 $y0 $y1 1]
+                }
+                foreach sx $picked {
+                    out_spine $net $sx $y0 $y1
+                }
             }
             switch $row {
                 SA {
@@ -1206,6 +1253,53 @@ proc draw_out {} {
         lappend pins [list $pad $strap($pad) 6.0]
     }
 
+    # Gate pins go as near the N switch spine of their net as the pad pins
+    # and the other gate pins allow, each with a spine down to its track.
+    set gates {gm gmb gl glb gpm gpmb gpl gplb}
+    set wanted {}
+    foreach net $gates {
+        foreach spine $::out_spines {
+            lassign $spine snet sx sy0 sy1
+            if {$snet eq $net && $sy0 < $yc(B1)} {
+                lappend wanted [list $net $sx]
+                break
+            }
+        }
+    }
+    set placed {}
+    foreach entry [lsort -real -index 1 $wanted] {
+        lassign $entry net ideal
+        set y0 [expr {$track($net) - 0.2}]
+        for {set k 0} {$k < 400} {incr k} {
+            set px [out_fmt [expr {$ideal + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.1}]]
+            set clear 1
+            foreach pad {padp padn} {
+                if {abs($px - $strap($pad)) < 4.5} {
+                    set clear 0
+                }
+            }
+            foreach other $placed {
+                if {abs($px - $other) < 2.0} {
+                    set clear 0
+                }
+            }
+            foreach used $::out_used {
+                lassign $used ux uy0 uy1
+                if {abs($ux - $ideal) > 0.01 && abs($ux - $px) < 0.75 && $uy1 > $y0 - 0.5} {
+                    set clear 0
+                }
+            }
+            if {$clear} break
+        }
+        if {!$clear} {
+            error "no pin position for $net"
+        }
+        lappend placed $px
+        lappend ::out_used [list $px $y0 $ytop]
+        out_spine $net $px $y0 $ytop
+        lappend pins [list $net $px 1.0]
+    }
+
     # tail tracks from the columns to the bank
     foreach segment {postl postm lsb msb} {
         lassign $switch($segment) ptail ntail
@@ -1225,9 +1319,15 @@ proc draw_out {} {
     out_bar vdd 0.5 [lindex $vddbus 0] $colend [lindex $vddbus 1]
     out_bar vss 0.5 [lindex $vssbus 0] [expr {$bank1 + 2.0}] [lindex $vssbus 1]
     foreach net [array names track] {
-        if {$net in {gm gmb gl glb gpm gpmb gpl gplb}} {
-            set x0 2.0
-            set x1 $bank1
+        if {$net in $gates} {
+            set xs {}
+            foreach spine $::out_spines {
+                if {[lindex $spine 0] eq $net} {
+                    lappend xs [lindex $spine 1]
+                }
+            }
+            set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+            set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
         } else {
             set x0 [expr {$logic0 + 0.1}]
             set x1 [expr {$colend - 0.5}]
@@ -1271,8 +1371,11 @@ proc draw_out {} {
     out_rect nwell $colend [expr {$top(B2) - 0.45}] [expr {$bank1 + 0.5}] [expr {$top(A3) + 0.45}]
 
     # pins in port order, the pads last
-    set order {gm gmb gl glb gpm gpmb gpl gplb post[3] post[2] post[1] post[0] trim[5] trim[4] trim[3] trim[2] trim[1] trim[0]
-        tail_en vdd vss active idle ngate pbias padp padn}
+    set order {post[3] post[2] post[1] post[0] trim[5] trim[4] trim[3] trim[2] trim[1] trim[0]
+        tail_en vdd vss active idle ngate pbias}
+    foreach entry [lsort -real -index 1 [lrange $pins end-9 end]] {
+        lappend order [lindex $entry 0]
+    }
     foreach name $order {
         foreach entry $pins {
             lassign $entry net px width
@@ -1284,6 +1387,7 @@ proc draw_out {} {
 
     foreach spine $::out_spines {
         out_spine_draw {*}$spine
+        out_land_draw {*}[lrange $spine 0 3]
     }
 
     puts "drv_out: [out_fmt $right] x [out_fmt $ytop] um"
