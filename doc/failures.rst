@@ -68,6 +68,14 @@ cmdet's Vhold point at the wrong offset
    op that sets Vhold would have stood at -20 mV offset. The sources now start with an interval
    at zero offset and differential, and the deck checks that the op saw both at zero.
 
+CI time with the drawn driver
+   The clean-clone run of a8598f3 took 54.8 minutes against the 30 that CI aims at (31.8 at
+   3949899). The slice's spec stage took 2510 s against 1586 s, with the drawn driver's own run
+   (DRC 301 s, LVS 123 s, extraction 103 s, ``drvcm`` on the finger-level extraction 456 s,
+   its layout fault 262 s) on the same cores beside it, and the slice's faults took 562 s
+   against 261 s, because each drv fault now rebuilds the layout and its extraction. The lane
+   itself ran 674, 563 and 763 CPU s at tt, ss and ff, as before. Not fixed yet.
+
 Channel
 -------
 
@@ -350,8 +358,9 @@ Pad capacitance on the extracted driver, attempts 1 to 4 (2.181, 2.012, 1.738, 1
    taps to the detector gave 2.012 pF (attempt 2), the switch bank above gave 1.738 pF (attempt
    3), and pad tracks kept 4 um from the others 1.735 pF (attempt 4). The pad nets still carry
    about 250 fF of wiring and the tail nodes 100 to 240 fF, so the budget can't be met by wiring
-   alone, and the row stays open. The locked return loss row holds: 10.68 dB at tt with the
-   first layout, 12.26 dB at ss with attempt 3 (``levels``).
+   alone, and the row stays open. In the clean-clone run of the final layout ``stack`` reads
+   1.712, 1.720 and 1.773 pF at tt, ss and ff. The locked return loss row holds: 10.68 dB at tt
+   with the first layout, and 12.08, 12.31 and 11.82 dB at tt, ss and ff in that run (``levels``).
 
 Switch gate edge at ss on the extracted driver
    ``edges`` read the slowest switch gate edge at 126 ps at ss against 100 ps (93.9 ps on the
