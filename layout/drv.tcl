@@ -48,6 +48,14 @@ proc term_rect {layer x0 y0 x1 y1} {
     rect $layer [term_grid $x0] [term_grid $y0] [term_grid $x1] [term_grid $y1]
 }
 
+# ring inside the box, with its top, bottom and side widths
+proc term_ring {layer x0 y0 x1 y1 top bottom side} {
+    term_rect $layer $x0 [expr {$y1 - $top}] $x1 $y1
+    term_rect $layer $x0 $y0 $x1 [expr {$y0 + $bottom}]
+    term_rect $layer $x0 $y0 [expr {$x0 + $side}] $y1
+    term_rect $layer [expr {$x1 - $side}] $y0 $x1 $y1
+}
+
 proc term_label {name layer x y} {
     set x [term_grid $x]
     set y [term_grid $y]
@@ -252,17 +260,11 @@ proc draw_term {} {
 
     # isolated p-well of the switches, ring tied to vdd on the right
     term_rect dnwell -93.0 -37.4 93.0 -26.2
-    term_rect nwell -93.4 -27.5 93.4 -25.8
-    term_rect nwell -93.4 -37.8 93.4 -36.2
-    term_rect nwell -93.4 -37.8 -91.5 -25.8
-    term_rect nwell 91.5 -37.8 93.4 -25.8
+    term_ring nwell -93.4 -37.8 93.4 -25.8 1.7 1.6 1.9
 
     # Magic's full rules want the taps all round a ring this long, so the ring carries an
     # n-tap strip on every side, joined in li to the tap on the right.
-    term_rect nsubdiff -92.9 -27.1 92.9 -26.2
-    term_rect nsubdiff -92.9 -37.4 92.9 -36.6
-    term_rect nsubdiff -92.9 -37.4 -92.0 -26.2
-    term_rect nsubdiff 92.0 -37.4 92.9 -26.2
+    term_ring nsubdiff -92.9 -37.4 92.9 -26.2 0.9 0.8 0.9
     term_rect li -92.8 -26.9 92.8 -26.4
     term_rect li -92.8 -37.2 92.8 -36.8
     term_rect li -92.7 -37.2 -92.2 -26.4
@@ -476,15 +478,7 @@ proc out_mos {name type wf length fingers xl yc stripes gates bx0 bx1 {spans {}}
 
     # gate bars
     foreach side {-1 1} net $gates {
-        set contacts {}
-        for {set j 0} {$j < $fingers} {incr j} {
-            if {$length < 0.26 && $fingers > 1 && (($j % 2 == 0) != ($side < 0))} continue
-            lappend contacts [expr {$first + ($j + 0.5) * $pitch}]
-        }
-        set cx0 [lindex $contacts 0]
-        set cx1 [lindex $contacts end]
-        set gy [expr {$yc + $side * ($wf / 2.0 + $offset + 0.03)}]
-        out_rect m1 [expr {$cx0 - 0.16}] [expr {$gy - 0.145}] [expr {$cx1 + 0.16}] [expr {$gy + 0.145}]
+        lassign [out_gate_bar $side $fingers $length $first $pitch $yc $wf $offset] cx0 cx1 gy
         if {$net eq ""} continue
         out_rect via1 [expr {$cx0 - 0.13}] [expr {$gy - 0.13}] [expr {$cx1 + 0.13}] [expr {$gy + 0.13}]
         lassign [dict get [dict merge [list $net [list $bx0 $bx1]] $spans] $net] x0 x1
@@ -657,15 +651,7 @@ proc out_band {name type wf length fingers xl yc stripes gates bx0 bx1 order ban
     # gate bars
     foreach side {-1 1} net $gates {
         if {$net eq ""} continue
-        set contacts {}
-        for {set j 0} {$j < $fingers} {incr j} {
-            if {$length < 0.26 && $fingers > 1 && (($j % 2 == 0) != ($side < 0))} continue
-            lappend contacts [expr {$first + ($j + 0.5) * $pitch}]
-        }
-        set cx0 [lindex $contacts 0]
-        set cx1 [lindex $contacts end]
-        set gy [expr {$yc + $side * ($wf / 2.0 + $offset + 0.03)}]
-        out_rect m1 [expr {$cx0 - 0.16}] [expr {$gy - 0.145}] [expr {$cx1 + 0.16}] [expr {$gy + 0.145}]
+        lassign [out_gate_bar $side $fingers $length $first $pitch $yc $wf $offset] cx0 cx1 gy
         if {$landing} {
             dict lappend ::out_lands $net [list [expr {$bx0 + 0.3}] [expr {$bx1 - 0.3}] [expr {$cx0 - 0.16}] [expr {$cx1 + 0.16}] $gy]
             continue
@@ -758,6 +744,33 @@ proc out_band {name type wf length fingers xl yc stripes gates bx0 bx1 order ban
 
 # free spine positions in the switch bank: grid points inside x0..x1 whose
 # column is clear of other bank spines over y0..y1 and of the pad straps
+# m1 bar over one side's gate contacts (alternate sides for short interleaved fingers)
+proc out_gate_bar {side fingers length first pitch yc wf offset} {
+    set contacts {}
+    for {set j 0} {$j < $fingers} {incr j} {
+        if {$length < 0.26 && $fingers > 1 && (($j % 2 == 0) != ($side < 0))} continue
+        lappend contacts [expr {$first + ($j + 0.5) * $pitch}]
+    }
+    set cx0 [lindex $contacts 0]
+    set cx1 [lindex $contacts end]
+    set gy [expr {$yc + $side * ($wf / 2.0 + $offset + 0.03)}]
+    out_rect m1 [expr {$cx0 - 0.16}] [expr {$gy - 0.145}] [expr {$cx1 + 0.16}] [expr {$gy + 0.145}]
+    return [list $cx0 $cx1 $gy]
+}
+
+# tap strip from the left edge to x1, cut around the logic column where asked, tied to its trunk
+proc out_tap_row {kind y x1 split cut net netx} {
+    if {$split} {
+        out_tap $kind 0.5 [lindex $cut 0] $y
+        out_tap $kind [lindex $cut 1] $x1 $y
+    } else {
+        out_tap $kind 0.5 $x1 $y
+    }
+    out_tap_drop $net 1.0 $y
+    out_rect via1 [expr {$netx - 3.8}] [expr {$y - 0.13}] [expr {$netx + 3.8}] [expr {$y + 0.13}]
+    out_bar $net [expr {$netx - 4.0}] [expr {$y - 0.16}] [expr {$netx + 4.0}] [expr {$y + 0.16}]
+}
+
 proc out_pick {x0 x1 y0 y1 count} {
     set found {}
     for {set x [expr {$::out_grid + 0.7 * ceil(($x0 + 0.35 - $::out_grid) / 0.7)}]} {$x <= $x1 - 0.35 + 1e-6 && [llength $found] < $count} {set x [expr {$x + 0.7}]} {
@@ -1344,26 +1357,10 @@ proc draw_out {} {
     set cut [list [expr {$enx - 0.5}] $logicend]
     foreach y $ptaps {
         set x1 [expr {$y in [list $top(B2) $top(B1) $tap(A3) $top(A3)] ? $bank1 : $colend}]
-        if {$y == $top(B3)} {
-            out_tap n 0.5 [lindex $cut 0] $y
-            out_tap n [lindex $cut 1] $x1 $y
-        } else {
-            out_tap n 0.5 $x1 $y
-        }
-        out_tap_drop vdd 1.0 $y
-        out_rect via1 [expr {$vddx - 3.8}] [expr {$y - 0.13}] [expr {$vddx + 3.8}] [expr {$y + 0.13}]
-        out_bar vdd [expr {$vddx - 4.0}] [expr {$y - 0.16}] [expr {$vddx + 4.0}] [expr {$y + 0.16}]
+        out_tap_row n $y $x1 [expr {$y == $top(B3)}] $cut vdd $vddx
     }
     foreach y $ntaps {
-        if {$y == $top(G2)} {
-            out_tap p 0.5 [lindex $cut 0] $y
-            out_tap p [lindex $cut 1] $colend $y
-        } else {
-            out_tap p 0.5 $colend $y
-        }
-        out_tap_drop vss 1.0 $y
-        out_rect via1 [expr {$vssx - 3.8}] [expr {$y - 0.13}] [expr {$vssx + 3.8}] [expr {$y + 0.13}]
-        out_bar vss [expr {$vssx - 4.0}] [expr {$y - 0.16}] [expr {$vssx + 4.0}] [expr {$y + 0.16}]
+        out_tap_row p $y $colend [expr {$y == $top(G2)}] $cut vss $vssx
     }
     out_spine vdd 1.0 [expr {$tap(B6) - 0.3}] [lindex $vddbus 1] 0.6
     out_spine vss 1.0 [lindex $vssbus 0] [expr {$top(F1) + 0.3}] 0.6
