@@ -30,6 +30,11 @@ proc device {name gencell x y args} {
     return $cell
 }
 
+# coordinate snapped to the 5 nm grid
+proc grid {value} {
+    format %.3f [expr {round($value * 200.0) / 200.0}]
+}
+
 # port label on a drawn rectangle
 proc pin {name layer x0 y0 x1 y1} {
     rect $layer $x0 $y0 $x1 $y1
@@ -40,12 +45,8 @@ proc pin {name layer x0 y0 x1 y1} {
 
 # drv termination: split 2 x 50 ohm with ZQ legs, centre-tap capacitor and keeper (units: um)
 
-proc term_grid {v} {
-    return [expr {round($v * 200.0) / 200.0}]
-}
-
 proc term_rect {layer x0 y0 x1 y1} {
-    rect $layer [term_grid $x0] [term_grid $y0] [term_grid $x1] [term_grid $y1]
+    rect $layer [grid $x0] [grid $y0] [grid $x1] [grid $y1]
 }
 
 # ring inside the box, with its top, bottom and side widths
@@ -57,8 +58,8 @@ proc term_ring {layer x0 y0 x1 y1 top bottom side} {
 }
 
 proc term_label {name layer x y} {
-    set x [term_grid $x]
-    set y [term_grid $y]
+    set x [grid $x]
+    set y [grid $y]
     box ${x}um ${y}um ${x}um ${y}um
     label $name FreeSans 0.3um 0 0 0 c $layer
 }
@@ -402,12 +403,8 @@ proc draw_term {} {
 
 # drv output stage: switches, tails, enables and their decode logic
 
-proc out_fmt {value} {
-    format %.3f [expr {round($value * 200.0) / 200.0}]
-}
-
 proc out_rect {layer x0 y0 x1 y1} {
-    rect $layer [out_fmt $x0] [out_fmt $y0] [out_fmt $x1] [out_fmt $y1]
+    rect $layer [grid $x0] [grid $y0] [grid $x1] [grid $y1]
 }
 
 # m2 bar that a spine of the same net may drop a via onto
@@ -472,7 +469,7 @@ proc out_width {length fingers} {
 proc out_mos {name type wf length fingers xl yc stripes gates bx0 bx1 {spans {}}} {
     set pitch [out_pitch $length]
     set xc [expr {$xl + [out_width $length $fingers] / 2.0}]
-    device $name sky130_fd_pr__${type}_01v8 [out_fmt $xc] [out_fmt $yc] w $wf l $length nf $fingers guard 0 viasrc 0 viadrn 0
+    device $name sky130_fd_pr__${type}_01v8 [grid $xc] [grid $yc] w $wf l $length nf $fingers guard 0 viasrc 0 viadrn 0
     set offset [expr {$type eq "pfet" ? 0.32 : 0.275}]
     set first [expr {$xc - $fingers * $pitch / 2.0}]
 
@@ -511,8 +508,8 @@ proc out_mos {name type wf length fingers xl yc stripes gates bx0 bx1 {spans {}}
     # neighbouring stripes of the other net face each other on li alone.
     for {set k 0} {$k < $count} {incr k} {
         set net [lindex $order $k]
-        set y1 [out_fmt [expr {$yc + $wf / 2.0 - $k * ($height + $gap)}]]
-        set y0 [out_fmt [expr {$y1 - $height}]]
+        set y1 [grid [expr {$yc + $wf / 2.0 - $k * ($height + $gap)}]]
+        set y0 [grid [expr {$y1 - $height}]]
         set i 0
         foreach stripe $stripes {
             if {$stripe eq $net} {
@@ -541,7 +538,7 @@ proc out_alternate {even odd fingers} {
 proc out_dummy {name type wf length xl yc tapy} {
     set pitch [out_pitch $length]
     set xc [expr {$xl + [out_width $length 1] / 2.0}]
-    device $name sky130_fd_pr__${type}_01v8 [out_fmt $xc] [out_fmt $yc] w $wf l $length nf 1 guard 0 viasrc 0 viadrn 0
+    device $name sky130_fd_pr__${type}_01v8 [grid $xc] [grid $yc] w $wf l $length nf 1 guard 0 viasrc 0 viadrn 0
     set y0 [expr {$tapy > $yc ? $yc + $wf / 2.0 - 1.0 : $tapy}]
     set y1 [expr {$tapy > $yc ? $tapy : $yc - $wf / 2.0 + 1.0}]
     out_rect m1 [expr {$xc - $pitch / 2.0 - 0.115}] $y0 [expr {$xc + $pitch / 2.0 + 0.115}] $y1
@@ -643,7 +640,7 @@ proc out_band {name type wf length fingers xl yc stripes gates bx0 bx1 order ban
         lappend options botc 0
         set ycell [expr {$yc + ($type eq "pfet" ? 0.18 : 0.155)}]
     }
-    device $name sky130_fd_pr__${type}_01v8 [out_fmt $xc] [out_fmt $ycell] {*}$options
+    device $name sky130_fd_pr__${type}_01v8 [grid $xc] [grid $ycell] {*}$options
     set offset [expr {$type eq "pfet" ? 0.32 : 0.275}]
     set first [expr {$xc - $fingers * $pitch / 2.0}]
     set contact [expr {$type eq "pfet" ? "pdc" : "ndc"}]
@@ -690,18 +687,18 @@ proc out_band {name type wf length fingers xl yc stripes gates bx0 bx1 order ban
             set band [expr {min($band, $anchor / 2.0 - 0.06 - $inset - $midband / 2.0 - 0.25)}]
         }
         if {$net eq $mid} {
-            set y0 [out_fmt [expr {$yc - $midband / 2.0}]]
-            set y1 [out_fmt [expr {$yc + $midband / 2.0}]]
+            set y0 [grid [expr {$yc - $midband / 2.0}]]
+            set y1 [grid [expr {$yc + $midband / 2.0}]]
             set li0 $y0
             set li1 $y1
         } elseif {$side > 0} {
-            set y1 [out_fmt [expr {$yc + $anchor / 2.0 - 0.06 - $inset}]]
-            set y0 [out_fmt [expr {$y1 - $band}]]
+            set y1 [grid [expr {$yc + $anchor / 2.0 - 0.06 - $inset}]]
+            set y0 [grid [expr {$y1 - $band}]]
             set li0 [expr {$y0 - $yc < 0.34 ? $yc - 0.1 : $y0}]
             set li1 $y1
         } else {
-            set y0 [out_fmt [expr {$yc - $anchor / 2.0 + 0.06 + $inset}]]
-            set y1 [out_fmt [expr {$y0 + $band}]]
+            set y0 [grid [expr {$yc - $anchor / 2.0 + 0.06 + $inset}]]
+            set y1 [grid [expr {$y0 + $band}]]
             set li0 $y0
             set li1 [expr {$yc - $y1 < 0.34 ? $yc + 0.1 : $y1}]
         }
@@ -788,7 +785,7 @@ proc out_pick {x0 x1 y0 y1 count} {
             }
         }
         if {$clear} {
-            lappend found [out_fmt $x]
+            lappend found [grid $x]
             lappend ::out_used [list $x $y0 $y1]
         }
     }
@@ -841,8 +838,8 @@ proc draw_out {} {
     set top(bottom) 11.4
     set below bottom
     foreach {row wf} {G3 5.95 G2 5.95 G1 5.95 F2 4.0 F1 4.0} {
-        set yc($row) [out_fmt [expr {$top($below) + [out_half $wf nfet]}]]
-        set top($row) [out_fmt [expr {$yc($row) + [out_half $wf nfet]}]]
+        set yc($row) [grid [expr {$top($below) + [out_half $wf nfet]}]]
+        set top($row) [grid [expr {$yc($row) + [out_half $wf nfet]}]]
         set below $row
     }
     set ntaps [list $top(bottom) $top(G3) $top(G2) $top(G1) $top(F2) $top(F1)]
@@ -850,55 +847,55 @@ proc draw_out {} {
     # N enable gate tracks, then the N tail tracks
     set y [expr {$top(F1) + 0.75}]
     foreach net {active trim_on0 trim_on1 trim_on2 trim_on3 trim_on4 trim_on5 post_on0 post_on1 post_on2 post_on3} {
-        set track($net) [out_fmt $y]
+        set track($net) [grid $y]
         set y [expr {$y + 0.8}]
     }
     set edge [expr {$y - 0.8 + 1.7}]
     foreach segment {msb lsb postm postl} width {2.0 1.5 0.8 0.8} {
-        set ntrack($segment) [list [out_fmt $edge] [out_fmt [expr {$edge + $width}]]]
+        set ntrack($segment) [list [grid $edge] [grid [expr {$edge + $width}]]]
         set edge [expr {$edge + $width + 2.5}]
     }
 
     # P tails, the P tail tracks, P enables
-    set tap(B6) [out_fmt [expr {$edge + 0.5}]]
+    set tap(B6) [grid [expr {$edge + 0.5}]]
     set ptaps [list $tap(B6)]
     set below B6
     foreach row {B6 B5 B4 B3 B2 B1} {
         if {$row ne "B6"} {
             set tap($row) $top($below)
         }
-        set yc($row) [out_fmt [expr {$tap($row) + [out_half 8.0 pfet]}]]
-        set top($row) [out_fmt [expr {$yc($row) + [out_half 8.0 pfet]}]]
+        set yc($row) [grid [expr {$tap($row) + [out_half 8.0 pfet]}]]
+        set top($row) [grid [expr {$yc($row) + [out_half 8.0 pfet]}]]
         lappend ptaps $top($row)
         set below $row
     }
     set edge [expr {$top(B1) + 1.5}]
     foreach segment {msb lsb postm postl} width {2.0 1.5 0.8 0.8} {
-        set ptrack($segment) [list [out_fmt $edge] [out_fmt [expr {$edge + $width}]]]
+        set ptrack($segment) [list [grid $edge] [grid [expr {$edge + $width}]]]
         set edge [expr {$edge + $width + 2.5}]
     }
-    set tap(A3) [out_fmt [expr {$edge + 0.5}]]
+    set tap(A3) [grid [expr {$edge + 0.5}]]
     lappend ptaps $tap(A3)
     set below A3
     foreach row {A3 A2 A1} {
         if {$row ne "A3"} {
             set tap($row) $top($below)
         }
-        set yc($row) [out_fmt [expr {$tap($row) + [out_half 8.0 pfet]}]]
-        set top($row) [out_fmt [expr {$yc($row) + [out_half 8.0 pfet]}]]
+        set yc($row) [grid [expr {$tap($row) + [out_half 8.0 pfet]}]]
+        set top($row) [grid [expr {$yc($row) + [out_half 8.0 pfet]}]]
         lappend ptaps $top($row)
         set below $row
     }
 
     # supply bus and gate tracks over the P enables, pins above them
-    set vddbus [list [out_fmt [expr {$top(A1) + 0.75}]] [out_fmt [expr {$top(A1) + 9.75}]]]
+    set vddbus [list [grid [expr {$top(A1) + 0.75}]] [grid [expr {$top(A1) + 9.75}]]]
     set y [expr {[lindex $vddbus 1] + 0.6}]
     foreach net {pbias idle trim_off0 trim_off1 trim_off2 trim_off3 trim_off4 trim_off5 post_off0 post_off1 post_off2 post_off3} {
-        set track($net) [out_fmt $y]
+        set track($net) [grid $y]
         set y [expr {$y + 0.8}]
     }
-    set ytop [out_fmt [expr {$y + 2.6}]]
-    set ypin [out_fmt [expr {$ytop - 2.0}]]
+    set ytop [grid [expr {$y + 2.6}]]
+    set ypin [grid [expr {$ytop - 2.0}]]
     set vssbus {0.5 9.5}
     set track(ngate) 10.3
 
@@ -907,7 +904,7 @@ proc draw_out {} {
     # side across the region carried most of the gate load.
     set y [expr {$top(A3) + 1.1}]
     foreach net {gm gl gpm gpl gplb gpmb glb gmb} {
-        set track($net) [out_fmt $y]
+        set track($net) [grid $y]
         set y [expr {$y + 1.2}]
     }
 
@@ -930,10 +927,10 @@ proc draw_out {} {
         incr i
         set bx0 [expr {$bx + 0.15}]
         set bx1 [expr {$bx + 2.85}]
-        out_mos XMPND$i pfet 2 0.15 2 [out_fmt [expr {$bx + 1.5 - [out_width 0.15 2] / 2.0}]] $yc(A1) [list $off vdd $off] [list $in active] $bx0 $bx1 $wide
-        out_mos XMPIV$i pfet 4 0.15 1 [out_fmt [expr {$bx + 1.5 - [out_width 0.15 1] / 2.0}]] $yc(A3) [list vdd $on] [list $off $off] $bx0 $bx1 $wide
-        out_mos XMNND$i nfet 2 0.15 2 [out_fmt [expr {$bx + 1.5 - [out_width 0.15 2] / 2.0}]] $yc(F1) [list $off "" vss] [list $in active] $bx0 $bx1 $wide
-        out_mos XMNIV$i nfet 2 0.15 1 [out_fmt [expr {$bx + 1.5 - [out_width 0.15 1] / 2.0}]] $yc(F2) [list vss $on] [list $off $off] $bx0 $bx1 $wide
+        out_mos XMPND$i pfet 2 0.15 2 [grid [expr {$bx + 1.5 - [out_width 0.15 2] / 2.0}]] $yc(A1) [list $off vdd $off] [list $in active] $bx0 $bx1 $wide
+        out_mos XMPIV$i pfet 4 0.15 1 [grid [expr {$bx + 1.5 - [out_width 0.15 1] / 2.0}]] $yc(A3) [list vdd $on] [list $off $off] $bx0 $bx1 $wide
+        out_mos XMNND$i nfet 2 0.15 2 [grid [expr {$bx + 1.5 - [out_width 0.15 2] / 2.0}]] $yc(F1) [list $off "" vss] [list $in active] $bx0 $bx1 $wide
+        out_mos XMNIV$i nfet 2 0.15 1 [grid [expr {$bx + 1.5 - [out_width 0.15 1] / 2.0}]] $yc(F2) [list vss $on] [list $off $off] $bx0 $bx1 $wide
         out_spine $in [expr {$bx + 0.5}] [expr {$top(F2) + 0.2}] $ytop
         out_spine $off [expr {$bx + 1.3}] [expr {$top(G1) + 0.2}] [expr {$track($off) + 0.2}]
         out_spine $on [expr {$bx + 2.1}] [expr {$top(G1) + 0.2}] [expr {$top(A3) - 0.2}]
@@ -945,7 +942,7 @@ proc draw_out {} {
     foreach name {0 1} in {tail_en idle} out {idle active} {
         set bx0 [expr {$bx + 0.15}]
         set bx1 [expr {$bx + 2.85}]
-        set xl [out_fmt [expr {$bx + 1.5 - [out_width 0.15 1] / 2.0}]]
+        set xl [grid [expr {$bx + 1.5 - [out_width 0.15 1] / 2.0}]]
         out_mos XMPEN$name pfet 16 0.15 1 $xl $ypen [list vdd $out] [list $in $in] $bx0 $bx1 [dict remove $wide active]
         out_mos XMNEN$name nfet 8 0.15 1 $xl $ynen [list vss $out] [list $in $in] $bx0 $bx1 [dict remove $wide active]
         set bx [expr {$bx + 3.0}]
@@ -1031,7 +1028,7 @@ proc draw_out {} {
             set i 0
             foreach row {A1 A2 A3} fingers $arows {
                 if {$fingers} {
-                    set xl [out_fmt [expr {($lx0 + $lx1 - [out_width 0.15 $fingers]) / 2.0}]]
+                    set xl [grid [expr {($lx0 + $lx1 - [out_width 0.15 $fingers]) / 2.0}]]
                     out_band XMPE${name}_[incr i] pfet $awf 0.15 $fingers $xl $yc($row) [out_alternate vdd $pleg $fingers] [list $pgate $pgate] $bx0 $bx1 [list vdd $pleg] {2.9 2.9} \
                         {} 0 0 0 [list vdd $pleg]
                 }
@@ -1039,7 +1036,7 @@ proc draw_out {} {
             set i 0
             foreach row {B1 B2 B3 B4 B5 B6} fingers $brows {
                 if {$fingers} {
-                    set xl [out_fmt [expr {($lx0 + $lx1 - [out_width 0.5 $fingers]) / 2.0}]]
+                    set xl [grid [expr {($lx0 + $lx1 - [out_width 0.5 $fingers]) / 2.0}]]
                     out_band XMPT${name}_[incr i] pfet $bwf 0.5 $fingers $xl $yc($row) [out_alternate $pleg $ptail $fingers] {"" pbias} $bx0 $bx1 [list $pleg $ptail] {2.0 1.2} \
                         [list $ptail $common pbias $common] $anchor(B) 0 $reach(B) $pleg $ptail
                 }
@@ -1047,7 +1044,7 @@ proc draw_out {} {
             set i 0
             foreach row {F1 F2} fingers $frows {
                 if {$fingers} {
-                    set xl [out_fmt [expr {($lx0 + $lx1 - [out_width 0.15 $fingers]) / 2.0}]]
+                    set xl [grid [expr {($lx0 + $lx1 - [out_width 0.15 $fingers]) / 2.0}]]
                     out_band XMNE${name}_[incr i] nfet $fwf 0.15 $fingers $xl $yc($row) [out_alternate $nleg $ntail $fingers] [list $fgate $fgate] $bx0 $bx1 [list $nleg $ntail] {0.8 1.0} \
                         [expr {$fwf < 2.8 ? {} : [list $ntail $ncommon]}] [expr {$fwf < 2.8 ? 0 : $anchor(F)}] 0 0 $nleg $ntail
                 }
@@ -1055,7 +1052,7 @@ proc draw_out {} {
             set i 0
             foreach row {G1 G2 G3} fingers $grows {
                 if {$fingers} {
-                    set xl [out_fmt [expr {($lx0 + $lx1 - [out_width 0.35 $fingers]) / 2.0}]]
+                    set xl [grid [expr {($lx0 + $lx1 - [out_width 0.35 $fingers]) / 2.0}]]
                     out_band XMNT${name}_[incr i] nfet $gwf 0.35 $fingers $xl $yc($row) [out_alternate vss $nleg $fingers] {"" ngate} $bx0 $bx1 [list vss $nleg] {2.0 2.0} \
                         [list ngate $common] $anchor(G) 0 $reach(G) [list vss $nleg]
                 }
@@ -1151,7 +1148,7 @@ proc draw_out {} {
         set rowhalf($row) $w
         set half [expr {max($half, $w)}]
     }
-    set centre [out_fmt [expr {$bank0 + $half + 2.0}]]
+    set centre [grid [expr {$bank0 + $half + 2.0}]]
     set bank1 [expr {$centre + 2.0 + $half}]
     set strap(padp) [expr {$centre - 20.0}]
     set strap(padn) [expr {$centre + 20.0}]
@@ -1184,8 +1181,8 @@ proc draw_out {} {
             }
             set net [expr {$pad eq "padp" ? $gate : $gateb}]
             set w [out_width 0.15 $fingers]
-            set x0 [out_fmt $x]
-            set x1 [out_fmt [expr {$x + $w}]]
+            set x0 [grid $x]
+            set x1 [grid [expr {$x + $w}]]
             if {$pad eq "padp"} {
                 set padspan [list [expr {$centre - 2.0 - $rowhalf($row)}] [expr {$centre - 2.0}]]
             } else {
@@ -1284,7 +1281,7 @@ proc draw_out {} {
         lassign $entry net ideal
         set y0 [expr {$track($net) - 0.2}]
         for {set k 0} {$k < 400} {incr k} {
-            set px [out_fmt [expr {$ideal + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.1}]]
+            set px [grid [expr {$ideal + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.1}]]
             set clear 1
             foreach pad {padp padn} {
                 if {abs($px - $strap($pad)) < 4.5} {
@@ -1377,7 +1374,7 @@ proc draw_out {} {
         foreach entry $pins {
             lassign $entry net px width
             if {$net eq $name} {
-                pin $net m3 [out_fmt [expr {$px - $width / 2.0}]] $ypin [out_fmt [expr {$px + $width / 2.0}]] $ytop
+                pin $net m3 [grid [expr {$px - $width / 2.0}]] $ypin [grid [expr {$px + $width / 2.0}]] $ytop
             }
         }
     }
@@ -1387,7 +1384,7 @@ proc draw_out {} {
         out_land_draw {*}[lrange $spine 0 3]
     }
 
-    puts "drv_out: [out_fmt $right] x [out_fmt $ytop] um"
+    puts "drv_out: [grid $right] x [grid $ytop] um"
 }
 
 # drv region cmfb: common-mode detectors, replica stack, integrator, ngate driver and pbias servo
@@ -2016,8 +2013,12 @@ set thin_pins {padp cmfb padn cmfb}
 set region_gap 10
 set track_gap 1.5
 
+proc track_width {net} {
+    expr {[dict exists $::track_width $net] ? [dict get $::track_width $net] : 1.5}
+}
+
 proc draw_drv {} {
-    global ports track_width region_gap track_gap pins thin_pins
+    global ports region_gap track_gap pins thin_pins
     foreach region {cmfb out term} { draw_$region }
 
     # regions side by side
@@ -2043,29 +2044,25 @@ proc draw_drv {} {
             lassign $rectangle x0 y0 x1 y1
             set thin [expr {[dict exists $thin_pins $net] && [dict get $thin_pins $net] eq $region}]
             lappend net_pins($net) [list [expr {$x0 + $ox}] [expr {$x1 + $ox}] $thin]
-            lappend pin_spans($net) [list [expr {$x0 + $ox}] [expr {$x1 + $ox}]]
         }
     }
 
     # nets of one region leave straight up on their own metal-3 pin, the shared ones get a track
     set single {}
     foreach net [array names net_pins] {
-        if {[llength $net_pins($net)] == 1} { lappend single $net; unset net_pins($net) }
+        if {[llength $net_pins($net)] == 1} { lappend single $net [lindex $net_pins($net) 0]; unset net_pins($net) }
     }
 
     # one track per shared net: the pads nearest the regions, so that their pins cross no other
     # track, then the widest first
-    set nets [lsort -command {apply {{a b} {
-        global track_width
-        set wa [expr {[dict exists $track_width $a] ? [dict get $track_width $a] : 1.5}]
-        set wb [expr {[dict exists $track_width $b] ? [dict get $track_width $b] : 1.5}]
-        if {$a in {padp padn}} { set wa 100 }
-        if {$b in {padp padn}} { set wb 100 }
-        expr {$wa < $wb ? 1 : ($wa > $wb ? -1 : [string compare $a $b])}
-    }}} [array names net_pins]]
+    set order {}
+    foreach net [array names net_pins] {
+        lappend order [list $net [expr {$net in {padp padn} ? 100 : [track_width $net]}]]
+    }
+    set nets [lmap entry [lsort -real -decreasing -index 1 [lsort -index 0 $order]] {lindex $entry 0}]
     set y $track_gap
     foreach net $nets {
-        set w [expr {[dict exists $track_width $net] ? [dict get $track_width $net] : 1.5}]
+        set w [track_width $net]
         set spans $net_pins($net)
         set left [tcl::mathfunc::min {*}[lmap s $spans {lindex $s 0}]]
         set right [tcl::mathfunc::max {*}[lmap s $spans {lindex $s 1}]]
@@ -2088,8 +2085,8 @@ proc draw_drv {} {
         # the pad tracks keep their distance from each other and from the supply tracks
         set y [expr {$y + $w + ($net in {padp padn} ? 4.0 : $track_gap)}]
     }
-    foreach net $single {
-        lassign [lindex $pin_spans($net) 0] x0 x1
+    foreach {net span} $single {
+        lassign $span x0 x1
         rect m3 $x0 0 $x1 $y
         if {$net in $ports} {
             box ${x0}um [expr {$y - 1}]um ${x1}um ${y}um

@@ -1,9 +1,9 @@
 """Extracted netlist with each device's parallel fingers folded back into one multi-finger device.
 
 Magic writes one transistor a finger. ngspice then evaluates thousands of identical fingers of the
-driver, so every bench runs several times slower. Fingers that share gate, body, model, length and
-width and sit between the same two nets are written as one device with W and nf summed and the
-junction areas and perimeters added, the way the schematic writes them. The mismatch of the kit's
+driver, so every bench runs several times slower. Fingers that share gate, body, model and length
+and sit between the same two nets are written as one device with W and nf summed and the junction
+areas and perimeters added, the way the schematic writes them. The mismatch of the kit's
 models scales with the device's total W, so a folded device keeps the statistics of its fingers. A
 device whose four terminals are one net (a dummy) is dropped. Resistors, capacitors and every net
 name are kept as they are.
@@ -25,6 +25,11 @@ def _value(name, text, line):
         raise ValueError(f"parameter {name}={text} is not a number: {line}")
     scale = SCALE[match.group(2).lower()] if match.group(2) else 1.0
     return float(match.group(1)) * scale
+
+
+def _key(model, drain, gate, source, body, length):
+    """Devices in parallel: same model, gate, body and length between the same two nets."""
+    return (model, gate, body, tuple(sorted((drain, source))), round(length, 6))
 
 
 def _transistor(line):
@@ -50,7 +55,7 @@ def _transistor(line):
 
 
 def schematic_devices(text):
-    """Transistors of a schematic netlist: {key: [(name, total width, drain)]} with fold()'s key."""
+    """Transistors of a schematic netlist: {key: [(name, total width, drain)]} with _key()."""
     joined = re.sub(r"\n\+", " ", text)
     devices = {}
     for line in joined.splitlines():
@@ -68,9 +73,8 @@ def schematic_devices(text):
             length = float(parameters["L"])
         except (KeyError, ValueError):
             raise ValueError(f"a schematic transistor needs plain W and L: {line}") from None
-        drain, gate, source, body = tokens[1:5]
-        key = (tokens[5], gate, body, tuple(sorted((drain, source))), round(length, 6))
-        devices.setdefault(key, []).append((tokens[0], width, drain))
+        key = _key(tokens[5], *tokens[1:5], length)
+        devices.setdefault(key, []).append((tokens[0], width, tokens[1]))
     return devices
 
 
@@ -99,8 +103,8 @@ def fold(text, schematic=None):
             if len(nets) == 1:
                 dummies += 1
                 continue
-            ends_sorted = tuple(sorted((device["drain"], device["source"])))
-            key = (device["model"], device["gate"], device["body"], ends_sorted, round(device["l"], 6))
+            key = _key(device["model"], device["drain"], device["gate"], device["source"], device["body"],
+                       device["l"])
             if key not in groups:
                 groups[key] = {"drain": device["drain"], "source": device["source"], "count": 0,
                                "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "w": 0.0,
