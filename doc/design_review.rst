@@ -31,14 +31,18 @@ First review
        at tt, ss and ff with the code trimmed to 50 ohm in the deck: Vds margin 120.0, 54.8 and
        180.8 mV, off switches 448 mV or more below threshold, and the pad 1.425 to 1.472 pF
        against the 1.5 pF budget, with the P enable switches on the supply side of the tails
-       (single ``signoff sim`` runs of ``stack``). ``return_loss`` in ``levels``.
+       (single ``signoff sim`` runs of ``stack``). ``return_loss`` in ``levels``. On the
+       extracted driver (clean-clone CI run at a8598f3) the margins are 125.5, 59.9 and
+       185.2 mV, but the pad reads 1.712 to 1.773 pF, over its budget and listed open, while
+       ``return_loss`` holds at 11.82 dB or more.
    * - R2
      - A current-mode pre-driver gives 250 to 600 ps gate edges and closes the sub-eye width
        below 0.35 UI at ss.
      - serious
      - predrv is a CMOS inverter between the regulated VGL and VGH rails, budget 100 ps at ss.
-     - ``edges`` (row ``gate_edge``): 54.2 ps at tt, 93.8 ps at ss with the wider switches of R14;
-       ``lane`` eye width and energy.
+     - ``edges`` (row ``gate_edge``): 54.2 ps at tt, 93.8 ps at ss with the wider switches of R14
+       on the schematic; 52.3 and 84.0 ps on the extracted driver with pre-drivers 1.22 times
+       wider (clean-clone CI run at a8598f3); ``lane`` eye width and energy.
    * - R3
      - Post current k/40 gives only 6.85 dB at k = 15, and on the channel the line's resistance
        pulls the reading lower still.
