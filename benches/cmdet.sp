@@ -1,4 +1,4 @@
-cmdet: common-mode detector balance against the pad average, pads forced from 0 to 250 mV differential
+cmdet: common-mode detector balance against the pad average, pads forced from 0 to 450 mV differential
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -51,7 +51,9 @@ xdrv gm gmb gl glb gpm gpmb gpl gplb zq5 zq4 zq3 zq2 zq1 zq0 post3 post2 post1 p
 * Pads forced at vcmref + offset +- differential / 2. Every pair of values is held for one
 * interval of the settled transient below. After a lead-in interval at 0 and 0, where the
 * op that sets Vhold also stands, state s = 5 d + o takes differential d of 0, 50, -50, ...
-* -250 mV and offset o of -20 to +20 mV at 10 mV. The offset repeats from its third point on.
+* -450 mV and offset o of -20 to +20 mV at 10 mV. The offset repeats from its third point on.
+* The pads swing +-302 mV at the outer level and about +-440 mV across a k = 15 transition,
+* so the sweep ends at +-450 mV.
 .param hold = 50u
 .param edge = {hold / 1000}
 .csparam hold = {hold}
@@ -59,12 +61,16 @@ xdrv gm gmb gl glb gpm gpmb gpl gplb zq5 zq4 zq3 zq2 zq1 zq0 post3 post2 post1 p
 Voffset offset 0 pwl(0 0 {hold} 0 {hold + edge} -20m {2 * hold} -20m {2 * hold + edge} -10m
 + {3 * hold} -10m {3 * hold + edge} 0 {4 * hold} 0 {4 * hold + edge} 10m {5 * hold} 10m
 + {5 * hold + edge} 20m {6 * hold} 20m {6 * hold + edge} -20m) r={hold + edge}
-Vdiff diff 0 pwl(0 0 {6 * hold} 0 {6 * hold + edge} 50m {11 * hold} 50m
-+ {11 * hold + edge} -50m {16 * hold} -50m {16 * hold + edge} 100m {21 * hold} 100m
-+ {21 * hold + edge} -100m {26 * hold} -100m {26 * hold + edge} 150m {31 * hold} 150m
-+ {31 * hold + edge} -150m {36 * hold} -150m {36 * hold + edge} 200m {41 * hold} 200m
-+ {41 * hold + edge} -200m {46 * hold} -200m {46 * hold + edge} 250m {51 * hold} 250m
-+ {51 * hold + edge} -250m {56 * hold} -250m)
+Vdiff diff 0 pwl(0 0 {6 * hold} 0 {6 * hold + edge} 50m {11 * hold} 50m {11 * hold + edge} -50m
++ {16 * hold} -50m {16 * hold + edge} 100m {21 * hold} 100m {21 * hold + edge} -100m
++ {26 * hold} -100m {26 * hold + edge} 150m {31 * hold} 150m {31 * hold + edge} -150m
++ {36 * hold} -150m {36 * hold + edge} 200m {41 * hold} 200m {41 * hold + edge} -200m
++ {46 * hold} -200m {46 * hold + edge} 250m {51 * hold} 250m {51 * hold + edge} -250m
++ {56 * hold} -250m {56 * hold + edge} 300m {61 * hold} 300m {61 * hold + edge} -300m
++ {66 * hold} -300m {66 * hold + edge} 350m {71 * hold} 350m {71 * hold + edge} -350m
++ {76 * hold} -350m {76 * hold + edge} 400m {81 * hold} 400m {81 * hold + edge} -400m
++ {86 * hold} -400m {86 * hold + edge} 450m {91 * hold} 450m {91 * hold + edge} -450m
++ {96 * hold} -450m)
 
 Bpadp padp 0 v = v(vcmref) + v(offset) + v(diff) / 2
 Bpadn padn 0 v = v(vcmref) + v(offset) - v(diff) / 2
@@ -98,22 +104,23 @@ else
 end
 destroy $curplot
 
-* Settled transient in place of 11 sweeps of 5 points: every sweep point here falls back
+* Settled transient in place of 19 sweeps of 5 points: every sweep point here falls back
 * to gmin stepping, while a transient step starts Newton from the last state. Gear with a
 * loose truncation tolerance lets the step grow to a quarter interval, so every capacitor
 * is discharged by the end of its interval and the reading there is the DC solution.
 setplot const
 compose differentials values 0 50m (-50m) 100m (-100m) 150m (-150m) 200m (-200m) 250m (-250m)
++ 300m (-300m) 350m (-350m) 400m (-400m) 450m (-450m)
 let offsets = (vector(5) - 2) * 10m
-let balances = vector(55) * 0
-let balance_drift = vector(55) * 0 + 1
-let state_error = vector(55) * 0 + 1
+let balances = vector(95) * 0
+let balance_drift = vector(95) * 0 + 1
+let state_error = vector(95) * 0 + 1
 let known_reading = vector(5) * 0
 save @m.xdrv.xmda1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdrv.xmdb1.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xdrv.xmda2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdrv.xmdb2.msky130_fd_pr__nfet_01v8_lvt[id]
 save v(offset) v(diff) v(known)
 let settle_step = hold / 4
-let settle_stop = 56 * hold
+let settle_stop = 96 * hold
 option method=gear maxord=2 trtol=50
 tran $&settle_step $&settle_stop 0 $&settle_step
 
@@ -123,11 +130,11 @@ let reference_side = @m.xdrv.xmda2.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdrv.xm
 let balance = (pad_side - reference_side) * 1e6
 
 * Each state is read just before the next one starts and again a fifth of an interval
-* earlier. The measures write to /dev/null to keep some 300 readings out of the log, and
+* earlier. The measures write to /dev/null to keep some 500 readings out of the log, and
 * one that fails still reports and leaves no vector behind, so its entry keeps the value
 * set above and the run fails.
 set index = 0
-foreach d 0 1 2 3 4 5 6 7 8 9 10
+foreach d 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
   foreach o 0 1 2 3 4
     let at = hold * ($index + 2) - edge
     let early = hold * ($index + 2) - hold / 5
@@ -161,22 +168,22 @@ end
 
 * Crossing of each balance, linear between the two held offsets around its first sign
 * change. Cases 0 to 2 are known answers: the bench's own line through +3 mV, a falling
-* line through -7 mV and a curve with no crossing, which must stay at 1 V. Cases 3 to 13
-* are the differentials in the order above.
-let curves = vector(70) * 0
-let crossings = vector(14) * 0 + 1
+* line through -7 mV and a curve with no crossing, which must stay at 1 V. Cases 3
+* to 21 are the differentials in the order above.
+let curves = vector(110) * 0
+let crossings = vector(22) * 0 + 1
 foreach o 0 1 2 3 4
   let curves[$o] = known_reading[$o]
   let curves[5 + $o] = -2 * (offsets[$o] + 7m)
   let curves[10 + $o] = offsets[$o] + 30m
 end
 set index = 0
-while $index lt 55
+while $index lt 95
   let curves[15 + $index] = balances[$index]
   let value = $index + 1
   set index = $&value
 end
-foreach case 0 1 2 3 4 5 6 7 8 9 10 11 12 13
+foreach case 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21
   foreach o 0 1 2 3
     let lower = curves[5 * $case + $o]
     let upper = curves[5 * $case + $o + 1]
@@ -192,13 +199,13 @@ else
   echo "known answers of the crossing failed"
   print crossings[0] crossings[1] crossings[2]
 end
-let errors = crossings[3, 13]
+let errors = crossings[3, 21]
 
 if $?largest_ok & $?hold_ok & $?settled & $?crossing_ok & vecmax(abs(errors)) lt 0.5
   let value = vecmax(abs(errors)) * 1000
   echo "error_max_mv = $&value"
   set index = 0
-  foreach name d000 p050 m050 p100 m100 p150 m150 p200 m200 p250 m250
+  foreach name d000 p050 m050 p100 m100 p150 m150 p200 m200 p250 m250 p300 m300 p350 m350 p400 m400 p450 m450
     let value = errors[$index] * 1000
     echo "error_{$name}_mv = $&value"
     let value = $index + 1
@@ -208,6 +215,11 @@ else
   echo "a balance is missing or the readings failed"
   print errors
 end
+
+* CPU seconds of this ngspice process, user and system, in the kernel's 100 ticks a second
+set ticks = ( `cut -d " " -f 14-15 /proc/$$/stat` )
+let cpu_s = ($ticks[1] + $ticks[2]) / 100
+echo "cpu_s = $&cpu_s"
 .endc
 
 .end
