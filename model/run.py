@@ -180,6 +180,12 @@ def read_waveforms(path):
     return t, data[:, 1] - data[:, 3], -data[:, 5], (data[:, 1] + data[:, 3]) / 2
 
 
+def netlist_source(text):
+    """What the lane simulates: the schematic cells, and the cells whose extraction signoff put in."""
+    extracted = re.findall(r"^\* (\w+), extracted by Magic", text, re.M)
+    return "schematic" + "".join(f", {cell} extracted" for cell in dict.fromkeys(extracted))
+
+
 def lane(args):
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/lane"))
     folder.mkdir(parents=True, exist_ok=True)
@@ -214,8 +220,9 @@ def lane(args):
     window = result["compared_window"]
     energy = measure.energy_pj_per_bit(t, current, vdd, window[0], window[1], 2 * result["symbols_compared"])
 
+    source = netlist_source(Path(netlist).read_text())
     measure.plot_eye(t, v, result, folder / "eye.png",
-                     title=f"lane at {os.environ.get('SIGNOFF_CORNER', 'tt')}, schematic, {result['symbols_compared']} symbols")
+                     title=f"lane at {os.environ.get('SIGNOFF_CORNER', 'tt')}, {source}, {result['symbols_compared']} symbols")
     print(f"bit_errors = {result['bit_errors']}")
     print(f"symbols_compared = {result['symbols_compared']}")
     print(f"eye_height_mv = {result['eye_height_mv']:.2f}")

@@ -110,3 +110,12 @@ def test_lane_deck_runs_klu_only_from_a_nodeset(tmp_path):
     second, _ = run.lane_deck("header.spice", "cells.spice", 10e-9, codes, nodeset=tmp_path / "nodeset.spice")
     assert ".options klu" in second and f".include {tmp_path / 'nodeset.spice'}" in second
     assert "tran 10p" in second
+
+
+def test_netlist_source_names_the_extracted_cells():
+    schematic = "** sch_path: cells/drv.sch\n.subckt drv a b\n.ends\n"
+    extracted = "* drv, extracted by Magic\n* 3185 extracted fingers folded\n.subckt drv a b\n.ends\n"
+    assert run.netlist_source("* The cells of bench lane\n" + schematic) == "schematic"
+    assert run.netlist_source("* The cells of bench lane\n" + extracted + schematic.replace("drv", "pad")) \
+        == "schematic, drv extracted"
+    assert run.netlist_source(extracted + extracted.replace("drv", "pad")) == "schematic, drv extracted, pad extracted"
