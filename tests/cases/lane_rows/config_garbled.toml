@@ -1,0 +1,2 @@
+[[spec]
+name = "prbs_errors"
