@@ -530,7 +530,7 @@ OFFSET_PASSES = 4
 
 
 def sensor_bench(header, netlist, title):
-    """The sensor between its bench sources: pads, word clock, code register, vcmref from the bias cell."""
+    """The sensor between its bench sources: pads, word clock and code register."""
     text = Path(netlist).read_text()
     lines = [
         title,
@@ -540,12 +540,6 @@ def sensor_bench(header, netlist, title):
         "Vss vss 0 0",
         "Vhigh high 0 {vdd}",
         "Ren high en 200",
-        "",
-        "* vcmref from the bias cell, zq at mid-scale, its current outputs into resistors",
-        *[f"Rzq{bit} {'high' if bit == 5 else 'vss'} zq{bit} 200" for bit in range(6)],
-        instance(text, "xbias", "bias", {"ibias[1]": "ibias1", "ibias[0]": "ibias0"}),
-        "Ribias1 ibias1 vdd 5k",
-        "Ribias0 ibias0 vdd 5k",
         "",
         "* pads from 50 ohm around 0.9 V, as the termination holds them",
         "Vpadp padp_source 0 dc 0.9 pwl(0 0.9 1 0.9)",

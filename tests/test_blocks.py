@@ -176,11 +176,11 @@ def test_run_deck_fails_on_a_broken_or_unfinished_deck(tmp_path):
 
 def test_sensor_deck_plumbing(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt bias en zq[5] zq[4] zq[3] zq[2] zq[1] zq[0] ibias[1] ibias[0] vcmref vdd vss\n.ends\n"
-                       ".subckt sensor padp padn vcmref code[8] code[7] code[6] code[5] code[4] code[3]\n"
+    netlist.write_text(".subckt sensor padp padn code[8] code[7] code[6] code[5] code[4] code[3]\n"
                        "+ code[2] code[1] code[0] clk en out vdd vss\n.ends\n")
     deck = blocks.sensor_deck(tmp_path / "header.spice", netlist, 1.8)
-    assert "xsensor padp padn vcmref code8 code7 code6 code5 code4 code3 code2 code1 code0\n+ clk en out vdd vss sensor" in deck
+    assert "xsensor padp padn code8 code7 code6 code5 code4 code3 code2 code1 code0 clk\n+ en out vdd vss sensor" in deck
+    assert "xbias" not in deck
     assert f"dc vcode {blocks.SENSOR_CODES[0] + 0.5} {blocks.SENSOR_CODES[-1] + 0.5}" in deck
     assert f"while pass < {blocks.OFFSET_PASSES}" in deck and deck.rstrip().endswith(".end")
     # the search halves its range once a pass

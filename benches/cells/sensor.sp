@@ -3,11 +3,6 @@ sensor cell: ladder step and linearity, offset, decision time, ladder settling, 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* vcmref as a 0.9 V reference behind the bias cell's 10 kohm and 1.8 pF
-Vcm cm_source 0 0.9
-Rcm cm_source vcmref 10k
-Ccm vcmref 0 1.8p
-
 * pads from the 50 ohm termination
 Vpadp padp_source 0 dc 0.9 pwl(0 0.9 1 0.9) ac 1
 Vpadn padn_source 0 dc 0.9 pwl(0 0.9 1 0.9)
@@ -51,7 +46,7 @@ C2 code2 0 40f
 C1 code1 0 40f
 C0 code0 0 40f
 
-x1 padp padn vcmref code8 code7 code6 code5 code4 code3 code2 code1 code0 clk en out vdd vss sensor
+x1 padp padn code8 code7 code6 code5 code4 code3 code2 code1 code0 clk en out vdd vss sensor
 
 * a flop input at the output
 Cout out 0 5f
@@ -116,7 +111,8 @@ let dnl_max = vecmax(dnl)
 let step_mv = average * 1000
 let low_mv = ladder[0] * 1000
 let high_mv = ladder[511] * 1000
-let centre_mv = (taps[129] - v(vcmref)) * 1000
+* the string's centre against the pads' common mode, which the CM loop holds at vcmref
+let centre_mv = (taps[129] - (v(padp) + v(padn)) / 2) * 1000
 set average = "$&average"
 let end_low = ladder[0]
 let end_high = ladder[511]
