@@ -39,6 +39,14 @@ def test_rows_of_an_include_come_first():
     assert rows == {"prbs_errors": False, "eye_height": False, "lane_cpu": True}
 
 
+def test_not_built_reads_keys_with_wildcards_and_the_reason():
+    pending = lane_rows.read_pending((CASES / "pending").read_text())
+    assert lane_rows.not_built(pending, "nanpam4", "flow_drc") == "the logic's OpenROAD flow is not built yet"
+    assert lane_rows.not_built(pending, "nanpam4", "ibis_agreement")
+    assert lane_rows.not_built(pending, "nanpam4", "eye_height") is None
+    assert lane_rows.not_built(pending, "drv", "ibis_agreement") is None
+
+
 def test_every_row_met(capsys):
     assert set(verdicts("met.txt").values()) == {"met"}
     code, out = run(capsys, "met.txt")
@@ -59,8 +67,7 @@ def test_row_not_built_is_open(capsys):
 def test_unmeasured_row_fails_unless_pending_says_not_built(capsys, tmp_path):
     (tmp_path / "pending").write_text("nanpam4:spec:flow_drc  the logic's OpenROAD flow is not built yet\n"
                                       "nanpam4:spec:ibis_agreement  the model reads 30% at ff\n")
-    code, out = lane_rows.main([str(CASES / "open.txt"), "--config", str(CONFIG), "--pending", str(tmp_path / "pending")]), \
-        capsys.readouterr().out
+    code, out = run(capsys, "open.txt", tmp_path / "pending")
     assert code == 1
     assert "failed   ibis_agreement" in out
 
@@ -100,9 +107,9 @@ def test_stretch_row_missed_gates_nothing(capsys):
 
 def test_empty_output_fails_every_built_row(capsys, tmp_path):
     (tmp_path / "empty.txt").write_text("")
-    code = lane_rows.main([str(tmp_path / "empty.txt"), "--config", str(CONFIG), "--pending", str(CASES / "pending")])
+    code, out = run(capsys, tmp_path / "empty.txt")
     assert code == 1
-    assert "lane rows: 0 met, 1 open, 7 failed" in capsys.readouterr().out
+    assert "lane rows: 0 met, 1 open, 7 failed" in out
 
 
 def test_garbled_inputs_fail(capsys):
