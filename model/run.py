@@ -182,7 +182,7 @@ def read_waveforms(path):
 
 def netlist_source(text):
     """What the lane simulates: the schematic cells, and the cells whose extraction signoff put in."""
-    extracted = re.findall(r"^\* (\w+), extracted by Magic", text, re.M)
+    extracted = re.findall(r"^\* (\w+), extracted by ", text, re.M)
     return "schematic" + "".join(f", {cell} extracted" for cell in dict.fromkeys(extracted))
 
 

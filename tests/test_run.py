@@ -119,3 +119,6 @@ def test_netlist_source_names_the_extracted_cells():
     assert run.netlist_source("* The cells of bench lane\n" + extracted + schematic.replace("drv", "pad")) \
         == "schematic, drv extracted"
     assert run.netlist_source(extracted + extracted.replace("drv", "pad")) == "schematic, drv extracted, pad extracted"
+    # signoff names the folded netlist of its extracted key this way
+    assert run.netlist_source("* The cells of bench lane\n* drv, extracted by the project\n* drv\n.subckt drv a b\n") \
+        == "schematic, drv extracted"
