@@ -17,10 +17,7 @@ class GarbledInput(ValueError):
 
 
 def bench_rows(config, bench="lane"):
-    """Rows whose figure the bench prints, in the order of the configuration and its includes.
-
-    Each name maps to whether the row is a stretch row.
-    """
+    """Rows whose figure the bench prints, those of the included files first, each with its stretch flag."""
     found = {}
     seen = set()
 
@@ -34,7 +31,7 @@ def bench_rows(config, bench="lane"):
         except tomllib.TOMLDecodeError as error:
             raise GarbledInput(f"{path}: {error}") from error
         for include in [settings["include"]] if isinstance(settings.get("include"), str) else settings.get("include", []):
-            read(ROOT / include if not Path(include).is_absolute() else include)
+            read(ROOT / include)
         for row in settings.get("spec", []):
             if str(row.get("figure", "")).startswith(f"{bench}."):
                 found[row["name"]] = bool(row.get("stretch", False))
