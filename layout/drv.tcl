@@ -795,6 +795,105 @@ proc out_pick {x0 x1 y0 y1 count} {
     return $found
 }
 
+# Pad plate: the pad bars of the switch rows are joined through metal 3 and 4
+# to a metal-5 plate over the pad's half of the bank, centred on the pad's
+# strap, which the bond pad lands on. The metal 3 breaks
+# around every spine, 0.4 um clear of another net's. Metal 3 and 4 reach
+# 1.4 um past the band on the far side from the fingers, where the via3 and
+# via4 cuts sit.
+proc out_pad_plate {pad ytop centres middle width} {
+    set bars {}
+    foreach bar [dict get $::out_bars $pad] {
+        set bar [lmap value $bar {grid $value}]
+        if {$bar ni $bars} {
+            lappend bars $bar
+        }
+    }
+    set y0 1e6
+    foreach bar $bars {
+        lassign $bar bx0 by0 bx1 by1
+
+        # the band's far side from the fingers of its row
+        set level [expr {($by0 + $by1) / 2.0}]
+        set centre [lindex $centres 0]
+        foreach c $centres {
+            if {abs($c - $level) < abs($centre - $level)} {
+                set centre $c
+            }
+        }
+        if {$level > $centre} {
+            set e0 [expr {$by1 + 0.1}]
+        } else {
+            set e0 [expr {$by0 - 1.3}]
+        }
+        set e1 [expr {$e0 + 1.2}]
+        set m0 [expr {min($by0, $e0) - 0.1}]
+        set m1 [expr {max($by1, $e1) + 0.1}]
+
+        set blocked {}
+        foreach spine $::out_spines {
+            lassign $spine net sx sy0 sy1 size
+            if {$sy1 < $m0 - 0.4 || $sy0 > $m1 + 0.4} continue
+            set margin [expr {$net eq $pad ? 0.0 : 0.4}]
+            lappend blocked [list [expr {$sx - $size / 2.0 - $margin}] [expr {$sx + $size / 2.0 + $margin}]]
+        }
+        set x [expr {$bx0 + 0.2}]
+        lappend blocked [list [expr {$bx1 - 0.2}] $bx1]
+        foreach span [lsort -real -index 0 $blocked] {
+            lassign $span k0 k1
+            set k0 [expr {min($k0, $bx1 - 0.2)}]
+            if {$k0 - $x >= 0.4} {
+                lappend ::out_pad_cuts [list [grid $x] [grid $k0] $by0 $by1 $e0 $e1]
+            }
+            set x [expr {max($x, $k1)}]
+        }
+        out_rect m4 $bx0 $m0 $bx1 $m1
+        set x0 [expr {max($bx0, $middle - $width / 2.0)}]
+        set x1 [expr {min($bx1, $middle + $width / 2.0)}]
+        lappend ::out_pad_vias [list [expr {$x0 + 0.3}] $e0 [expr {$x1 - 0.3}] $e1]
+        set y0 [expr {min($y0, $m0)}]
+    }
+    set x0 [expr {$middle - $width / 2.0}]
+    set x1 [expr {$middle + $width / 2.0}]
+    out_rect m5 $x0 $y0 $x1 $ytop
+    lappend ::spots(drv_out) $pad [list $x0 [expr {$ytop - 2.0}] $x1 $ytop]
+}
+
+# Contacts of the pad plates, painted once all their metal is down. Magic
+# keeps only two contacts stacked in one place, so via2 sits on the band over
+# the stripes' via1 and via3 beside it, under the via4 cuts.
+proc out_pad_contacts {} {
+    foreach cut $::out_pad_cuts {
+        lassign $cut x0 x1 by0 by1 e0 e1
+        out_rect m3 $x0 [expr {min($by0, $e0) - 0.1}] $x1 [expr {max($by1, $e1) + 0.1}]
+    }
+    foreach cut $::out_pad_cuts {
+        lassign $cut x0 x1 by0 by1 e0 e1
+        out_rect via2 [expr {$x0 + 0.06}] $by0 [expr {$x1 - 0.06}] $by1
+        out_rect via3 [expr {$x0 + 0.03}] $e0 [expr {$x1 - 0.03}] $e1
+    }
+    foreach cut $::out_pad_vias {
+        out_rect via4 {*}$cut
+    }
+}
+
+# Supply strap: metal 4 and 5 over a supply bus, with via3 on every supply
+# spine where it meets the bus, so the leg columns draw their current from a
+# sheet instead of along the bus. The via4 cuts sit on the strap beyond the bus.
+proc out_supply_strap {net x0 x1 y0 y1 bus0 bus1 port} {
+    out_rect m4 $x0 $y0 $x1 $y1
+    out_rect m5 $x0 $y0 $x1 $y1
+    foreach sx $::out_supply {
+        out_rect via3 [expr {$sx - 0.16}] [expr {$bus0 + 0.1}] [expr {$sx + 0.16}] [expr {$bus1 - 0.1}]
+    }
+    if {$y1 - $bus1 > $bus0 - $y0} {
+        out_rect via4 [expr {$x0 + 0.3}] [expr {$bus1 + 0.3}] [expr {$x1 - 0.3}] [expr {$y1 - 0.3}]
+    } else {
+        out_rect via4 [expr {$x0 + 0.3}] [expr {$y0 + 0.3}] [expr {$x1 - 0.3}] [expr {$bus0 - 0.3}]
+    }
+    lappend ::spots(drv_out) $net [list [expr {$port - 1.0}] [expr {$y0 + 0.5}] [expr {$port + 1.0}] [expr {$y1 - 0.5}]]
+}
+
 proc draw_out {} {
     load drv_out -silent
     set ::out_bars {}
@@ -803,6 +902,10 @@ proc draw_out {} {
     set ::out_spines {}
     set ::out_used {}
     set ::out_keepout {}
+    set ::out_supply {}
+    set ::out_pad_cuts {}
+    set ::out_pad_vias {}
+    set ::spots(drv_out) {}
 
     # segments from the left, MSB next to the switch bank: switch fingers a
     # pad (P, P finger width, N, N finger width), then legs
@@ -1083,6 +1186,7 @@ proc draw_out {} {
                         out_spine vdd $sx [expr {$tap(A3) + 0.2}] [lindex $vddbus 1]
                         out_spine vss $sx [lindex $vssbus 0] [expr {$top(G1) - 0.2}]
                         lappend supply $sx
+                        lappend ::out_supply $sx
                     }
                     2 {
                         out_spine $pleg $sx $tap(B6) $top(A1)
@@ -1132,7 +1236,7 @@ proc draw_out {} {
     # Switch bank: P switches in a row either side of the P tail tracks, N
     # switches in one row just above the N tail tracks, padp devices left of
     # the centre and padn devices right of it, so each pad has one bar a row
-    # and one strap, 40 um from the other pad's.
+    # and one strap under its plate, 40 um from the other pad's.
     set bank0 [expr {$colend + 2.0}]
     set ::out_grid [expr {$bank0 + 0.4}]
     set bankrows [list SA $yc(A3) pfet {lsb postm postl} SB $yc(B1) pfet {msb} SN $yc(B6) nfet {msb lsb postm postl}]
@@ -1257,10 +1361,10 @@ proc draw_out {} {
         }
     }
 
-    # pad straps from the pins down to the N switches
+
+    # pad straps from the plates down to the N switches
     foreach pad {padp padn} {
         out_spine $pad $strap($pad) $yc(B6) $ytop 3.0
-        lappend pins [list $pad $strap($pad) 6.0]
     }
 
     # Gate pins go as near the N switch spine of their net as the pad pins
@@ -1364,10 +1468,10 @@ proc draw_out {} {
     out_rect nwell 0 [expr {$tap(B6) - 0.45}] [expr {$colend + 0.3}] [expr {$top(A1) + 0.45}]
     out_rect nwell $colend [expr {$top(B2) - 0.45}] [expr {$bank1 + 0.5}] [expr {$top(A3) + 0.45}]
 
-    # pins in port order, the pads last
+    # pins in port order, the gates last
     set order {post[3] post[2] post[1] post[0] trim[5] trim[4] trim[3] trim[2] trim[1] trim[0]
         tail_en vdd vss active idle ngate pbias}
-    foreach entry [lsort -real -index 1 [lrange $pins end-9 end]] {
+    foreach entry [lsort -real -index 1 [lrange $pins end-7 end]] {
         lappend order [lindex $entry 0]
     }
     foreach name $order {
@@ -1383,6 +1487,16 @@ proc draw_out {} {
         out_spine_draw {*}$spine
         out_land_draw {*}[lrange $spine 0 3]
     }
+
+    # Pad plates, and supply straps with the vdd and vss ports over the
+    # MSB column's edge, where the tails' current enters. The vss strap
+    # hangs below the region, which the termination's height leaves free.
+    foreach pad {padp padn} {
+        out_pad_plate $pad $ytop [list $yc(A3) $yc(B1) $yc(B6)] $strap($pad) 20.0
+    }
+    out_pad_contacts
+    out_supply_strap vdd $column(postl) $colend [lindex $vddbus 0] $ytop {*}$vddbus $column(msb)
+    out_supply_strap vss $column(postl) $colend [expr {[lindex $vssbus 0] - 20.0}] [lindex $vssbus 1] {*}$vssbus $column(msb)
 
     puts "drv_out: [grid $right] x [grid $ytop] um"
 }
@@ -2004,12 +2118,44 @@ proc cmfb_trk_y {args} {
     return [lmap n $args {lindex $cmfb_trk($n) 0}]
 }
 
-# top level: regions in a row, tops aligned at y = 0, every shared net on one metal-4 track above them
+# Pad straps above the regions. Each pad's plate rises on metal 5 to a band
+# that runs to the termination's pad pin: padn's band lies next to the regions
+# and padp's above it, so padp drops to the termination on metal 3 under padn's
+# band. The detector's sense taps are thin metal-4 branches to the plates.
+proc drv_pads {plates term cmfb height} {
+    set gap 2.0
+    set top [expr {2 * $height + $gap}]
+    foreach pad {padn padp} y0 [list 0 [expr {$height + $gap}]] {
+        lassign [dict get $plates $pad] px0 px1
+        lassign [dict get $term $pad] tx0 tx1
+        set y1 [expr {$y0 + $height}]
+        rect m5 $px0 0 $px1 $y1
+        rect m5 $px0 $y0 [expr {$tx1 + 0.5}] $y1
+
+        # drop to the termination's pin
+        set ym [expr {$y0 + $height / 2.0}]
+        rect m3 $tx0 -1.0 $tx1 [expr {$y1 - 0.3}]
+        rect m4 $tx0 [expr {$y0 + 0.2}] $tx1 [expr {$y1 - 0.3}]
+        rect via3 [expr {$tx0 + 0.03}] [expr {$y0 + 0.3}] [expr {$tx1 - 0.03}] [expr {$ym - 0.3}]
+        rect via4 [expr {$tx0 + 0.3}] [expr {$ym + 0.3}] [expr {$tx1 - 0.3}] [expr {$y1 - 0.6}]
+
+        # sense tap from the detector's pin
+        lassign [dict get $cmfb $pad] cx0 cx1
+        set yt [expr {$y0 + $height / 2.0 - 0.5}]
+        rect m3 $cx0 0 $cx1 [expr {$yt + 1.0}]
+        rect m4 $cx0 $yt [expr {$px0 + 2.0}] [expr {$yt + 1.0}]
+        rect m4 $px0 [expr {$yt - 0.3}] [expr {$px0 + 2.0}] [expr {$yt + 1.3}]
+        rect via3 [expr {$cx0 + 0.06}] [expr {$yt + 0.06}] [expr {$cx1 - 0.06}] [expr {$yt + 0.94}]
+        rect via4 [expr {$px0 + 0.4}] [expr {$yt - 0.1}] [expr {$px0 + 1.6}] [expr {$yt + 1.1}]
+    }
+    return $top
+}
+
+# top level: regions in a row, tops aligned at y = 0, the pad straps and every other shared net's metal-4 track above them
 set ports {gm gmb gl glb gpm gpmb gpl gplb zq[5] zq[4] zq[3] zq[2] zq[1] zq[0] post[3] post[2] post[1]
     post[0] trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] tail_en ibias vcmref padp padn vgl vgh vdd vss}
-set track_width {vdd 12 vss 12 padp 4 padn 4 pbias 3 ngate 2}
-# the pads' wide span joins the switches and the termination; the detector's sense taps are thin
-set thin_pins {padp cmfb padn cmfb}
+set track_width {vdd 12 vss 12 pbias 3 ngate 2}
+set pad_height 10.0
 set region_gap 10
 set track_gap 1.5
 
@@ -2018,7 +2164,7 @@ proc track_width {net} {
 }
 
 proc draw_drv {} {
-    global ports region_gap track_gap pins thin_pins
+    global ports region_gap track_gap pins spots pad_height
     foreach region {cmfb out term} { draw_$region }
 
     # regions side by side
@@ -2042,10 +2188,30 @@ proc draw_drv {} {
         lassign $origin($region) ox oy
         foreach {net rectangle} $pins(drv_$region) {
             lassign $rectangle x0 y0 x1 y1
-            set thin [expr {[dict exists $thin_pins $net] && [dict get $thin_pins $net] eq $region}]
-            lappend net_pins($net) [list [expr {$x0 + $ox}] [expr {$x1 + $ox}] $thin]
+            lappend net_pins($net) [list [expr {$x0 + $ox}] [expr {$x1 + $ox}] $region]
         }
     }
+
+    # port spots that the output stage left on its metal 5
+    lassign $origin(out) ox oy
+    foreach {net rectangle} $spots(drv_out) {
+        lassign $rectangle x0 y0 x1 y1
+        dict set spot $net [list [expr {$x0 + $ox}] [expr {$y0 + $oy}] [expr {$x1 + $ox}] [expr {$y1 + $oy}]]
+    }
+
+    # pad straps
+    foreach pad {padp padn} {
+        lassign [dict get $spot $pad] x0 y0 x1 y1
+        dict set plates $pad [list $x0 $x1]
+        foreach entry $net_pins($pad) {
+            lassign $entry x0 x1 region
+            if {$region ne "out"} {
+                dict set $region $pad [list $x0 $x1]
+            }
+        }
+        unset net_pins($pad)
+    }
+    set y [expr {[drv_pads $plates $term $cmfb $pad_height] + 2.0}]
 
     # nets of one region leave straight up on their own metal-3 pin, the shared ones get a track
     set single {}
@@ -2053,37 +2219,29 @@ proc draw_drv {} {
         if {[llength $net_pins($net)] == 1} { lappend single $net [lindex $net_pins($net) 0]; unset net_pins($net) }
     }
 
-    # one track per shared net: the pads nearest the regions, so that their pins cross no other
-    # track, then the widest first
+    # one track per shared net, the widest first
     set order {}
     foreach net [array names net_pins] {
-        lappend order [list $net [expr {$net in {padp padn} ? 100 : [track_width $net]}]]
+        lappend order [list $net [track_width $net]]
     }
     set nets [lmap entry [lsort -real -decreasing -index 1 [lsort -index 0 $order]] {lindex $entry 0}]
-    set y $track_gap
     foreach net $nets {
         set w [track_width $net]
         set spans $net_pins($net)
         set left [tcl::mathfunc::min {*}[lmap s $spans {lindex $s 0}]]
         set right [tcl::mathfunc::max {*}[lmap s $spans {lindex $s 1}]]
-        set wide [lmap s $spans {if {[lindex $s 2]} continue; set s}]
-        set wide_left [tcl::mathfunc::min {*}[lmap s $wide {lindex $s 0}]]
-        set wide_right [tcl::mathfunc::max {*}[lmap s $wide {lindex $s 1}]]
-        rect m4 $wide_left $y $wide_right [expr {$y + $w}]
-        rect m4 $left $y $right [expr {$y + 1}]
+        rect m4 $left $y $right [expr {$y + $w}]
         foreach span $spans {
-            lassign $span x0 x1 thin
-            set top [expr {$thin ? $y + 1 : $y + $w}]
-            rect m3 $x0 0 $x1 $top
-            rect via3 [expr {$x0 + 0.06}] [expr {$y + 0.06}] [expr {$x1 - 0.06}] [expr {$top - 0.06}]
+            lassign $span x0 x1
+            rect m3 $x0 0 $x1 [expr {$y + $w}]
+            rect via3 [expr {$x0 + 0.06}] [expr {$y + 0.06}] [expr {$x1 - 0.06}] [expr {$y + $w - 0.06}]
         }
-        if {$net in $ports} {
+        if {$net in $ports && ![dict exists $spot $net]} {
             box ${left}um ${y}um [expr {$left + 1}]um [expr {$y + $w}]um
             label $net FreeSans 0.5um 0 0 0 c m4
             port make
         }
-        # the pad tracks keep their distance from each other and from the supply tracks
-        set y [expr {$y + $w + ($net in {padp padn} ? 4.0 : $track_gap)}]
+        set y [expr {$y + $w + $track_gap}]
     }
     foreach {net span} $single {
         lassign $span x0 x1
@@ -2093,6 +2251,15 @@ proc draw_drv {} {
             label $net FreeSans 0.5um 0 0 0 c m3
             port make
         }
+    }
+
+    # ports on the metal-5 spots: the pads on their plates, vdd and vss on their straps
+    foreach net {padp padn vdd vss} {
+        lassign [dict get $spot $net] x0 y0 x1 y1
+        rect m5 $x0 $y0 $x1 $y1
+        box ${x0}um ${y0}um ${x1}um ${y1}um
+        label $net FreeSans 0.5um 0 0 0 c m5
+        port make
     }
 }
 
