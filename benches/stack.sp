@@ -62,7 +62,19 @@ xpostmsb pm pmn gpm gpmb vgl vgh vdd vss predrv
 xpostlsb pl pln gpl gplb vgl vgh vdd vss predrv
 
 xdrv gm gmb gl glb gpm gpmb gpl gplb zq5 zq4 zq3 zq2 zq1 zq0 post3 post2 post1 post0
-+ trim5 trim4 trim3 trim2 trim1 trim0 tail_en ibias0 vcmref corep coren vgl vgh vdd vss drv
++ trim5 trim4 trim3 trim2 trim1 trim0 tail_en ibias0 vcmref drv_padp drv_padn vgl vgh drv_vdd drv_vss drv
+
+* Wiring of drv's current paths, which the capacitance-only extraction leaves out. Each resistor
+* is set below to the drop budget of the drawn layout, 3 mV at the k = 15 peak current that this
+* deck carries through that pin, so any layout whose measured drops hold the budget is bounded.
+Vpath_vdd vdd path_vdd 0
+Rpath_vdd path_vdd drv_vdd 1m
+Vpath_vss drv_vss path_vss 0
+Rpath_vss path_vss vss 1m
+Vpath_padp drv_padp path_padp 0
+Rpath_padp path_padp corep 1m
+Vpath_padn coren path_padn 0
+Rpath_padn path_padn drv_padn 1m
 
 xpadp padp corep vdd vss pad
 xpadn padn coren vdd vss pad
@@ -187,6 +199,33 @@ alter itest dc = 0
 alter rreceiver = 100
 alter vtail dc = $supply
 op
+
+* the idle reading below compares with this hold voltage, taken before the wiring is added
+let held = v(xdrv.hold)
+set held = $&held
+
+* drv's wiring at its drop budget for the currents of this operating point
+let path_vdd_ohm = 3m / abs(i(vpath_vdd))
+let path_vss_ohm = 3m / abs(i(vpath_vss))
+let path_padp_ohm = 3m / abs(i(vpath_padp))
+let path_padn_ohm = 3m / abs(i(vpath_padn))
+echo "path_vdd_ohm = $&path_vdd_ohm"
+echo "path_vss_ohm = $&path_vss_ohm"
+echo "path_padp_ohm = $&path_padp_ohm"
+echo "path_padn_ohm = $&path_padn_ohm"
+alter rpath_vdd = path_vdd_ohm
+alter rpath_vss = path_vss_ohm
+alter rpath_padp = path_padp_ohm
+alter rpath_padn = path_padn_ohm
+op
+let value = (v(vdd) - v(drv_vdd)) * 1000
+echo "path_vdd_drop_mv = $&value"
+let value = (v(drv_vss) - v(vss)) * 1000
+echo "path_vss_drop_mv = $&value"
+let value = (v(drv_padp) - v(corep)) * 1000
+echo "path_padp_drop_mv = $&value"
+let value = (v(coren) - v(drv_padn)) * 1000
+echo "path_padn_drop_mv = $&value"
 let vds_min = 1
 let off_min = 1
 
@@ -222,8 +261,6 @@ end
 let level = v(padp) - v(padn)
 let pad_high = v(padp)
 let pad_low = v(padn)
-let held = v(xdrv.hold)
-set held = $&held
 if $?readings_ok & $?zq_ok & level gt 0.3
   let value = vds_min * 1000
   echo "vds_margin_min_mv = $&value"
@@ -237,6 +274,13 @@ else
   echo "the peak level is missing or the readings failed"
   print level
 end
+
+* A series resistance on the pad path lowers this reading behind the termination's 50 ohm, so
+* the wiring goes back to 1 mohm, the worst case, for the capacitance and the idle readings.
+alter rpath_vdd = 1m
+alter rpath_vss = 1m
+alter rpath_padp = 1m
+alter rpath_padn = 1m
 
 * pad capacitance at 1 GHz from the AC probe on padp, receiver capacitors removed and the
 * receiver resistor's branch current taken out, so only the pad, ESD and driver remain

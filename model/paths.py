@@ -1,0 +1,470 @@
+"""Resistance of drv's current paths from the drawn layout, and the drop that each path device sees.
+
+Magic extracts the resistor network of the supply and pad nets from the GDS, an op of the
+extracted driver gives the current of every device terminal on those nets, and the network is
+solved with the port as reference. A path's drop is the largest voltage between the port and a
+terminal of one of its devices, counted in the direction of that device's own current.
+"""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.sparse import coo_matrix
+from scipy.sparse.csgraph import connected_components
+from scipy.sparse.linalg import spsolve
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic"
+
+# Magic's extraction style for each resistor corner of the kit
+STYLES = {"high": "ngspice(hrhc)", "low": "ngspice(lrlc)", "": "ngspice()", "typical": "ngspice()"}
+
+NETS = ("vdd", "vss", "padp", "padn")
+
+# path devices of each net, by the schematic name of their other source or drain net
+PATHS = {
+    "vdd": r"^(msb|lsb|postm|postl)_pleg",
+    "vss": r"^(msb|lsb|postm|postl)_nleg",
+    "padp": r"^(msb|lsb|postm|postl)_[pn]tail$",
+    "padn": r"^(msb|lsb|postm|postl)_[pn]tail$",
+}
+
+# types of the device's own diffusion and its contacts, in the extract section of the tech file
+DIFFUSION = re.compile(r"^\*?(mv)?[np](diff|sd)$")
+DIFFUSION_CONTACT = re.compile(r"^(mv)?[np](d|s|di|dilvt|dihvt|ndi)c$")
+
+
+class PathError(Exception):
+    pass
+
+
+@dataclass
+class Network:
+    net: str
+    resistors: list = field(default_factory=list)
+    terminals: dict = field(default_factory=dict)
+    devices: dict = field(default_factory=dict)
+
+
+def device_tech(source, target):
+    """Copy Magic's tech file with the transistors' own diffusion and contacts at 1 milliohm.
+
+    The kit's transistor models are fitted with their diffusion and diffusion contacts in place,
+    so the extraction stops at the device's local interconnect and counts everything above it.
+    """
+    lines = Path(source).read_text().splitlines()
+    changed = 0
+    for index, line in enumerate(lines):
+        match = re.match(r"^(\s*)(resist|contact)\s+(\S+)(\s+)(\d+)(.*)$", line)
+        if not match:
+            continue
+        kind, types = match.group(2), match.group(3)
+        names = types.strip("()").split("/")[0].strip("()").split(",")
+        pattern = DIFFUSION if kind == "resist" else DIFFUSION_CONTACT
+        if any(pattern.match(name) for name in names):
+            lines[index] = f"{match.group(1)}{kind} {types}{match.group(4)}1{match.group(6)}"
+            changed += 1
+    if changed == 0:
+        raise PathError(f"{source}: no diffusion resistance found to set aside")
+    Path(target).write_text("\n".join(lines) + "\n")
+    return changed
+
+
+def magic_script(gds, cell, nets, style, tech):
+    includes = "\n".join(f"extresist include {net}" for net in nets)
+    return f"""crashbackups stop
+tech load {tech}
+drc off
+gds read {gds}
+if {{[cellname list exists {cell}] eq 0}} {{ puts "Error: no cell {cell} in the layout"; quit -noprompt }}
+
+# only the top cell's port labels name the nets, so that each port node sits on its own label
+foreach child [cellname list allcells] {{
+    if {{$child eq "{cell}" || [string match "(*" $child]}} continue
+    load $child -silent
+    select top cell
+    erase labels
+}}
+load {cell}
+flatten {cell}_flat
+load {cell}_flat
+select top cell
+
+extract style {style}
+extract do local
+extract no all
+extract do aliases
+extract all
+ext2sim labels on
+ext2sim
+{includes}
+extresist all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice cthresh infinite
+ext2spice extresist on
+ext2spice -o networks.spice
+puts "extraction done"
+quit -noprompt
+"""
+
+
+def extract(gds, cell, nets, folder, style):
+    """Run Magic's resistance extraction of nets; the netlist text and Magic's CPU seconds."""
+    gds = Path(gds).resolve()
+    if not gds.is_file() or gds.stat().st_size == 0:
+        raise PathError(f"no layout at {gds}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    device_tech(KIT / "sky130A.tech", folder / "sky130A.tech")
+    (folder / "extract.tcl").write_text(magic_script(gds, cell, nets, style, "sky130A.tech"))
+    for stale in folder.glob("*.ext"):
+        stale.unlink()
+    (folder / "networks.spice").unlink(missing_ok=True)
+    with open(folder / "extract.log", "w") as log:
+        process = subprocess.Popen(
+            ["magic", "-dnull", "-noconsole", "-rcfile", str(KIT / "sky130A.magicrc"), "extract.tcl"],
+            cwd=folder, stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    text = (folder / "extract.log").read_text(errors="replace")
+    errors = [line for line in text.splitlines() if line.startswith("Error")]
+    output = folder / "networks.spice"
+    if os.waitstatus_to_exitcode(status) != 0 or errors or "extraction done" not in text or not output.is_file():
+        raise PathError(f"Magic's resistance extraction failed in {folder}: {' | '.join(errors[:3]) or 'see extract.log'}")
+    return output.read_text(), usage.ru_utime + usage.ru_stime
+
+
+def _number(text):
+    try:
+        return float(text)
+    except ValueError:
+        raise PathError(f"unreadable value {text!r}") from None
+
+
+def _devices(text, subckt=None):
+    """{index: (model, nets, w, l)} of the X lines of one .subckt (or of the whole text)."""
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    if subckt is not None:
+        starts = [i for i, line in enumerate(lines) if re.match(rf"^\.subckt\s+{re.escape(subckt)}\s", line, re.I)]
+        if len(starts) != 1:
+            raise PathError(f"the netlist holds no single .subckt {subckt}")
+        ends = [i for i, line in enumerate(lines) if i > starts[0] and line.lower().startswith(".ends")]
+        if not ends:
+            raise PathError(f".subckt {subckt} has no .ends")
+        lines = lines[starts[0] + 1:ends[0]]
+    devices = {}
+    for line in lines:
+        tokens = line.split()
+        if not tokens or tokens[0][0] not in "Xx":
+            continue
+        match = re.fullmatch(r"[Xx](\d+)", tokens[0])
+        models = [i for i, token in enumerate(tokens) if token.startswith("sky130_fd_pr__")]
+        if not match or len(models) != 1:
+            raise PathError(f"unreadable device line: {line}")
+        parameters = dict(re.findall(r"\b([wl])=(\S+)", line))
+        size = tuple(round(_number(parameters[name]), 4) if name in parameters else None for name in "wl")
+        devices[int(match.group(1))] = (tokens[models[0]], tokens[1:models[0]], *size)
+    return devices
+
+
+def read_network(text, net):
+    """The resistors and device terminals of one net in Magic's extresist netlist."""
+    network = Network(net)
+    member = re.compile(rf"^{re.escape(net)}(\.[nt]\d+)?$")
+    for line in text.splitlines():
+        tokens = line.split()
+        if not tokens or tokens[0][0] not in "Rr":
+            continue
+        if len(tokens) < 4:
+            raise PathError(f"unreadable resistor line: {line}")
+        a, b = tokens[1], tokens[2]
+        if member.match(a) and member.match(b):
+            ohm = _number(tokens[3])
+            if not ohm > 0:
+                raise PathError(f"resistor of {ohm} ohm: {line}")
+            network.resistors.append((a, b, ohm))
+        elif member.match(a) or member.match(b):
+            raise PathError(f"a resistor joins {net} to another net: {line}")
+    network.devices = _devices(text)
+    for index, (model, nets, _, _) in network.devices.items():
+        for position, node in enumerate(nets):
+            if member.match(node):
+                network.terminals[(index, position)] = node
+    if not network.resistors:
+        raise PathError(f"the extraction holds no resistor network of {net}")
+    if not any(net in (a, b) for a, b, _ in network.resistors):
+        raise PathError(f"no port node {net} in the network of {net}")
+    return network
+
+
+def solve(resistors, port, sinks):
+    """Node voltages against the port, with sinks {node: current drawn out of the network}."""
+    names = {port: 0}
+    for a, b, _ in resistors:
+        for node in (a, b):
+            names.setdefault(node, len(names))
+    missing = [node for node in sinks if node not in names]
+    if missing:
+        raise PathError(f"terminals outside the network: {', '.join(sorted(missing)[:5])}")
+    count = len(names)
+    rows, cols, values = [], [], []
+    for a, b, ohm in resistors:
+        i, j, g = names[a], names[b], 1.0 / ohm
+        rows += [i, j, i, j]
+        cols += [i, j, j, i]
+        values += [g, g, -g, -g]
+    matrix = coo_matrix((values, (rows, cols)), shape=(count, count)).tocsr()
+    _, label = connected_components(matrix, directed=False)
+    floating = [node for node in sinks if label[names[node]] != label[0]]
+    if floating:
+        raise PathError(f"terminals not joined to the port {port}: {', '.join(sorted(floating)[:5])}")
+    keep = np.flatnonzero(label == label[0])
+    keep = keep[keep != 0]
+    current = np.zeros(count)
+    for node, amps in sinks.items():
+        current[names[node]] -= amps
+    voltage = np.zeros(count)
+    if len(keep):
+        voltage[keep] = spsolve(matrix[keep][:, keep].tocsc(), current[keep])
+    return {node: voltage[index] for node, index in names.items()}
+
+
+def worst_drop(voltages, port, path_sinks):
+    """Largest drop (V) a path device sees and its node: port minus terminal for a device that
+    draws current from the net, terminal minus port for one that feeds it."""
+    if not path_sinks:
+        raise PathError("no path device on the net")
+    worst = None
+    for node, amps in path_sinks.items():
+        drop = (voltages[port] - voltages[node]) * np.sign(amps)
+        if worst is None or drop > worst[0]:
+            worst = (drop, node)
+    return worst
+
+
+def probed_netlist(text, cell, nets):
+    """The cell's .subckt with a 0 V source between each net and each device terminal on it."""
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    out = []
+    probes = []
+    inside = False
+    for line in lines:
+        if re.match(rf"^\.subckt\s+{re.escape(cell)}\s", line, re.I):
+            inside = True
+        elif inside and line.lower().startswith(".ends"):
+            inside = False
+        tokens = line.split()
+        if inside and tokens and re.fullmatch(r"[Xx]\d+", tokens[0]):
+            models = [i for i, token in enumerate(tokens) if token.startswith("sky130_fd_pr__")]
+            if len(models) != 1:
+                raise PathError(f"unreadable device line: {line}")
+            index = int(tokens[0][1:])
+            for position in range(1, models[0]):
+                if tokens[position] in nets:
+                    probe = f"vprobe_{index}_{position - 1}"
+                    out.append(f"{probe} {tokens[position]} {probe}_node 0")
+                    probes.append((probe, tokens[position], index, position - 1))
+                    tokens[position] = f"{probe}_node"
+            line = " ".join(tokens)
+        out.append(line)
+    if not probes:
+        raise PathError(f"no device of .subckt {cell} sits on {', '.join(nets)}")
+    return "\n".join(out) + "\n", probes
+
+
+# +3 after -3 at post code 15: every segment steers into padp. Gate rails and pre-driver output
+# resistances are the tt operating point of the prebias and predrv schematics, as in drvcm;
+# the tail currents follow pbias, ngate and ibias, which the driver sets itself.
+STIMULUS = """
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vgl vgl 0 0.479
+Vgh vgh 0 1.325
+Rgm vgl gm 27.5
+Rgmb vgh gmb 23.5
+Rgl vgl gl 55
+Rglb vgh glb 47
+Rgpm vgl gpm 55
+Rgpmb vgh gpmb 47
+Rgpl vgl gpl 55
+Rgplb vgh gplb 47
+
+* zq and trim at mid-scale, post code 15, tail_en high
+Vhigh high 0 {vdd}
+Rzq5 high zq5 100
+Rzq4 vss zq4 100
+Rzq3 vss zq3 100
+Rzq2 vss zq2 100
+Rzq1 vss zq1 100
+Rzq0 vss zq0 100
+Rtrim5 high trim5 100
+Rtrim4 vss trim4 100
+Rtrim3 vss trim3 100
+Rtrim2 vss trim2 100
+Rtrim1 vss trim1 100
+Rtrim0 vss trim0 100
+Rpost3 high post3 100
+Rpost2 high post2 100
+Rpost1 high post1 100
+Rpost0 high post0 100
+Rtail high tail_en 100
+
+* bias outputs of the bias schematic at tt
+Iibias ibias 0 99.7u
+Ribias ibias 0 94k
+Vcmref vcmref_source 0 0.9
+Rcmref vcmref_source vcmref 21
+
+xdrv gm gmb gl glb gpm gpmb gpl gplb zq5 zq4 zq3 zq2 zq1 zq0 post3 post2 post1 post0
++ trim5 trim4 trim3 trim2 trim1 trim0 tail_en ibias vcmref padp padn vgl vgh vdd vss drv
+
+* bench receiver
+Rreceiver padp padn 100
+Cp padp 0 1p
+Cn padn 0 1p
+"""
+
+
+def op_deck(header, netlist_path):
+    return f"""paths: drv at k = 15 peak current, every terminal on vdd, vss and the pads probed
+.include {header}
+.include {netlist_path}
+{STIMULUS}
+.control
+set num_threads=1
+op
+let level_mv = (v(padp) - v(padn)) * 1000
+let vdd_ma = -i(vdd) * 1000
+print level_mv vdd_ma
+print all
+echo "op done"
+.endc
+.end
+"""
+
+
+def terminal_currents(log, probes):
+    """{(index, position): amps into the device} from the op's printout."""
+    values = {}
+    for match in re.finditer(r"^\s*(?:v\.\w+\.)?(vprobe_\d+_\d+)#branch\s*=\s*(\S+)", log, re.M | re.I):
+        values[match.group(1).lower()] = _number(match.group(2))
+    currents = {}
+    for probe, _, index, position in probes:
+        if probe not in values:
+            raise PathError(f"the op printed no current of {probe}")
+        currents[(index, position)] = values[probe]
+    return currents
+
+
+def run_op(folder, header, netlist, cell="drv"):
+    from model import blocks
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text, probes = probed_netlist(Path(netlist).read_text(), cell, NETS)
+    (folder / "probed.spice").write_text(text)
+    try:
+        log, cpu = blocks.run_deck(folder, "op", op_deck(header, "probed.spice"), "op done")
+    except blocks.BlockRunError as error:
+        raise PathError(str(error)) from None
+    found = blocks.figures(log)
+    if "level_mv" not in found or not found["level_mv"] > 300:
+        raise PathError(f"the driver is not at its peak level (level_mv = {found.get('level_mv')})")
+    return terminal_currents(log, probes), probes, found, cpu
+
+
+def measure(network, reference, currents, pattern):
+    """Drop, path current and resistance of one net; reference holds the named netlist's devices."""
+    net = network.net
+    sinks = {}
+    path = {}
+    for (index, position), node in network.terminals.items():
+        if index not in reference:
+            raise PathError(f"device X{index} of the extraction is not in the netlist")
+        model, nets, w, l = reference[index]
+        mine = network.devices[index]
+        if mine[0] != model or mine[2:] != (w, l) or nets[position] != net:
+            raise PathError(f"the extraction and the netlist disagree at X{index} ({mine[0]} w={mine[2]} "
+                            f"on {node}, against {model} w={w} on {nets[position]})")
+        if (index, position) not in currents:
+            raise PathError(f"no current for X{index} terminal {position} on {net}")
+        amps = currents[(index, position)]
+        sinks[node] = sinks.get(node, 0.0) + amps
+        if "fet" in model and position in (0, 2):
+            other = nets[2 - position]
+            if re.search(pattern, other):
+                path[node] = path.get(node, 0.0) + amps
+    expected = {(index, position) for index, (_, nets, _, _) in reference.items()
+                for position, name in enumerate(nets) if name == net}
+    if expected != set(network.terminals):
+        missing = sorted(expected - set(network.terminals))[:3]
+        extra = sorted(set(network.terminals) - expected)[:3]
+        raise PathError(f"terminals on {net} differ between extraction and netlist: {missing} {extra}")
+    voltages = solve(network.resistors, net, sinks)
+    drop, node = worst_drop(voltages, net, path)
+    port_amps = abs(sum(sinks.values()))
+    if port_amps <= 0 or not path:
+        raise PathError(f"no current through the port of {net}")
+    # resistance that, in series with the port, gives the same worst drop
+    return {"drop_v": drop, "node": node, "path_a": abs(sum(path.values())), "port_a": port_amps,
+            "ohm": drop / port_amps, "terminals": len(sinks), "resistors": len(network.resistors)}
+
+
+def bench(args):
+    started = time.process_time()
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/paths")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    style = STYLES.get(os.environ.get("SIGNOFF_RES", "").lower())
+    if style is None:
+        raise PathError(f"no Magic extraction style for resistor corner {os.environ.get('SIGNOFF_RES')}")
+
+    text, magic_cpu = extract(ROOT / args.gds, args.cell, NETS, folder / "extract", style)
+    currents, probes, found, op_cpu = run_op(folder / "op", header, netlist, args.cell)
+    reference = _devices(Path(netlist).read_text(), args.cell)
+
+    # every terminal on vdd is probed, so the probes add up to the supply's own current
+    probed = sum(currents[(index, position)] for _, net, index, position in probes if net == "vdd")
+    if "vdd_ma" not in found or abs(probed * 1000 - found["vdd_ma"]) > 0.01 * abs(found["vdd_ma"]):
+        raise PathError(f"the vdd probes carry {probed * 1000:.4g} mA against {found.get('vdd_ma')} mA from the supply")
+
+    print(f"* Magic extraction style {style}", flush=True)
+    print(f"level_mv = {found['level_mv']:.4g}")
+    print(f"supply_ma = {found['vdd_ma']:.4g}")
+    for net in NETS:
+        result = measure(read_network(text, net), reference, currents, PATHS[net])
+        print(f"{net}_path_ma = {result['path_a'] * 1000:.4g}")
+        print(f"{net}_port_ma = {result['port_a'] * 1000:.4g}")
+        print(f"{net}_ohm = {result['ohm']:.4g}")
+        print(f"{net}_drop_mv = {result['drop_v'] * 1000:.4g}")
+        print(f"* {net}: worst at {result['node']}, {result['terminals']} terminals, "
+              f"{result['resistors']} resistors", flush=True)
+    own = time.process_time() - started
+    print(f"extract_cpu_s = {magic_cpu:.1f}")
+    print(f"op_cpu_s = {op_cpu:.1f}")
+    print(f"cpu_s = {own + magic_cpu + op_cpu:.1f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--gds", default="build/gds/drv.gds")
+    parser.add_argument("--cell", default="drv")
+    args = parser.parse_args(argv)
+    try:
+        bench(args)
+    except (PathError, KeyError) as error:
+        print(f"paths failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

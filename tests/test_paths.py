@@ -1,0 +1,156 @@
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from model import paths
+
+CASES = Path(__file__).parent / "cases"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic"
+
+# sheet and contact resistances of the kit's Magic tech file, typical and high styles (ohm)
+METAL1 = {"ngspice()": 0.125, "ngspice(hrhc)": 0.145}
+VIA_STACK = 4.5 + 3.41 + 3.41
+
+
+@pytest.fixture(scope="module")
+def layout(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("layout")
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(KIT / "sky130A.magicrc"),
+                    str(CASES / "paths_layout.tcl")], cwd=folder, stdin=subprocess.DEVNULL,
+                   stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT, check=True, timeout=120)
+    gds = folder / "paths_cases.gds"
+    assert gds.stat().st_size > 0
+    return gds
+
+
+def port_to_drain(text, net):
+    """Resistance from the port to the drain of the net's one device, with 1 A drawn there."""
+    network = paths.read_network(text, net)
+    (node,) = network.terminals.values()
+    voltages = paths.solve(network.resistors, net, {node: 1.0})
+    return voltages[net] - voltages[node]
+
+
+@pytest.mark.parametrize("style", ["ngspice()", "ngspice(hrhc)"])
+def test_wire_and_via_array(layout, tmp_path, style):
+    text, _ = paths.extract(layout, "cases", ["short", "long", "single", "array"], tmp_path, style)
+    wire = port_to_drain(text, "long") - port_to_drain(text, "short")
+    assert wire == pytest.approx(400 * METAL1[style], rel=0.05)
+    if style == "ngspice()":
+        cuts = port_to_drain(text, "single") - port_to_drain(text, "array")
+        assert cuts == pytest.approx(VIA_STACK * (1 - 1 / 16), rel=0.05)
+
+
+def test_device_diffusion_set_aside(tmp_path):
+    changed = paths.device_tech(KIT / "sky130A.tech", tmp_path / "sky130A.tech")
+    text = (tmp_path / "sky130A.tech").read_text()
+    assert changed >= 10
+    assert " contact mcon\t\t\t  9300" in text
+    assert "resist (allm1)/metal1\t\t   125" in text
+    assert "contact ndc,nsc\t\t1" in text
+
+
+# port -- 1 ohm -- a -- 2 ohm -- b
+CHAIN = [("vdd", "vdd.n0", 1.0), ("vdd.n0", "vdd.t1", 2.0)]
+
+
+def test_chain_voltages_and_sign():
+    voltages = paths.solve(CHAIN, "vdd", {"vdd.n0": 2e-3, "vdd.t1": 1e-3})
+    assert voltages["vdd.n0"] == pytest.approx(-3e-3)
+    assert voltages["vdd.t1"] == pytest.approx(-5e-3)
+
+    drop, node = paths.worst_drop(voltages, "vdd", {"vdd.t1": 1e-3})
+    assert (drop, node) == (pytest.approx(5e-3), "vdd.t1")
+
+    # a device feeding the net sees its terminal above the port, and the drop stays positive
+    feeding = paths.solve(CHAIN, "vdd", {"vdd.t1": -1e-3})
+    assert paths.worst_drop(feeding, "vdd", {"vdd.t1": -1e-3})[0] == pytest.approx(3e-3)
+
+
+def test_port_and_terminal_not_swapped():
+    # the same chain held at its far end reads otherwise than from its port
+    voltages = paths.solve(CHAIN, "vdd.t1", {"vdd.n0": 2e-3, "vdd": 1e-3})
+    assert voltages["vdd.n0"] == pytest.approx(-6e-3)
+    assert voltages["vdd"] == pytest.approx(-7e-3)
+
+
+@pytest.mark.parametrize("order", [("vdd.n0", "vdd.t1"), ("vdd.t1", "vdd.n0")])
+def test_worst_in_both_orders(order):
+    voltages = {"vdd": 0.0, "vdd.n0": -1e-3, "vdd.t1": -2e-3}
+    path = {node: 1e-3 for node in order}
+    assert paths.worst_drop(voltages, "vdd", path) == (pytest.approx(2e-3), "vdd.t1")
+    voltages = {"vdd": 0.0, "vdd.n0": -2e-3, "vdd.t1": -1e-3}
+    assert paths.worst_drop(voltages, "vdd", path) == (pytest.approx(2e-3), "vdd.n0")
+
+
+EXTRACTION = """.subckt drv vdd a
+X0 a.t0 g vdd.t0 vdd.t1 sky130_fd_pr__pfet_01v8 ad=1 pd=1 as=1 ps=1 w=8 l=0.15
+X1 b g vdd.t2 vdd.t1 sky130_fd_pr__pfet_01v8 ad=1 pd=1 as=1 ps=1 w=4 l=0.15
+R0 vdd vdd.n0 1.0
+R1 vdd.n0 vdd.t0 2.0
+R2 vdd.n0 vdd.t2 0.5
+R3 vdd.n0 vdd.t1 10
+.ends
+"""
+
+NETLIST = """.subckt drv vdd a
+X0 msb_pleg g vdd vdd sky130_fd_pr__pfet_01v8 ad=1 pd=1 as=1 ps=1 w=8 l=0.15
+X1 other g vdd vdd sky130_fd_pr__pfet_01v8 ad=1 pd=1 as=1 ps=1 w=4 l=0.15
+.ends
+"""
+
+
+def test_measure_picks_path_devices():
+    network = paths.read_network(EXTRACTION, "vdd")
+    reference = paths._devices(NETLIST, "drv")
+    currents = {(0, 2): 2e-3, (0, 3): 0.0, (1, 2): 4e-3, (1, 3): 0.0}
+    result = paths.measure(network, reference, currents, paths.PATHS["vdd"])
+    # port node carries 6 mA through 1 ohm, X0 another 2 mA through 2 ohm; X1 is off the path
+    assert result["drop_v"] == pytest.approx(10e-3)
+    assert result["path_a"] == pytest.approx(2e-3)
+    assert result["port_a"] == pytest.approx(6e-3)
+    assert result["ohm"] == pytest.approx(10 / 6)
+
+
+def test_measure_refuses_a_different_device():
+    network = paths.read_network(EXTRACTION, "vdd")
+    reference = paths._devices(NETLIST.replace("w=4", "w=5"), "drv")
+    currents = {(0, 2): 2e-3, (0, 3): 0.0, (1, 2): 4e-3, (1, 3): 0.0}
+    with pytest.raises(paths.PathError, match="disagree at X1"):
+        paths.measure(network, reference, currents, paths.PATHS["vdd"])
+
+
+def test_probed_netlist():
+    text, probes = paths.probed_netlist(NETLIST, "drv", ("vdd",))
+    assert "vprobe_0_2 vdd vprobe_0_2_node 0" in text
+    assert "X0 msb_pleg g vprobe_0_2_node vprobe_0_3_node sky130_fd_pr__pfet_01v8" in text
+    assert len(probes) == 4
+    log = "\n".join(f"v.xdrv.{probe}#branch = {1e-3 * n:e}" for n, (probe, *_) in enumerate(probes))
+    assert paths.terminal_currents(log, probes)[(0, 3)] == pytest.approx(1e-3)
+    with pytest.raises(paths.PathError, match="no current"):
+        paths.terminal_currents(log.splitlines()[0], probes)
+
+
+def test_missing_layout(tmp_path):
+    with pytest.raises(paths.PathError, match="no layout"):
+        paths.extract(tmp_path / "none.gds", "cases", ["short"], tmp_path, "ngspice()")
+
+
+def test_garbled_layout(tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"this is no stream file\n" * 40)
+    with pytest.raises(paths.PathError):
+        paths.extract(garbled, "cases", ["short"], tmp_path / "run", "ngspice()")
+
+
+def test_garbled_extraction():
+    with pytest.raises(paths.PathError, match="unreadable value"):
+        paths.read_network(EXTRACTION.replace("R2 vdd.n0 vdd.t2 0.5", "R2 vdd.n0 vdd.t2 half"), "vdd")
+    with pytest.raises(paths.PathError, match="no resistor network"):
+        paths.read_network(EXTRACTION, "vss")
+    with pytest.raises(paths.PathError, match="no port node"):
+        paths.read_network(EXTRACTION.replace("R0 vdd vdd.n0", "R0 vdd.n9 vdd.n0"), "vdd")
+    with pytest.raises(paths.PathError, match="not joined"):
+        paths.solve(CHAIN + [("vdd.n7", "vdd.t8", 1.0)], "vdd", {"vdd.t8": 1e-3})
