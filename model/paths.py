@@ -25,7 +25,7 @@ ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic"
 
 # Magic's extraction style for each resistor corner of the kit
-STYLES = {"high": "ngspice(hrhc)", "low": "ngspice(lrlc)", "": "ngspice()", "typical": "ngspice()"}
+STYLES = {"high": "ngspice(hrhc)", "low": "ngspice(lrlc)", "typ": "ngspice()", "": "ngspice()"}
 
 NETS = ("vdd", "vss", "padp", "padn")
 
@@ -167,8 +167,11 @@ def _devices(text, subckt=None):
             continue
         match = re.fullmatch(r"[Xx](\d+)", tokens[0])
         models = [i for i, token in enumerate(tokens) if token.startswith("sky130_fd_pr__")]
-        if not match or len(models) != 1:
+        if len(models) != 1:
             raise PathError(f"unreadable device line: {line}")
+        if not match:
+            raise PathError(f"{tokens[0]} is not one of Magic's numbered devices: the bench needs the "
+                            "finger-level extraction, whose order the resistance extraction repeats")
         parameters = dict(re.findall(r"\b([wl])=(\S+)", line))
         size = tuple(round(_number(parameters[name]), 4) if name in parameters else None for name in "wl")
         devices[int(match.group(1))] = (tokens[models[0]], tokens[1:models[0]], *size)
@@ -385,6 +388,7 @@ def measure(network, reference, currents, pattern):
     net = network.net
     sinks = {}
     path = {}
+    where = {}
     for (index, position), node in network.terminals.items():
         if index not in reference:
             raise PathError(f"device X{index} of the extraction is not in the netlist")
@@ -401,6 +405,7 @@ def measure(network, reference, currents, pattern):
             other = nets[2 - position]
             if re.search(pattern, other):
                 path[node] = path.get(node, 0.0) + amps
+                where[node] = f"X{index} to {other}"
     expected = {(index, position) for index, (_, nets, _, _) in reference.items()
                 for position, name in enumerate(nets) if name == net}
     if expected != set(network.terminals):
@@ -413,7 +418,7 @@ def measure(network, reference, currents, pattern):
     if port_amps <= 0 or not path:
         raise PathError(f"no current through the port of {net}")
     # resistance that, in series with the port, gives the same worst drop
-    return {"drop_v": drop, "node": node, "path_a": abs(sum(path.values())), "port_a": port_amps,
+    return {"drop_v": drop, "node": f"{node} ({where[node]})", "path_a": abs(sum(path.values())), "port_a": port_amps,
             "ohm": drop / port_amps, "terminals": len(sinks), "resistors": len(network.resistors)}
 
 
