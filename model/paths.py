@@ -9,7 +9,6 @@ terminal of one of its devices, counted in the direction of that device's own cu
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
