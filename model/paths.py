@@ -105,6 +105,7 @@ extract all
 ext2sim labels on
 ext2sim
 {includes}
+extresist simplify off
 extresist all
 ext2spice lvs
 ext2spice hierarchy off
