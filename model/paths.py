@@ -138,7 +138,8 @@ def extract(gds, cell, nets, folder, style):
     errors = [line for line in text.splitlines() if line.startswith("Error")]
     output = folder / "networks.spice"
     if os.waitstatus_to_exitcode(status) != 0 or errors or "extraction done" not in text or not output.is_file():
-        raise PathError(f"Magic's resistance extraction failed in {folder}: {' | '.join(errors[:3]) or 'see extract.log'}")
+        reason = " | ".join(errors[:3]) or "see extract.log"
+        raise PathError(f"Magic's resistance extraction failed in {folder}: {reason}")
     return output.read_text(), usage.ru_utime + usage.ru_stime
 
 
@@ -153,7 +154,8 @@ def _devices(text, subckt=None):
     """{index: (model, nets, w, l)} of the X lines of one .subckt (or of the whole text)."""
     lines = re.sub(r"\n\+", " ", text).splitlines()
     if subckt is not None:
-        starts = [i for i, line in enumerate(lines) if re.match(rf"^\.subckt\s+{re.escape(subckt)}\s", line, re.I)]
+        opening = re.compile(rf"^\.subckt\s+{re.escape(subckt)}\s", re.I)
+        starts = [i for i, line in enumerate(lines) if opening.match(line)]
         if len(starts) != 1:
             raise PathError(f"the netlist holds no single .subckt {subckt}")
         ends = [i for i, line in enumerate(lines) if i > starts[0] and line.lower().startswith(".ends")]
@@ -418,8 +420,9 @@ def measure(network, reference, currents, pattern):
     if port_amps <= 0 or not path:
         raise PathError(f"no current through the port of {net}")
     # resistance that, in series with the port, gives the same worst drop
-    return {"drop_v": drop, "node": f"{node} ({where[node]})", "path_a": abs(sum(path.values())), "port_a": port_amps,
-            "ohm": drop / port_amps, "terminals": len(sinks), "resistors": len(network.resistors)}
+    return {"drop_v": drop, "node": f"{node} ({where[node]})", "path_a": abs(sum(path.values())),
+            "port_a": port_amps, "ohm": drop / port_amps, "terminals": len(sinks),
+            "resistors": len(network.resistors)}
 
 
 def bench(args):
@@ -439,7 +442,8 @@ def bench(args):
     # every terminal on vdd is probed, so the probes add up to the supply's own current
     probed = sum(currents[(index, position)] for _, net, index, position in probes if net == "vdd")
     if "vdd_ma" not in found or abs(probed * 1000 - found["vdd_ma"]) > 0.01 * abs(found["vdd_ma"]):
-        raise PathError(f"the vdd probes carry {probed * 1000:.4g} mA against {found.get('vdd_ma')} mA from the supply")
+        raise PathError(f"the vdd probes carry {probed * 1000:.4g} mA against {found.get('vdd_ma')} mA "
+                        "from the supply")
 
     print(f"* Magic extraction style {style}", flush=True)
     print(f"level_mv = {found['level_mv']:.4g}")
