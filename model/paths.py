@@ -285,25 +285,25 @@ def probed_netlist(text, cell, nets):
     return "\n".join(out) + "\n", probes
 
 
-# +3 after -3 at post code 15: every segment steers into padp. Gate rails and pre-driver output
-# resistances are the tt operating point of the prebias and predrv schematics, as in drvcm;
-# the tail currents follow pbias, ngate and ibias, which the driver sets itself.
+# A symbol after its opposite at post code 15: every segment steers the same way, into padp
+# at +3 and into padn at -3, so each pad sees its P switches at one symbol and its N switches at
+# the other. The gate rails, gate drive and bias come from the bias, prebias and pre-driver
+# schematics at the corner, as in drvcm, and the post pre-drivers take the main planes
+# uncrossed, so the post segments add to the main ones.
 STIMULUS = """
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vgl vgl 0 0.479
-Vgh vgh 0 1.325
-Rgm vgl gm 27.5
-Rgmb vgh gmb 23.5
-Rgl vgl gl 55
-Rglb vgh glb 47
-Rgpm vgl gpm 55
-Rgpmb vgh gpmb 47
-Rgpl vgl gpl 55
-Rgplb vgh gplb 47
+.include {root}/build/cells/bias.spice
+.include {root}/build/cells/prebias.spice
+.include {root}/build/cells/predrv.spice
 
-* zq and trim at mid-scale, post code 15, tail_en high
-Vhigh high 0 {vdd}
+* the driver's supply alone on vdd, so its probes add up to that source's current
+Vdd vdd 0 {{vdd}}
+Vcells vdd_cells 0 {{vdd}}
+Vss vss 0 0
+
+* zq and trim at mid-scale, post code 15, en and tail_en high
+Vhigh high 0 {{vdd}}
+Ren high en 100
+Rtail high tail_en 100
 Rzq5 high zq5 100
 Rzq4 vss zq4 100
 Rzq3 vss zq3 100
@@ -320,16 +320,24 @@ Rpost3 high post3 100
 Rpost2 high post2 100
 Rpost1 high post1 100
 Rpost0 high post0 100
-Rtail high tail_en 100
 
-* bias outputs of the bias schematic at tt
-Iibias ibias 0 99.7u
-Ribias ibias 0 94k
-Vcmref vcmref_source 0 0.9
-Rcmref vcmref_source vcmref 21
+* mux4 outputs at the symbol through 50 ohm
+Rmsb {true} msb 50
+Rmsbn {false} msbn 50
+Rlsb {true} lsb 50
+Rlsbn {false} lsbn 50
+
+xbias en zq5 zq4 zq3 zq2 zq1 zq0 ibias1 ibias0 vcmref vdd_cells vss bias
+xprebias ibias1 vcmref vgl vgh en vdd_cells vss prebias
+
+xmsb0 msb msbn gm gmb vgl vgh vdd_cells vss predrv
+xmsb1 msb msbn gm gmb vgl vgh vdd_cells vss predrv
+xlsb lsb lsbn gl glb vgl vgh vdd_cells vss predrv
+xpostmsb msb msbn gpm gpmb vgl vgh vdd_cells vss predrv
+xpostlsb lsb lsbn gpl gplb vgl vgh vdd_cells vss predrv
 
 xdrv gm gmb gl glb gpm gpmb gpl gplb zq5 zq4 zq3 zq2 zq1 zq0 post3 post2 post1 post0
-+ trim5 trim4 trim3 trim2 trim1 trim0 tail_en ibias vcmref padp padn vgl vgh vdd vss drv
++ trim5 trim4 trim3 trim2 trim1 trim0 tail_en ibias0 vcmref padp padn vgl vgh vdd vss drv
 
 * bench receiver
 Rreceiver padp padn 100
@@ -338,11 +346,16 @@ Cn padn 0 1p
 """
 
 
-def op_deck(header, netlist_path):
-    return f"""paths: drv at k = 15 peak current, every terminal on vdd, vss and the pads probed
+# mux4 output levels of each symbol: the true output and its complement
+SYMBOLS = {"+3": ("high", "vss"), "-3": ("vss", "high")}
+
+
+def op_deck(header, netlist_path, symbol):
+    true, false = SYMBOLS[symbol]
+    return f"""paths: drv at k = 15 peak current, symbol {symbol}, every terminal on vdd, vss and the pads probed
 .include {header}
 .include {netlist_path}
-{STIMULUS}
+{STIMULUS.format(root=ROOT, true=true, false=false)}
 .control
 set num_threads=1
 op
@@ -369,19 +382,20 @@ def terminal_currents(log, probes):
     return currents
 
 
-def run_op(folder, header, netlist, cell="drv"):
+def run_op(folder, header, netlist, symbol, cell="drv"):
     from model import blocks
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text, probes = probed_netlist(Path(netlist).read_text(), cell, NETS)
     (folder / "probed.spice").write_text(text)
     try:
-        log, cpu = blocks.run_deck(folder, "op", op_deck(header, "probed.spice"), "op done")
+        log, cpu = blocks.run_deck(folder, "op", op_deck(header, "probed.spice", symbol), "op done")
     except blocks.BlockRunError as error:
         raise PathError(str(error)) from None
     found = blocks.figures(log)
-    if "level_mv" not in found or not found["level_mv"] > 300:
-        raise PathError(f"the driver is not at its peak level (level_mv = {found.get('level_mv')})")
+    sign = 1 if symbol.startswith("+") else -1
+    if "level_mv" not in found or not sign * found["level_mv"] > 300:
+        raise PathError(f"the driver is not at its peak level of {symbol} (level_mv = {found.get('level_mv')})")
     return terminal_currents(log, probes), probes, found, cpu
 
 
@@ -425,6 +439,13 @@ def measure(network, reference, currents, pattern):
             "resistors": len(network.resistors)}
 
 
+def worse(first, second):
+    """The result with the larger drop, either of them when one is missing."""
+    if first is None or second is None:
+        return second if first is None else first
+    return second if second["drop_v"] > first["drop_v"] else first
+
+
 def bench(args):
     started = time.process_time()
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/paths")).resolve()
@@ -436,26 +457,37 @@ def bench(args):
         raise PathError(f"no Magic extraction style for resistor corner {os.environ.get('SIGNOFF_RES')}")
 
     text, magic_cpu = extract(ROOT / args.gds, args.cell, NETS, folder / "extract", style)
-    currents, probes, found, op_cpu = run_op(folder / "op", header, netlist, args.cell)
     reference = _devices(Path(netlist).read_text(), args.cell)
-
-    # every terminal on vdd is probed, so the probes add up to the supply's own current
-    probed = sum(currents[(index, position)] for _, net, index, position in probes if net == "vdd")
-    if "vdd_ma" not in found or abs(probed * 1000 - found["vdd_ma"]) > 0.01 * abs(found["vdd_ma"]):
-        raise PathError(f"the vdd probes carry {probed * 1000:.4g} mA against {found.get('vdd_ma')} mA "
-                        "from the supply")
-
+    networks = {net: read_network(text, net) for net in NETS}
     print(f"* Magic extraction style {style}", flush=True)
-    print(f"level_mv = {found['level_mv']:.4g}")
-    print(f"supply_ma = {found['vdd_ma']:.4g}")
+
+    op_cpu = 0.0
+    worst = {}
+    for symbol in SYMBOLS:
+        currents, probes, found, cpu = run_op(folder / f"op{symbol}", header, netlist, symbol, args.cell)
+        op_cpu += cpu
+
+        # every terminal on vdd is probed, so the probes add up to the supply's own current
+        probed = sum(currents[(index, position)] for _, net, index, position in probes if net == "vdd")
+        if "vdd_ma" not in found or abs(probed * 1000 - found["vdd_ma"]) > 0.01 * abs(found["vdd_ma"]):
+            raise PathError(f"the vdd probes carry {probed * 1000:.4g} mA against {found.get('vdd_ma')} mA "
+                            f"from the supply at {symbol}")
+        print(f"* {symbol}: level {found['level_mv']:.4g} mV, supply {found['vdd_ma']:.4g} mA", flush=True)
+
+        for net in NETS:
+            result = measure(networks[net], reference, currents, PATHS[net])
+            result["symbol"] = symbol
+            print(f"* {net} at {symbol}: {result['drop_v'] * 1000:.4g} mV, worst at {result['node']}, "
+                  f"{result['terminals']} terminals, {result['resistors']} resistors", flush=True)
+            worst[net] = worse(worst.get(net), result)
+
     for net in NETS:
-        result = measure(read_network(text, net), reference, currents, PATHS[net])
+        result = worst[net]
+        print(f"* {net}: the larger drop at {result['symbol']}")
         print(f"{net}_path_ma = {result['path_a'] * 1000:.4g}")
         print(f"{net}_port_ma = {result['port_a'] * 1000:.4g}")
         print(f"{net}_ohm = {result['ohm']:.4g}")
         print(f"{net}_drop_mv = {result['drop_v'] * 1000:.4g}")
-        print(f"* {net}: worst at {result['node']}, {result['terminals']} terminals, "
-              f"{result['resistors']} resistors", flush=True)
     own = time.process_time() - started
     print(f"extract_cpu_s = {magic_cpu:.1f}")
     print(f"op_cpu_s = {op_cpu:.1f}")

@@ -154,3 +154,11 @@ def test_garbled_extraction():
         paths.read_network(EXTRACTION.replace("R0 vdd vdd.n0", "R0 vdd.n9 vdd.n0"), "vdd")
     with pytest.raises(paths.PathError, match="not joined"):
         paths.solve(CHAIN + [("vdd.n7", "vdd.t8", 1.0)], "vdd", {"vdd.t8": 1e-3})
+
+
+def test_worse_symbol_in_both_orders():
+    plus = {"drop_v": 2e-3, "symbol": "+3"}
+    minus = {"drop_v": 5e-3, "symbol": "-3"}
+    assert paths.worse(plus, minus) is minus
+    assert paths.worse(minus, plus) is minus
+    assert paths.worse(None, plus) is plus
