@@ -376,6 +376,41 @@ Idle CM loop phase margin at ss
    went from 9 to 11.5 pF (MCREP, three fingers of 46.67 um), which gave 64.6 degrees (idle) and
    66.1 degrees (active) at ss.
 
+Ports at the far ends of their tracks
+   The first run of ``paths`` (``signoff/drv.toml``) on the layout as it was read drops of 24.5,
+   33.1, 120.9 and 143.8 mV at tt from the vdd port to the P legs, from the N legs to the vss
+   port, and between the switches and the padp and padn ports, against 3 mV, and 28.8 to 186.8 mV
+   at ss. Every port was labelled at the left end of its metal-4 track, which for the pads is the
+   detector's 1 um sense tap. The pad ports now sit on metal-5 plates over each pad's half of the
+   switch bank, with 10 um bands to the termination, and the supply ports on metal-4 and metal-5
+   straps over the supply buses, all joined with cut arrays.
+
+Pads shorted and switches cut off while moving the ports
+   LVS of the first moved layout joined padp and padn, because the metal-3 cut segments of a pad
+   bar ran past the bar's end where the spines on its right were not clipped. Clipping every
+   blocked span to its bar mended it. The next build left each pad's switches on a net of their
+   own, because two loop variables of the plate procedure overwrote the plate's centre and width
+   and drew it 0.6 um wide in the wrong place. The loop variables were renamed.
+
+Device resistance counted twice by the path extraction
+   Magic's resistance extraction first counted each transistor's own diffusion and contacts,
+   about 84 ohm on a 1 um finger, which the kit's device models already hold. ``paths`` runs
+   Magic with a copy of the tech file in its run folder that sets the devices' diffusion and
+   diffusion contacts to 1 mohm, so the network ends at the device's local interconnect, and
+   every metal, via and mcon above it counts.
+
+Resistance extraction time
+   The extraction took 710 to 830 CPU seconds a corner, most of it on vss (256,565 resistors,
+   half of them in the termination). Leaving out the p-well cut it to 347 s and left the body
+   terminals outside the network. With Magic's network simplification turned off the networks
+   and the figures were the same and the extraction took about 60 s.
+
+Stack pad capacitance read behind the budget resistors
+   With 0.69 ohm in series with each pad the stack deck read the pad at 1.675 pF instead of
+   1.720 pF at ss, because it takes the capacitance from the admittance behind the 50 ohm
+   termination, and the idle hold reading moved from 0.305 to -2.34 mV. The deck sets the wiring
+   back to 1 mohm, the worse case, for those two readings.
+
 Bandgap and V-to-I
 ------------------
 
@@ -622,8 +657,22 @@ Lane run time doubled by the level sensor
    so it left the slice and sits on the pads only in the benches that use it: the levels bench and
    the block runs of the link model.
 
+Pad common mode at the transitions of a k = 15 burst
+   In the ``edges`` burst (post code 15, 64 symbols through the channel) the pad common mode
+   averaged over the burst holds 0.894 to 0.901 V at tt, ss and ff, but its instantaneous value
+   reaches 0.8324 V at ss and 0.9705 V at ff, outside the 60 mV window. At ss it is outside for
+   95 ps in 32 ns in all, the lowest point on a -1 to +1 transition where the MSB and LSB
+   segments switch opposite ways, and over one UI it stays within 0.890 to 0.905 V. The average
+   is a row and the extremes are printed. Nothing was changed in the driver.
+
 Decks
 -----
+
+Magic's resistance extraction writing nothing
+   Without ``select top cell`` the extraction wrote no network ("Couldn't find def corresponding
+   to box"), a comma-separated ``extresist include`` list extracted no net and said only "Total
+   Nodes: 0", and repeated ``include`` calls add up. ``model/paths.py`` selects the top cell,
+   gives one include a net, and fails on a net that comes back without a network.
 
 ngspice vectors start at their index
    ``vector(n)`` holds 0 to n - 1, not zeros, so the first zqcal sweep took unset decisions for
