@@ -630,7 +630,7 @@ proc out_half {wf type} {
 # the other net's on li for a short length. Bars of a row that share a net
 # take the band position of its narrowest finger (anchor), stay inset from
 # the gate bars, and a shared gate bar reaches the contacts of the widest.
-proc out_band {name type wf length fingers xl yc stripes gates bx0 bx1 order bands {spans {}} {anchor 0} {inset 0} {reach 0} {full {}} {mid {}} {short 0} {landing 0}} {
+proc out_band {name type wf length fingers xl yc stripes gates bx0 bx1 order bands {spans {}} {anchor 0} {inset 0} {reach 0} {full {}} {mid {}} {short 0} {landing 0} {deep {}}} {
     set pitch [out_pitch $length]
     set xc [expr {$xl + [out_width $length $fingers] / 2.0}]
     set options [list w $wf l $length nf $fingers guard 0 viasrc 0 viadrn 0 diffcov 1]
@@ -681,8 +681,12 @@ proc out_band {name type wf length fingers xl yc stripes gates bx0 bx1 order ban
     }
     # The generator leaves one small contact at the centre of every stripe,
     # so li of a band either keeps 0.17 um clear of it or runs into it.
-    foreach net $order band $bands side {1 -1} {
+    set limited [lmap band $bands {expr {min($band, ($anchor - 0.4) / 2.0 - $inset)}}]
+    foreach net $order band $bands side {1 -1} other [lreverse $limited] {
         set band [expr {min($band, ($anchor - 0.4) / 2.0 - $inset)}]
+        if {$net in $deep && $mid eq ""} {
+            set band [expr {$anchor - 0.4 - 2.0 * $inset - $other}]
+        }
         if {$mid ne ""} {
             set band [expr {min($band, $anchor / 2.0 - 0.06 - $inset - $midband / 2.0 - 0.25)}]
         }
@@ -713,8 +717,9 @@ proc out_band {name type wf length fingers xl yc stripes gates bx0 bx1 order ban
             set c0 [expr {$y0 + 0.08}]
             set c1 [expr {$y1 - 0.08}]
         } elseif {$net in $full} {
-            set li0 [expr {$yc - $wf / 2.0 + 0.06 + ($side > 0 ? $short : 0)}]
-            set li1 [expr {$yc + $wf / 2.0 - 0.06 - ($side < 0 ? $short : 0)}]
+            set shorten [expr {$net in $deep ? 0 : $short}]
+            set li0 [expr {$yc - $wf / 2.0 + 0.06 + ($side > 0 ? $shorten : 0)}]
+            set li1 [expr {$yc + $wf / 2.0 - 0.06 - ($side < 0 ? $shorten : 0)}]
             set c0 [expr {$li0 + 0.08}]
             set c1 [expr {$li1 - 0.08}]
         }
@@ -730,6 +735,10 @@ proc out_band {name type wf length fingers xl yc stripes gates bx0 bx1 order ban
                 }
                 out_rect mcon [expr {$x - 0.085}] [expr {$y0 + 0.06}] [expr {$x + 0.085}] [expr {$y1 - 0.06}]
                 out_rect m1 [expr {$x - 0.13}] [expr {$y0 - 0.03}] [expr {$x + 0.13}] [expr {$y1 + 0.03}]
+                if {$net in $deep} {
+                    out_rect mcon [expr {$x - 0.085}] [expr {$li0 + 0.06}] [expr {$x + 0.085}] [expr {$li1 - 0.06}]
+                    out_rect m1 [expr {$x - 0.13}] $li0 [expr {$x + 0.13}] $li1
+                }
                 out_rect via1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
             }
             incr i
@@ -821,12 +830,13 @@ proc out_pad_plate {pad ytop centres middle width} {
                 set centre $c
             }
         }
+        set rise [expr {$centre == [tcl::mathfunc::min {*}$centres] ? 4.0 : 1.2}]
         if {$level > $centre} {
             set e0 [expr {$by1 + 0.1}]
         } else {
-            set e0 [expr {$by0 - 1.3}]
+            set e0 [expr {$by0 - 0.1 - $rise}]
         }
-        set e1 [expr {$e0 + 1.2}]
+        set e1 [expr {$e0 + $rise}]
         set m0 [expr {min($by0, $e0) - 0.1}]
         set m1 [expr {max($by1, $e1) + 0.1}]
 
@@ -850,6 +860,11 @@ proc out_pad_plate {pad ytop centres middle width} {
         out_rect m4 $bx0 $m0 $bx1 $m1
         set x0 [expr {max($bx0, $middle - $width / 2.0)}]
         set x1 [expr {min($bx1, $middle + $width / 2.0)}]
+        if {$rise > 1.2} {
+            set x0 $bx0
+            set x1 $bx1
+            out_rect m5 $x0 $m0 $x1 $m1
+        }
         lappend ::out_pad_vias [list [expr {$x0 + 0.3}] $e0 [expr {$x1 - 0.3}] $e1]
         set y0 [expr {min($y0, $m0)}]
     }
@@ -1297,7 +1312,8 @@ proc draw_out {} {
             set name [expr {$type eq "pfet" ? "XMPS" : "XMNS"}]${segment}_$pad
             out_band $name $type $wf 0.15 $fingers $x0 $y [out_alternate $tail $pad $fingers] [list $net $net] \
                 [expr {$x0 - 0.015}] [expr {$x1 + 0.015}] $bandorder $bands [list $pad $padspan] $narrow($row) \
-                [expr {$type eq "pfet" ? 0.5 : 0.4}] 0 [list $pad $tail] {} [expr {$type eq "pfet" ? 2.0 : 0.8}] 1
+                [expr {$type eq "pfet" ? 0.5 : 0.05}] 0 [list $pad $tail] {} [expr {$type eq "pfet" ? 2.0 : 0.8}] 1 \
+                [expr {$type eq "pfet" ? {} : $pad}]
             lappend devices [list $row $segment $net $tail $x0 $x1 $y $wf $type]
             set x [expr {$x + $w + 1.2}]
             set extent($tail) $x1
@@ -1361,11 +1377,6 @@ proc draw_out {} {
         }
     }
 
-
-    # pad straps from the plates down to the N switches
-    foreach pad {padp padn} {
-        out_spine $pad $strap($pad) $yc(B6) $ytop 3.0
-    }
 
     # Gate pins go as near the N switch spine of their net as the pad pins
     # and the other gate pins allow, each with a spine down to its track.
