@@ -630,6 +630,8 @@ proc out_half {wf type} {
 # the other net's on li for a short length. Bars of a row that share a net
 # take the band position of its narrowest finger (anchor), stay inset from
 # the gate bars, and a shared gate bar reaches the contacts of the widest.
+# A net in deep also has mcon and m1 along its whole stripe, and its band
+# takes all the height that the other band leaves.
 proc out_band {name type wf length fingers xl yc stripes gates bx0 bx1 order bands {spans {}} {anchor 0} {inset 0} {reach 0} {full {}} {mid {}} {short 0} {landing 0} {deep {}}} {
     set pitch [out_pitch $length]
     set xc [expr {$xl + [out_width $length $fingers] / 2.0}]
@@ -805,12 +807,13 @@ proc out_pick {x0 x1 y0 y1 count} {
 }
 
 # Pad plate: the pad bars of the switch rows are joined through metal 3 and 4
-# to a metal-5 plate over the pad's half of the bank, centred on the pad's
-# strap, which the bond pad lands on. The metal 3 breaks
-# around every spine, 0.4 um clear of another net's. Metal 3 and 4 reach
-# 1.4 um past the band on the far side from the fingers, where the via3 and
-# via4 cuts sit.
-proc out_pad_plate {pad ytop centres middle width} {
+# to a metal-5 plate over the pad's half of the bank, which the bond pad
+# lands on. The metal 3 breaks around every spine, 0.4 um clear of another
+# net's. Metal 3 and 4 reach past the band on the far side from the fingers,
+# where the via3 and via4 cuts sit: 1.4 um at the P rows, and 4.2 um at the
+# bottom row, whose N switches draw the whole current at the far end of the
+# plate.
+proc out_pad_plate {pad ytop centres} {
     set bars {}
     foreach bar [dict get $::out_bars $pad] {
         set bar [lmap value $bar {grid $value}]
@@ -818,6 +821,8 @@ proc out_pad_plate {pad ytop centres middle width} {
             lappend bars $bar
         }
     }
+    set x0 [tcl::mathfunc::min {*}[lmap bar $bars {lindex $bar 0}]]
+    set x1 [tcl::mathfunc::max {*}[lmap bar $bars {lindex $bar 2}]]
     set y0 1e6
     foreach bar $bars {
         lassign $bar bx0 by0 bx1 by1
@@ -847,29 +852,20 @@ proc out_pad_plate {pad ytop centres middle width} {
             set margin [expr {$net eq $pad ? 0.0 : 0.4}]
             lappend blocked [list [expr {$sx - $size / 2.0 - $margin}] [expr {$sx + $size / 2.0 + $margin}]]
         }
-        set x [expr {$bx0 + 0.2}]
-        lappend blocked [list [expr {$bx1 - 0.2}] $bx1]
+        set x [expr {$bx0 + 0.1}]
+        lappend blocked [list [expr {$bx1 - 0.1}] $bx1]
         foreach span [lsort -real -index 0 $blocked] {
             lassign $span k0 k1
-            set k0 [expr {min($k0, $bx1 - 0.2)}]
+            set k0 [expr {min($k0, $bx1 - 0.1)}]
             if {$k0 - $x >= 0.4} {
                 lappend ::out_pad_cuts [list [grid $x] [grid $k0] $by0 $by1 $e0 $e1]
             }
             set x [expr {max($x, $k1)}]
         }
         out_rect m4 $bx0 $m0 $bx1 $m1
-        set x0 [expr {max($bx0, $middle - $width / 2.0)}]
-        set x1 [expr {min($bx1, $middle + $width / 2.0)}]
-        if {$rise > 1.2} {
-            set x0 $bx0
-            set x1 $bx1
-            out_rect m5 $x0 $m0 $x1 $m1
-        }
-        lappend ::out_pad_vias [list [expr {$x0 + 0.3}] $e0 [expr {$x1 - 0.3}] $e1]
+        lappend ::out_pad_vias [list [expr {$bx0 + 0.3}] $e0 [expr {$bx1 - 0.3}] $e1]
         set y0 [expr {min($y0, $m0)}]
     }
-    set x0 [expr {$middle - $width / 2.0}]
-    set x1 [expr {$middle + $width / 2.0}]
     out_rect m5 $x0 $y0 $x1 $ytop
     lappend ::spots(drv_out) $pad [list $x0 [expr {$ytop - 2.0}] $x1 $ytop]
 }
@@ -1503,7 +1499,7 @@ proc draw_out {} {
     # MSB column's edge, where the tails' current enters. The vss strap
     # hangs below the region, which the termination's height leaves free.
     foreach pad {padp padn} {
-        out_pad_plate $pad $ytop [list $yc(A3) $yc(B1) $yc(B6)] $strap($pad) 20.0
+        out_pad_plate $pad $ytop [list $yc(A3) $yc(B1) $yc(B6)]
     }
     out_pad_contacts
     out_supply_strap vdd $column(postl) $colend [lindex $vddbus 0] $ytop {*}$vddbus $column(msb)
