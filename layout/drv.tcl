@@ -813,7 +813,7 @@ proc out_pick {x0 x1 y0 y1 count} {
 # where the via3 and via4 cuts sit: 1.4 um at the P rows, and 4.2 um at the
 # bottom row, whose N switches draw the whole current at the far end of the
 # plate.
-proc out_pad_plate {pad ytop centres} {
+proc out_pad_plate {pad ytop centres middle} {
     set bars {}
     foreach bar [dict get $::out_bars $pad] {
         set bar [lmap value $bar {grid $value}]
@@ -823,6 +823,13 @@ proc out_pad_plate {pad ytop centres} {
     }
     set x0 [tcl::mathfunc::min {*}[lmap bar $bars {lindex $bar 0}]]
     set x1 [tcl::mathfunc::max {*}[lmap bar $bars {lindex $bar 2}]]
+
+    # the two plates keep 10 um apart, which holds their coupling near what 20 um plates had
+    if {$x1 < $middle} {
+        set x1 [expr {min($x1, $middle - 5.0)}]
+    } else {
+        set x0 [expr {max($x0, $middle + 5.0)}]
+    }
     set y0 1e6
     foreach bar $bars {
         lassign $bar bx0 by0 bx1 by1
@@ -863,7 +870,7 @@ proc out_pad_plate {pad ytop centres} {
             set x [expr {max($x, $k1)}]
         }
         out_rect m4 $bx0 $m0 $bx1 $m1
-        lappend ::out_pad_vias [list [expr {$bx0 + 0.3}] $e0 [expr {$bx1 - 0.3}] $e1]
+        lappend ::out_pad_vias [list [expr {max($bx0, $x0) + 0.3}] $e0 [expr {min($bx1, $x1) - 0.3}] $e1]
         set y0 [expr {min($y0, $m0)}]
     }
     out_rect m5 $x0 $y0 $x1 $ytop
@@ -1499,7 +1506,7 @@ proc draw_out {} {
     # MSB column's edge, where the tails' current enters. The vss strap
     # hangs below the region, which the termination's height leaves free.
     foreach pad {padp padn} {
-        out_pad_plate $pad $ytop [list $yc(A3) $yc(B1) $yc(B6)]
+        out_pad_plate $pad $ytop [list $yc(A3) $yc(B1) $yc(B6)] $centre
     }
     out_pad_contacts
     out_supply_strap vdd $column(postl) $colend [lindex $vddbus 0] $ytop {*}$vddbus $column(msb)
