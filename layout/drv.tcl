@@ -751,7 +751,7 @@ proc out_band {name type wf length fingers xl yc stripes gates bx0 bx1 order ban
 }
 
 # free spine positions in the switch bank: grid points inside x0..x1 whose
-# column is clear of other bank spines over y0..y1 and of the pad straps
+# column is clear of other bank spines over y0..y1 and of the pad columns
 # m1 bar over one side's gate contacts (alternate sides for short interleaved fingers)
 proc out_gate_bar {side fingers length first pitch yc wf offset} {
     set contacts {}
@@ -1253,8 +1253,9 @@ proc draw_out {} {
 
     # Switch bank: P switches in a row either side of the P tail tracks, N
     # switches in one row just above the N tail tracks, padp devices left of
-    # the centre and padn devices right of it, so each pad has one bar a row
-    # and one strap under its plate, 40 um from the other pad's.
+    # the centre and padn devices right of it, so each pad has one bar a row.
+    # A column under each plate, 40 um from the other pad's, is kept free of
+    # spines and gate pins, so the plate's metal 3 runs unbroken there.
     set bank0 [expr {$colend + 2.0}]
     set ::out_grid [expr {$bank0 + 0.4}]
     set bankrows [list SA $yc(A3) pfet {lsb postm postl} SB $yc(B1) pfet {msb} SN $yc(B6) nfet {msb lsb postm postl}]
@@ -1272,10 +1273,10 @@ proc draw_out {} {
     }
     set centre [grid [expr {$bank0 + $half + 2.0}]]
     set bank1 [expr {$centre + 2.0 + $half}]
-    set strap(padp) [expr {$centre - 20.0}]
-    set strap(padn) [expr {$centre + 20.0}]
+    set padcolumn(padp) [expr {$centre - 20.0}]
+    set padcolumn(padn) [expr {$centre + 20.0}]
     foreach pad {padp padn} {
-        lappend ::out_keepout [list [expr {$strap($pad) - 1.5}] [expr {$strap($pad) + 1.5}]]
+        lappend ::out_keepout [list [expr {$padcolumn($pad) - 1.5}] [expr {$padcolumn($pad) + 1.5}]]
     }
     set devices {}
     foreach {row y type order} $bankrows {
@@ -1402,7 +1403,7 @@ proc draw_out {} {
             set px [grid [expr {$ideal + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.1}]]
             set clear 1
             foreach pad {padp padn} {
-                if {abs($px - $strap($pad)) < 4.5} {
+                if {abs($px - $padcolumn($pad)) < 4.5} {
                     set clear 0
                 }
             }
