@@ -630,7 +630,9 @@ proc out_half {wf type} {
 # the other net's on li for a short length. Bars of a row that share a net
 # take the band position of its narrowest finger (anchor), stay inset from
 # the gate bars, and a shared gate bar reaches the contacts of the widest.
-proc out_band {name type wf length fingers xl yc stripes gates bx0 bx1 order bands {spans {}} {anchor 0} {inset 0} {reach 0} {full {}} {mid {}} {short 0} {landing 0}} {
+# A net in deep also has mcon and m1 along its whole stripe, and its band
+# takes all the height that the other band leaves.
+proc out_band {name type wf length fingers xl yc stripes gates bx0 bx1 order bands {spans {}} {anchor 0} {inset 0} {reach 0} {full {}} {mid {}} {short 0} {landing 0} {deep {}}} {
     set pitch [out_pitch $length]
     set xc [expr {$xl + [out_width $length $fingers] / 2.0}]
     set options [list w $wf l $length nf $fingers guard 0 viasrc 0 viadrn 0 diffcov 1]
@@ -681,8 +683,12 @@ proc out_band {name type wf length fingers xl yc stripes gates bx0 bx1 order ban
     }
     # The generator leaves one small contact at the centre of every stripe,
     # so li of a band either keeps 0.17 um clear of it or runs into it.
-    foreach net $order band $bands side {1 -1} {
+    set limited [lmap band $bands {expr {min($band, ($anchor - 0.4) / 2.0 - $inset)}}]
+    foreach net $order band $bands side {1 -1} other [lreverse $limited] {
         set band [expr {min($band, ($anchor - 0.4) / 2.0 - $inset)}]
+        if {$net in $deep && $mid eq ""} {
+            set band [expr {$anchor - 0.4 - 2.0 * $inset - $other}]
+        }
         if {$mid ne ""} {
             set band [expr {min($band, $anchor / 2.0 - 0.06 - $inset - $midband / 2.0 - 0.25)}]
         }
@@ -713,8 +719,9 @@ proc out_band {name type wf length fingers xl yc stripes gates bx0 bx1 order ban
             set c0 [expr {$y0 + 0.08}]
             set c1 [expr {$y1 - 0.08}]
         } elseif {$net in $full} {
-            set li0 [expr {$yc - $wf / 2.0 + 0.06 + ($side > 0 ? $short : 0)}]
-            set li1 [expr {$yc + $wf / 2.0 - 0.06 - ($side < 0 ? $short : 0)}]
+            set shorten [expr {$net in $deep ? 0 : $short}]
+            set li0 [expr {$yc - $wf / 2.0 + 0.06 + ($side > 0 ? $shorten : 0)}]
+            set li1 [expr {$yc + $wf / 2.0 - 0.06 - ($side < 0 ? $shorten : 0)}]
             set c0 [expr {$li0 + 0.08}]
             set c1 [expr {$li1 - 0.08}]
         }
@@ -730,6 +737,10 @@ proc out_band {name type wf length fingers xl yc stripes gates bx0 bx1 order ban
                 }
                 out_rect mcon [expr {$x - 0.085}] [expr {$y0 + 0.06}] [expr {$x + 0.085}] [expr {$y1 - 0.06}]
                 out_rect m1 [expr {$x - 0.13}] [expr {$y0 - 0.03}] [expr {$x + 0.13}] [expr {$y1 + 0.03}]
+                if {$net in $deep} {
+                    out_rect mcon [expr {$x - 0.085}] [expr {$li0 + 0.06}] [expr {$x + 0.085}] [expr {$li1 - 0.06}]
+                    out_rect m1 [expr {$x - 0.13}] $li0 [expr {$x + 0.13}] $li1
+                }
                 out_rect via1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
             }
             incr i
@@ -740,7 +751,7 @@ proc out_band {name type wf length fingers xl yc stripes gates bx0 bx1 order ban
 }
 
 # free spine positions in the switch bank: grid points inside x0..x1 whose
-# column is clear of other bank spines over y0..y1 and of the pad straps
+# column is clear of other bank spines over y0..y1 and of the pad columns
 # m1 bar over one side's gate contacts (alternate sides for short interleaved fingers)
 proc out_gate_bar {side fingers length first pitch yc wf offset} {
     set contacts {}
@@ -796,18 +807,28 @@ proc out_pick {x0 x1 y0 y1 count} {
 }
 
 # Pad plate: the pad bars of the switch rows are joined through metal 3 and 4
-# to a metal-5 plate over the pad's half of the bank, centred on the pad's
-# strap, which the bond pad lands on. The metal 3 breaks
-# around every spine, 0.4 um clear of another net's. Metal 3 and 4 reach
-# 1.4 um past the band on the far side from the fingers, where the via3 and
-# via4 cuts sit.
-proc out_pad_plate {pad ytop centres middle width} {
+# to a metal-5 plate over the pad's half of the bank, which the bond pad
+# lands on. The metal 3 breaks around every spine, 0.4 um clear of another
+# net's. Metal 3 and 4 reach past the band on the far side from the fingers,
+# where the via3 and via4 cuts sit: 1.4 um at the P rows, and 4.2 um at the
+# bottom row, whose N switches draw the whole current at the far end of the
+# plate.
+proc out_pad_plate {pad ytop centres middle} {
     set bars {}
     foreach bar [dict get $::out_bars $pad] {
         set bar [lmap value $bar {grid $value}]
         if {$bar ni $bars} {
             lappend bars $bar
         }
+    }
+    set x0 [tcl::mathfunc::min {*}[lmap bar $bars {lindex $bar 0}]]
+    set x1 [tcl::mathfunc::max {*}[lmap bar $bars {lindex $bar 2}]]
+
+    # the two plates keep 10 um apart, which holds their coupling near what 20 um plates had
+    if {$x1 < $middle} {
+        set x1 [expr {min($x1, $middle - 5.0)}]
+    } else {
+        set x0 [expr {max($x0, $middle + 5.0)}]
     }
     set y0 1e6
     foreach bar $bars {
@@ -821,12 +842,13 @@ proc out_pad_plate {pad ytop centres middle width} {
                 set centre $c
             }
         }
+        set rise [expr {$centre == [tcl::mathfunc::min {*}$centres] ? 4.0 : 1.2}]
         if {$level > $centre} {
             set e0 [expr {$by1 + 0.1}]
         } else {
-            set e0 [expr {$by0 - 1.3}]
+            set e0 [expr {$by0 - 0.1 - $rise}]
         }
-        set e1 [expr {$e0 + 1.2}]
+        set e1 [expr {$e0 + $rise}]
         set m0 [expr {min($by0, $e0) - 0.1}]
         set m1 [expr {max($by1, $e1) + 0.1}]
 
@@ -837,24 +859,20 @@ proc out_pad_plate {pad ytop centres middle width} {
             set margin [expr {$net eq $pad ? 0.0 : 0.4}]
             lappend blocked [list [expr {$sx - $size / 2.0 - $margin}] [expr {$sx + $size / 2.0 + $margin}]]
         }
-        set x [expr {$bx0 + 0.2}]
-        lappend blocked [list [expr {$bx1 - 0.2}] $bx1]
+        set x [expr {$bx0 + 0.1}]
+        lappend blocked [list [expr {$bx1 - 0.1}] $bx1]
         foreach span [lsort -real -index 0 $blocked] {
             lassign $span k0 k1
-            set k0 [expr {min($k0, $bx1 - 0.2)}]
+            set k0 [expr {min($k0, $bx1 - 0.1)}]
             if {$k0 - $x >= 0.4} {
                 lappend ::out_pad_cuts [list [grid $x] [grid $k0] $by0 $by1 $e0 $e1]
             }
             set x [expr {max($x, $k1)}]
         }
         out_rect m4 $bx0 $m0 $bx1 $m1
-        set x0 [expr {max($bx0, $middle - $width / 2.0)}]
-        set x1 [expr {min($bx1, $middle + $width / 2.0)}]
-        lappend ::out_pad_vias [list [expr {$x0 + 0.3}] $e0 [expr {$x1 - 0.3}] $e1]
+        lappend ::out_pad_vias [list [expr {max($bx0, $x0) + 0.3}] $e0 [expr {min($bx1, $x1) - 0.3}] $e1]
         set y0 [expr {min($y0, $m0)}]
     }
-    set x0 [expr {$middle - $width / 2.0}]
-    set x1 [expr {$middle + $width / 2.0}]
     out_rect m5 $x0 $y0 $x1 $ytop
     lappend ::spots(drv_out) $pad [list $x0 [expr {$ytop - 2.0}] $x1 $ytop]
 }
@@ -1235,8 +1253,9 @@ proc draw_out {} {
 
     # Switch bank: P switches in a row either side of the P tail tracks, N
     # switches in one row just above the N tail tracks, padp devices left of
-    # the centre and padn devices right of it, so each pad has one bar a row
-    # and one strap under its plate, 40 um from the other pad's.
+    # the centre and padn devices right of it, so each pad has one bar a row.
+    # A column under each plate, 40 um from the other pad's, is kept free of
+    # spines and gate pins, so the plate's metal 3 runs unbroken there.
     set bank0 [expr {$colend + 2.0}]
     set ::out_grid [expr {$bank0 + 0.4}]
     set bankrows [list SA $yc(A3) pfet {lsb postm postl} SB $yc(B1) pfet {msb} SN $yc(B6) nfet {msb lsb postm postl}]
@@ -1254,10 +1273,10 @@ proc draw_out {} {
     }
     set centre [grid [expr {$bank0 + $half + 2.0}]]
     set bank1 [expr {$centre + 2.0 + $half}]
-    set strap(padp) [expr {$centre - 20.0}]
-    set strap(padn) [expr {$centre + 20.0}]
+    set padcolumn(padp) [expr {$centre - 20.0}]
+    set padcolumn(padn) [expr {$centre + 20.0}]
     foreach pad {padp padn} {
-        lappend ::out_keepout [list [expr {$strap($pad) - 1.5}] [expr {$strap($pad) + 1.5}]]
+        lappend ::out_keepout [list [expr {$padcolumn($pad) - 1.5}] [expr {$padcolumn($pad) + 1.5}]]
     }
     set devices {}
     foreach {row y type order} $bankrows {
@@ -1297,7 +1316,8 @@ proc draw_out {} {
             set name [expr {$type eq "pfet" ? "XMPS" : "XMNS"}]${segment}_$pad
             out_band $name $type $wf 0.15 $fingers $x0 $y [out_alternate $tail $pad $fingers] [list $net $net] \
                 [expr {$x0 - 0.015}] [expr {$x1 + 0.015}] $bandorder $bands [list $pad $padspan] $narrow($row) \
-                [expr {$type eq "pfet" ? 0.5 : 0.4}] 0 [list $pad $tail] {} [expr {$type eq "pfet" ? 2.0 : 0.8}] 1
+                [expr {$type eq "pfet" ? 0.5 : 0.05}] 0 [list $pad $tail] {} [expr {$type eq "pfet" ? 2.0 : 0.8}] 1 \
+                [expr {$type eq "pfet" ? {} : $pad}]
             lappend devices [list $row $segment $net $tail $x0 $x1 $y $wf $type]
             set x [expr {$x + $w + 1.2}]
             set extent($tail) $x1
@@ -1362,11 +1382,6 @@ proc draw_out {} {
     }
 
 
-    # pad straps from the plates down to the N switches
-    foreach pad {padp padn} {
-        out_spine $pad $strap($pad) $yc(B6) $ytop 3.0
-    }
-
     # Gate pins go as near the N switch spine of their net as the pad pins
     # and the other gate pins allow, each with a spine down to its track.
     set gates {gm gmb gl glb gpm gpmb gpl gplb}
@@ -1388,7 +1403,7 @@ proc draw_out {} {
             set px [grid [expr {$ideal + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.1}]]
             set clear 1
             foreach pad {padp padn} {
-                if {abs($px - $strap($pad)) < 4.5} {
+                if {abs($px - $padcolumn($pad)) < 4.5} {
                     set clear 0
                 }
             }
@@ -1492,7 +1507,7 @@ proc draw_out {} {
     # MSB column's edge, where the tails' current enters. The vss strap
     # hangs below the region, which the termination's height leaves free.
     foreach pad {padp padn} {
-        out_pad_plate $pad $ytop [list $yc(A3) $yc(B1) $yc(B6)] $strap($pad) 20.0
+        out_pad_plate $pad $ytop [list $yc(A3) $yc(B1) $yc(B6)] $centre
     }
     out_pad_contacts
     out_supply_strap vdd $column(postl) $colend [lindex $vddbus 0] $ytop {*}$vddbus $column(msb)
