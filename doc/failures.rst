@@ -392,6 +392,32 @@ Pads shorted and switches cut off while moving the ports
    own, because two loop variables of the plate procedure overwrote the plate's centre and width
    and drew it 0.6 um wide in the wrong place. The loop variables were renamed.
 
+Pad path to the N switches, attempts 1 to 3 (9.43, 5.59, 5.06 mV at ss)
+   With the ports moved, ``paths`` read the padp drop at 9.434 mV and the padn drop at 9.098 mV at
+   ss (5.5 mV at tt), each at the peak symbol that turns that pad's N switches on (attempt 1). A
+   pad's whole N-switch current, 7.64 mA at ss in 32 fingers of 4 um, enters the bottom switch row
+   about 123 um below the port, some 0.48 mA a drain stripe, and each stripe holds one column of
+   contacts (23 ohm a contact at ss) and via1 only under its pad bar, because the tail bar takes
+   the rest. Contacts and metal 1 along the whole pad stripe gave 7.02 mV, and then a taller pad
+   band, a 4 um via3 and via4 band at the bottom row and the old metal-3 strap taken out gave
+   5.59 and 5.35 mV (attempt 2). Plates over each whole half of the bank with via4 along every
+   pad bar gave 4.91 mV but 22 fF more on each pad, and plates kept 10 um apart 5.06 and 5.00 mV
+   at ss, 3.38 and 3.37 mV at tt and 2.22 and 2.19 mV at ff (attempt 3). At ss the drop splits
+   into about 1.4 mV in the stripe's contacts, 1.1 mV in via1, 0.9 mV in via2, metal 3 and via3,
+   and 1.5 mV in the plate and via4. The rows stay open with these figures. The rest needs a
+   change of floorplan (the N switch row next to the port) or more N-switch fingers. Magic's
+   extraction takes each via2 and via3 rectangle as one resistor, which likely overstates their
+   share. The vdd and vss drops hold, 1.76 and 2.15 mV at ss.
+
+Pad capacitance of the current paths, attempts 5 and 6 (1.801, 1.818 pF at ss)
+   The pad plates, bands and cut arrays added about 75 fF of wiring to each pad (padp 242.6 to
+   322.7 fF in the folded extraction), about 40 fF of it to vss, 15 to 25 fF to the switch gates
+   and 8 fF to vdd, and ``stack`` read 1.801 pF at ss and 1.848 pF at ff (attempt 5). Narrowing
+   the plate from 30 to 20 um and lowering the bands won back only about 30 fF. The N-switch path
+   above needed the plates over the whole half bank, and the layout now carries 336.3 and
+   319.6 fF on padp and padn, 1.818 pF at ss in ``stack`` (attempt 6). ``return_loss`` read
+   11.47 dB at ff with attempt 5, against its 10 dB.
+
 Device resistance counted twice by the path extraction
    Magic's resistance extraction first counted each transistor's own diffusion and contacts,
    about 84 ohm on a 1 um finger, which the kit's device models already hold. ``paths`` runs
