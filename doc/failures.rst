@@ -7,6 +7,14 @@ schematic unless a corner is named.
 Lane and simulation
 -------------------
 
+CI out of memory with the drawn driver's benches
+   The first clean-clone CI run with ``paths`` and the new ``drvcm`` stopped drv's configuration
+   with an error: the kernel killed the ``drvcm`` run at ff and -40 C for memory, and ``paths`` at
+   tt ran past its 10 minutes. Each drv deck simulates Magic's finger-level netlist at about
+   2.6 GB, and six ``drvcm`` runs, three ``paths`` runs, four lanes at 1.3 GB and the slice's other
+   decks ran at once on 24 GB. CI now gives drv's configuration three cores (``-j 3``), and
+   ``drvcm`` and ``paths`` have 30 minutes each.
+
 Lane transient stalled
    The first lane run at tt had not finished after 40 minutes, and a drv deck with pads stopped
    with "timestep too small" on a pad diode. The kit's plain diode models (``diode_pd2nw_05v5``,

@@ -47,7 +47,9 @@ largest smallest sub-eye.
 | `model` | the model's figures: calibration time, eye, level ratio and the timing margin at 1e-12 |
 | `logic` | Icarus reset test, and the self-checking cocotb bench on the model at tt, ss and ff |
 | `wake` | trained and active, IDLE entered in transient and held 2 µs, release on the outer level |
-| review decks | `stack`, `edges`, `deemph`, `cmdet`, `cmloop`, `outer`, and the cell decks of `bias`, `zqcal` and `sensor` |
+| `edges` | a 64-symbol PRBS7 burst at post code 15 from the bias cell, clock buffers and mux4s through pre-drivers, driver, pads and channel: switch gate edges, pad edges and the pad common mode over the burst |
+| review decks | `stack` (with the path resistance budget in series with the driver's supply and pad ports), `deemph`, `cmdet` (pads forced to ±450 mV), `cmloop`, `outer`, and the cell decks of `bias`, `zqcal` and `sensor` |
+| `drvcm`, `paths` | the drawn driver's own benches (`signoff/drv.toml`): its common mode with rails and bias from the bias, prebias and pre-driver cells, and the drops on its supply and pad paths from a resistance extraction of the layout |
 
 ## Results
 
@@ -195,13 +197,18 @@ The Python packages (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb) are in
 written.
 
 Run the lane at the typical corner (it prints the codes, the bits compared, the bit errors and the
-eye, and writes the eye plot to `build/lane/eye_tt.png`):
+eye, writes the eye plot to `build/lane/eye_tt.png`, and then lists the lane's rows as met, open or
+failed; it exits non-zero only when a row that is built fails, and a row listed in
+`signoff/pending` as not built yet is open):
 
     make venv lane
 
 Run the tests:
 
     make venv test
+
+`make test` leaves out the one test that runs `make venv lane` as given above (a whole lane at tt,
+some 10 minutes); CI starts it beside the signoff runs (`pytest -m lane tests`).
 
 Run one bench at one corner while designing:
 
@@ -219,7 +226,8 @@ own configuration, for example `signoff sim benches/cells/cells.toml retime4_uni
 CI (`.ci/run`) installs the Python packages into `.venv`, builds the netlists, the channel, the
 Yosys check of the logic and the drv layout with its extraction, runs `make test`, then
 `signoff run` on every configuration in `signoff/` (`nanpam4.toml` for the lane and the blocks,
-`drv.toml` for the drawn driver), and prints `signoff/pending`.
+`drv.toml` for the drawn driver) beside the test of `make venv lane`, and prints
+`signoff/pending`.
 
 ## Layout of the repository
 
