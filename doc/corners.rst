@@ -311,6 +311,8 @@ Sensor ladder centre at 1.71 V
    supply too, so the ladder follows the supply rather than vcmref. The same deck at the locked ss
    corner, also at 1.71 V, reads -30.6 mV, so this is not new at the crossings. The level trim
    compares the four levels with each other, and a common shift should cancel there.
+   Those runs read the centre against vcmref. The sensor has no vcmref port now, and the deck
+   reads the centre against the pads' common mode, held at 0.9 V by the bench.
 
 Sensor disabled current at ff_hot_low
    ``sensor_unit.off_supply_na`` reads 16.8 µA at ff_hot_low, against 0.5 µA at the locked ss

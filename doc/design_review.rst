@@ -1,12 +1,14 @@
 Design review
 =============
 
-Before any circuit was drawn the plan went through a design review, and after the first lane the
-revised plan (calibration, idle, bias and the link model) was reviewed again. Each finding below
-names its failing case, how serious it is, the fix taken into the design, and the run that covers
-it. A run named here is a bench of ``signoff/nanpam4.toml`` and its figures come from the
-schematic unless the line says otherwise. Figures at each corner are in the tables that
-``signoff run`` leaves in ``build/signoff/nanpam4/spec``.
+Before any circuit was drawn the plan went through a design review, after the first lane the
+revised plan (calibration, idle, bias and the link model) was reviewed again, and after drv was
+drawn the design as built was reviewed a third time. Each finding below names its failing case,
+how serious it is, the fix taken into the design, and the run that covers it. A run named here is
+a bench of ``signoff/nanpam4.toml`` (or of ``signoff/drv.toml`` where it says so), and every figure
+comes from one clean-clone CI run of ``.ci/run`` at commit 670dbfa, in which every bench that
+carries the driver simulates drv's extracted layout and the other cells are schematics. Figures
+at each corner are in the tables that ``signoff run`` leaves in ``build/signoff/nanpam4/spec``.
 
 First review
 ------------
@@ -28,21 +30,18 @@ First review
      - prebias sets VGL and VGH from replicas of both switches at their tail-node voltages, so the
        on switch keeps about 0.25 V of overdrive and the off switch stays 0.3 V below threshold.
      - ``stack`` (rows ``stack_vds_margin``, ``stack_off_margin``, ``stack_pad_capacitance``)
-       at tt, ss and ff with the code trimmed to 50 ohm in the deck: Vds margin 120.0, 54.8 and
-       180.8 mV, off switches 448 mV or more below threshold, and the pad 1.425 to 1.472 pF
-       against the 1.5 pF budget, with the P enable switches on the supply side of the tails
-       (single ``signoff sim`` runs of ``stack``). ``return_loss`` in ``levels``. On the
-       extracted driver (clean-clone CI run at a8598f3) the margins are 125.5, 59.9 and
-       185.2 mV, but the pad reads 1.712 to 1.773 pF, over its budget and listed open, while
-       ``return_loss`` holds at 11.82 dB or more.
+       at tt, ss and ff with the code trimmed to 50 ohm in the deck and the path budget of R15
+       in series: Vds margin 122.8, 57.4 and 182.3 mV, off switches 452.9 mV or more below
+       threshold. The pad reads 1.806 to 1.865 pF, over its 1.5 pF budget and listed open
+       (the schematic read 1.425 to 1.472 pF), while ``return_loss`` in ``levels`` holds at
+       11.41 dB or more.
    * - R2
      - A current-mode pre-driver gives 250 to 600 ps gate edges and closes the sub-eye width
        below 0.35 UI at ss.
      - serious
      - predrv is a CMOS inverter between the regulated VGL and VGH rails, budget 100 ps at ss.
-     - ``edges`` (row ``gate_edge``): 54.2 ps at tt, 93.8 ps at ss with the wider switches of R14
-       on the schematic; 52.3 and 84.0 ps on the extracted driver with pre-drivers 1.22 times
-       wider (clean-clone CI run at a8598f3); ``lane`` eye width and energy.
+     - ``edges`` (row ``gate_edge``), pre-drivers fed by mux4 and biased by the bias cell
+       (R17): 53.0 ps at tt and 93.8 ps at ss. ``lane`` eye width 0.479 UI at ss, and energy.
    * - R3
      - Post current k/40 gives only 6.85 dB at k = 15, and on the channel the line's resistance
        pulls the reading lower still.
@@ -50,8 +49,8 @@ First review
      - Post current k/32 of main. The de-emphasis deck reads DC levels into 100 ohm and 1 pF per
        side with no line.
      - ``deemph`` (rows ``deemph_zero``, ``deemph_max``, ``deemph_step``) at every corner:
-       0.0006 dB, 8.76 dB and 0.646 dB at worst. The same deck reads k = 0 on the channel at
-       -8.5 to -8.6 dB at UI 1 and -1.45 to -1.49 dB at UI 7 against the outer level on the
+       0.0007 dB, 8.765 dB and 0.646 dB at worst. The same deck reads k = 0 on the channel at
+       -8.60 to -8.69 dB at UI 1 and -1.46 to -1.50 dB at UI 7 against the outer level on the
        resistive load (``channel_ui1_db``, ``channel_ui7_db``, information only).
    * - R4
      - A single NMOS pair across the pads reads the common mode low by v²/(2·Vov) at the outer
@@ -59,19 +58,21 @@ First review
      - serious
      - Two NMOS pairs, each comparing one pad with vcmref, drains cross-summed, so the detector is
        odd-symmetric and the swing adds no offset.
-     - ``cmdet`` (row ``cmdet_error``, known answer 0 within 2 mV) at every corner and both
-       temperature ends. A degeneration resistor planted one digit short reads 5.7 to 5.8 mV there
-       and is caught. The deck balances named devices, so a cross-sum wiring slip is not caught and
-       stays a listed miss. ``vcm_low`` and ``vcm_high`` in ``levels`` at all four static levels:
-       0.8723 to 0.9196 V over the corners and temperatures, 0.843 to 0.966 V over 8 samples.
+     - ``cmdet`` (row ``cmdet_error``, known answer 0 within 2 mV) to ±450 mV (R16) at every
+       corner and both temperature ends: 1.785 mV at worst (ss, -40 °C). A degeneration resistor
+       planted one digit short reads 10.1 to 11.4 mV there and is caught. The deck balances named
+       devices, so a cross-sum wiring slip is not caught and stays a listed miss. ``vcm_low`` and
+       ``vcm_high`` in ``levels`` at all four static levels: 0.8695 to 0.9140 V over the corners
+       and temperatures, 0.8817 to 0.9175 V over 8 samples at tt. The common mode during data is
+       R16's burst.
    * - R5
      - The CM plant is about 280 pF of pads and the line's even mode, so the loop must integrate,
        winds up in IDLE and settles too slowly at release. The line's peak is at its half wave.
      - serious
      - Integrating loop with a zero and a pole, the channel attached in every loop run, and the
        idle state of R9 and R13.
-     - ``cmloop`` (rows ``cmloop_phase_margin``, ``cmloop_gain_margin``) at every corner: 61.0°
-       and 10.04 dB at ff at worst. ``wake`` for the release.
+     - ``cmloop`` (rows ``cmloop_phase_margin``, ``cmloop_gain_margin``) at every corner: 65.81°
+       and 14.76 dB at ff at worst. ``wake`` for the release.
    * - R6
      - Driver decks without their real loads read return loss 4.6 dB optimistic and put the CM
        loop crossing at the wrong frequency.
@@ -89,15 +90,15 @@ First review
        with trim_error.
      - ``logic``: LSB ratio errors of -20, -12, -4, +4, +12 and +22% on the link model at tt, ss
        and ff, each final trim within one code of the model's best and trim_error only beyond the
-       range. ``model`` (row ``cal_clocks``, 1512 word clocks at every corner) and ``levels``
-       (``rlm_trimmed`` and its mismatch row, 0.9949 or more). ``sensor_unit`` gives the ladder
-       step the model uses, 1.674 to 1.849 mV. The model's pad step settles within 0.5% after
-       24 ns, well inside the 24-clock wait.
+       range (51 cases, no failure). ``model`` (row ``cal_clocks``, 1512 word clocks at every
+       corner) and ``levels`` (``rlm_trimmed`` and its mismatch row, 0.9949 or more).
+       ``sensor_unit`` gives the ladder step, 1.660 to 1.860 mV.
    * - R8
      - The first power table gave 10.6 to 17.6 pJ/bit.
      - moderate
      - Driver 14.5 mW at k = 11, inverter pre-drivers 6 mW, about 7.1 pJ/bit.
-     - ``energy`` of ``lane`` at every corner.
+     - ``energy`` of ``lane`` at every corner: 8.64 to 10.29 pJ/bit, over the 10 pJ stretch row
+       at ff.
 
 Second review
 -------------
@@ -118,7 +119,7 @@ Second review
      - serious
      - In IDLE the integrator stays closed around an always-on replica of the tail stack, so the
        gate is regulated for any idle length.
-     - ``stack`` prints the hold node's shift between active and idle (-4.5, +0.3 and -5.8 mV at
+     - ``stack`` prints the hold node's shift between active and idle (-4.4, +0.3 and -5.6 mV at
        tt, ss and ff). ``cmloop`` in idle (R13) and ``wake``, which enters IDLE in transient.
    * - R10
      - A termination needing code 66: the ZQ search ends at 63, and reading the comparator at
@@ -128,11 +129,10 @@ Second review
        reads the comparator with the opposite leg: a change keeps the end code, none selects
        mid-scale, and both set zq_error.
      - ``zqcal`` at tt, ss and ff (rows ``zqcal_test_lo``, ``zqcal_test_hi`` and the two codes
-       rows): with test_lo the replica reads 49 to 53% below the code-63 value and out is 0 at
-       every code, with test_hi 84 to 132% above code 0 and out is 1 at every code. ``logic``:
-       cases needing code 66 (63, zq_error) and -3 (0, zq_error), a dead comparator (32,
-       zq_error), the bench resistor missing (32, zq_error, PRBS still sent), in-range cases with
-       no error.
+       rows): with test_lo the replica reads 48.4 to 50.7% below the code-63 value and out is 0 at
+       every code, with test_hi 83.5 to 132.4% above code 0 and out is 1 at every code. ``logic``:
+       cases needing code 66 (63, zq_error) and -3 (0, zq_error), a dead comparator (32, zq_error),
+       the bench resistor missing (32, zq_error, PRBS still sent), in-range cases with no error.
    * - R11
      - The tails drive about 280 pF with a high output impedance, so an integrating amplifier
        leaves the phase margin near 0°, and a zero alone keeps the gain near 1 at the line's
@@ -149,15 +149,16 @@ Second review
        in IDLE, the unused detector output is held at the hold voltage, and pbias has a buffer of
        about 50 ohm.
      - ``wake`` (rows ``wake_cm``, ``wake_level`` at ss, ``wake_cm_mismatch`` over 8 samples at
-       tt): 21.8 ns and 6.4 ns at ss with 0.014 mA of P/N error at release; over 8 samples run
-       by hand at tt, 110.2 ns at worst and P/N error within ±0.16 mA.
+       tt): 27.97 ns and 10.3 ns at ss with 0.110 mA of P/N error at release, and 23.97 to
+       116.0 ns over the 8 samples with a P/N error of 0.047 to 0.239 mA.
    * - R13
      - In IDLE the integrator drives the small replica node instead of 400 pF, so its loop gain is
        4.5 to 9 times higher and crosses at 56 to 97 MHz.
      - serious
-     - A capacitor on the replica node (9 pF) scales the IDLE plant to the active one.
+     - A capacitor on the replica node (11.5 pF on the drawn driver) scales the IDLE plant to the
+       active one.
      - ``cmloop`` in idle (rows ``cmloop_phase_margin_idle``, ``cmloop_gain_margin_idle``):
-       62.7°, 63.5° and 61.8°, 19.5, 19.6 and 19.0 dB at tt, ss and ff.
+       63.99°, 64.58° and 63.55°, 20.59, 20.76 and 20.40 dB at tt, ss and ff.
    * - R14
      - At ss and k = 15 the bandgap lifts the common mode to 0.9 V and the trimmed termination
        lowers the swing by only 21 mV, so the pad high reaches 1.12 V and the PMOS switch runs
@@ -165,6 +166,101 @@ Second review
      - serious
      - prebias re-splits the top headroom 0.40 to 0.60 with its replica centred on vcmref, and the
        PMOS switch is 88 µm/mA.
-     - ``stack`` with the bandgap and the trimmed code (R1): pad high 1.118 to 1.126 V, margin
-       54.2 mV at ss. ``bias_unit`` (row ``vcmref``): 0.8987 to 0.9038 V at every corner and
+     - ``stack`` with the bandgap and the trimmed code (R1): pad high 1.113 to 1.123 V, margin
+       57.4 mV at ss. ``bias_unit`` (row ``vcmref``): 0.8920 to 0.8996 V at every corner and
        both temperature ends.
+
+Third review
+------------
+
+After drv was drawn, the design as built was read against the plan, and the plan's new sections
+(drawn-driver rules, the board-team model, the logic's implementation, the CI budget) were reviewed
+by the same rules. R18 to R24 belong to parts that are not built yet or to CI time, and their runs
+come with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R15
+     - Each pad port was labelled on the detector's 1 um sense tap, about 24 ohm (29 ohm at ss)
+       from the switches and termination, and the supply ports at the far ends of their tracks.
+       The capacitance-only extraction hides it, and with the bond pad on the port the outer
+       level would fall from 302 to about 243 mV.
+     - serious
+     - Pad ports on metal-5 plates over each pad's half of the switch bank, joined to the
+       termination by 10 um bands, the sense taps thin branches off the plates, supply ports on
+       metal-4 and metal-5 straps over the supply buses, cut arrays on every current path.
+     - ``paths`` of ``signoff/drv.toml`` (rows ``path_vdd_drop``, ``path_vss_drop``,
+       ``path_padp_drop``, ``path_padn_drop``, 3 mV each) from Magic's resistance extraction of the
+       layout and an op at k = 15 peak current at both peak symbols: vdd 1.57, 1.76 and 1.32 mV and
+       vss 1.65, 2.15 and 1.31 mV at tt, ss and ff (met), padp 3.38, 5.06 and 2.22 mV and padn 3.37,
+       5.00 and 2.19 mV (over 3 mV at tt and ss). The pad rows stay open after three recorded layout
+       attempts (the path through the N switches' contacts and via1). ``stack`` at every corner with
+       the full 3 mV budget in series with each port (0.291 ohm on vdd, 0.294 ohm on vss, 0.690 ohm
+       on each pad at ss): Vds margin 57.4 mV at ss.
+   * - R16
+     - ``cmdet`` forced the pads over ±250 mV only, while they swing ±302 mV at the outer level and
+       about ±440 mV at a k = 15 transition, and no bench read the common mode during data.
+     - serious
+     - The detector is checked to ±450 mV. It holds there, so it was not changed.
+     - ``cmdet`` (row ``cmdet_error``) to ±450 mV at every corner and both temperature ends: 1.785
+       mV at worst, at ss and -40 °C, where it is largest at ±450 mV. ``edges`` runs a 64-symbol
+       PRBS7 burst at post code 15 through the channel (row ``burst_cm_average``): 0.9006, 0.8966
+       and 0.8939 V at tt, ss and ff. The instantaneous common mode is printed and listed open for
+       review, since it leaves the 60 mV window for tens of picoseconds at some transitions at ss
+       and ff (0.8318 to 0.9207 V at ss, 0.8429 to 0.9697 V at ff).
+   * - R17
+     - ``drvcm`` held the gate rails and bias at their tt values at every corner, and ``edges`` fed
+       the pre-drivers from ideal sinks, an ideal vcmref and 40 ps ramps.
+     - moderate
+     - ``drvcm`` and ``paths`` take the rails, gate drive and bias from the bias, prebias and
+       pre-driver cells at each corner. ``edges`` is driven by the bias cell, clkbuf and mux4.
+     - ``drvcm`` (row ``drv_common_mode``) at every corner and both temperature ends: 0.8755 to
+       0.9110 V, with VGL, VGH, the gate drive and ibias of each corner and temperature. ``edges``
+       (row ``gate_edge``): 53.0 ps at tt and 93.8 ps at ss (48.7 ps at ff).
+   * - R18
+     - IBIS I-V tables swept with the CM loop active would rail the N tails and give a 0 ohm low
+       level.
+     - serious
+     - Tables with the centre tap and the N-tail gate held.
+     - Not run yet: the IBIS-AMI model is not built (``signoff/pending``).
+   * - R19
+     - The termination and C_comp counted twice in the IBIS tables.
+     - serious
+     - Pull tables less the clamps, switching coefficients solved with C_comp.
+     - Not run yet, as R18.
+   * - R20
+     - pyibis-ami keeps only typical voltage references, and refuses a file without
+       [Manufacturer] and [Package].
+     - serious
+     - Each column read against its own [Voltage Range]; the file carries both keywords.
+     - Not run yet, as R18.
+   * - R21
+     - CI is bound by CPU, with 26 characterisations of the link model and the faults after
+       everything else.
+     - serious
+     - Each bench characterises only what it uses, and every bench prints its CPU seconds.
+     - Not done yet. The clean-clone run named above took 33.5 minutes on 8 cores.
+   * - R22
+     - The ZQ search truncates, so a termination that fits an end code is flagged or lands a
+       code low.
+     - moderate
+     - Decide at the midpoint between codes.
+     - Not done yet: the logic bench has no end-code cases of its own yet.
+   * - R23
+     - The logic bench trains on links built from the schematic cells, not from the lane's
+       netlists with drv extracted.
+     - moderate
+     - Build the logic bench's links from the lane's netlists.
+     - Not done yet.
+   * - R24
+     - At 1.95 V the kit's 100 °C library is faster on some arcs than the -40 °C one.
+     - moderate
+     - Hold timed at both fast libraries.
+     - Not run yet: the logic's OpenROAD flow is not built (``signoff/pending``).

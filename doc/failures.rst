@@ -694,10 +694,11 @@ Lane run time doubled by the level sensor
 Pad common mode at the transitions of a k = 15 burst
    In the ``edges`` burst (post code 15, 64 symbols through the channel) the pad common mode
    averaged over the burst holds 0.894 to 0.901 V at tt, ss and ff, but its instantaneous value
-   reaches 0.8324 V at ss and 0.9705 V at ff, outside the 60 mV window. At ss it is outside for
-   95 ps in 32 ns in all, the lowest point on a -1 to +1 transition where the MSB and LSB
-   segments switch opposite ways, and over one UI it stays within 0.890 to 0.905 V. The average
-   is a row and the extremes are printed. Nothing was changed in the driver.
+   reaches 0.8318 V at ss and 0.9697 V at ff, outside the 60 mV window (clean-clone CI run at
+   670dbfa). A single run at ss on the layout before the port move, with its waveform saved, was
+   outside the window for 95 ps in 32 ns in all, the lowest point on a -1 to +1 transition where
+   the MSB and LSB segments switch opposite ways, and over one UI it stayed within 0.890 to
+   0.905 V. The average is a row and the extremes are printed. Nothing was changed in the driver.
 
 Decks
 -----

@@ -54,13 +54,14 @@ largest smallest sub-eye.
 ## Results
 
 Every figure below was printed by one run of `.ci/run` on a clean clone of this repository at
-commit a8598f3, on 8 cores: the `signoff run` of `signoff/nanpam4.toml`, bench named in the last
-column. That run took 54.8 minutes and ended SIGNOFF OPEN, with every failing item on
-`signoff/pending`; the same run of `signoff/drv.toml` ended SIGNOFF PASS. Every bench that carries
-the driver simulates drv's folded extraction (source "drv extracted"), and the other cells are
-transistor-level schematics. The model is the link model built on them at the same corner, and
-the channel is our own model. The slow corner is 1.71 V and 125 °C with high resistors and
-capacitors, the fast one 1.89 V and -40 °C with low ones. A range is the spread over the row's
+commit 670dbfa, on 8 cores with `../shared` beside it and an empty HOME: the `signoff run` of
+`signoff/nanpam4.toml`, bench named in the last column. That run took 33.5 minutes and exited 0.
+`signoff/nanpam4.toml` ended SIGNOFF OPEN and `signoff/drv.toml` SIGNOFF OPEN, each with every
+failing item on `signoff/pending`, and the test of `make venv lane` passed beside them. Every
+bench that carries the driver simulates drv's folded extraction (source "drv extracted"), and the
+other cells are transistor-level schematics. The model is the link model built on them at the same
+corner, and the channel is our own model. The slow corner is 1.71 V and 125 °C with high resistors
+and capacitors, the fast one 1.89 V and -40 °C with low ones. A range is the spread over the row's
 runs at that corner (-40 and 125 °C, or 8 mismatch samples at tt). The eye rows hold at ss;
 figures in brackets were printed at the other corners and judge nothing. ngspice devices are
 noiseless in transient, so a lane run shows no error rate below one in its 262 bits, only that
@@ -68,44 +69,45 @@ those bits arrive.
 
 | Figure | Limit | tt | ss | ff | Unit | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| codes the logic found on the model: zq / trim / post | | 28 / 32 / 10 | 49 / 32 / 9 | 12 / 33 / 9 | | logic on the model | `lane` |
+| codes the logic found on the model: zq / trim / post | | 28 / 32 / 9 | 49 / 32 / 9 | 12 / 33 / 9 | | logic on the model | `lane` |
 | bit errors, 127-symbol Gray-coded PAM4 PRBS7 at 2 GBd through package and stripline | ≤ 0 | 0 |  |  |  | schematic, drv extracted | `lane` |
 | bit errors, 127-symbol Gray-coded PAM4 PRBS7 at 2 GBd, every corner | ≤ 0 | 0 | 0 | 0 |  | schematic, drv extracted | `lane` |
 | symbols compared with those sent in the lane run | ≥ 127 | 131 | 131 | 131 |  | schematic, drv extracted | `lane` |
-| smallest sub-eye height at the receiver termination | ≥ 40 | (95.10) | 91.73 | (101.7) | mV | schematic, drv extracted | `lane` |
-| smallest sub-eye width at the receiver termination | ≥ 0.35 | (0.4983) | 0.4798 | (0.4564) | UI | schematic, drv extracted | `lane` |
-| link model against the transistor lane, smallest sub-eye height | ≤ 20 | 10.47 | 11.13 | 7.21 | % | model and schematic, drv extracted | `lane` |
-| lane supply energy per bit during PRBS | ≤ 10 (stretch) | 9.457 | 8.628 | 10.28 | pJ/bit | schematic, drv extracted | `lane` |
+| smallest sub-eye height at the receiver termination | ≥ 40 | (97.28) | 91.47 | (101.9) | mV | schematic, drv extracted | `lane` |
+| smallest sub-eye width at the receiver termination | ≥ 0.35 | (0.4619) | 0.4794 | (0.4571) | UI | schematic, drv extracted | `lane` |
+| link model against the transistor lane, smallest sub-eye height | ≤ 20 | 8.3 | 11.9 | 7.69 | % | model and schematic, drv extracted | `lane` |
+| lane supply energy per bit during PRBS | ≤ 10 (stretch) | 9.388 | 8.642 | 10.29 (not met) | pJ/bit | schematic, drv extracted | `lane` |
 | level-separation ratio at the driver pads on static patterns, after trim | ≥ 0.95 | 0.9992 | 0.9986 | 0.9949 |  | schematic, drv extracted | `levels` |
-| level-separation ratio after trim over fixed-seed mismatch samples | ≥ 0.95 | 0.9964 to 0.9999 |  |  |  | schematic, drv extracted | `levels` |
+| level-separation ratio after trim over fixed-seed mismatch samples | ≥ 0.95 | 0.997 to 0.9999 |  |  |  | schematic, drv extracted | `levels` |
 | level-separation ratio before trim, printed | printed (stretch) | 0.9992 | 0.9986 | 0.9995 |  | schematic, drv extracted | `levels` |
 | lowest output common mode over the static levels | ≥ 0.84 | 0.8888 to 0.9017 | 0.9056 to 0.9138 | 0.8695 to 0.8853 | V | schematic, drv extracted | `levels` |
 | highest output common mode over the static levels | ≤ 0.96 | 0.8889 to 0.9017 | 0.9056 to 0.914 | 0.8697 to 0.8854 | V | schematic, drv extracted | `levels` |
 | lowest output common mode over mismatch samples | ≥ 0.84 | 0.8817 to 0.9171 |  |  | V | schematic, drv extracted | `levels` |
 | highest output common mode over mismatch samples | ≤ 0.96 | 0.8836 to 0.9175 |  |  | V | schematic, drv extracted | `levels` |
-| smallest differential return loss up to 1 GHz with pad and ESD, after calibration | ≥ 10 | 12.08 | 12.31 | 11.82 | dB | schematic, drv extracted | `levels` |
-| de-emphasis at the lowest post-cursor code | ≥ -0.1 and ≤ 0.1 | 2.82e-06 | 0.000711 | 0 | dB | schematic, drv extracted | `deemph` |
+| smallest differential return loss up to 1 GHz with pad and ESD, after calibration | ≥ 10 | 11.65 | 11.85 | 11.41 | dB | schematic, drv extracted | `levels` |
+| de-emphasis at the lowest post-cursor code | ≥ -0.1 and ≤ 0.1 | 2.82e-06 | 0.0007108 | 0 | dB | schematic, drv extracted | `deemph` |
 | de-emphasis at the highest post-cursor code | ≥ 6 | 8.772 | 8.766 | 8.765 | dB | schematic, drv extracted | `deemph` |
 | largest de-emphasis step between adjacent codes | ≤ 1 | 0.6439 | 0.6387 | 0.6465 | dB | schematic, drv extracted | `deemph` |
-| from idle release until the common mode stays within 20 mV of final | ≤ 150 |  | 28.03 |  | ns | schematic, drv extracted | `wake` |
-| from idle release until the outer level stays within 5% of final | ≤ 150 |  | 10.28 |  | ns | schematic, drv extracted | `wake` |
-| idle release common-mode settling over fixed-seed mismatch samples, where the CM amplifier's offset acts | ≤ 150 | 23.94 to 114.3 |  |  | ns | schematic, drv extracted | `wake` |
-| word clocks from reset release to calibration done | ≤ 2048 | 1512 | 1512 | 1512 |  | logic on the model | `model` |
-| timing margin of the smallest sub-eye at 1e-12, an estimate with the noise and jitter that the model states | ≥ 0.2 (stretch) | 0.4108 | 0.3891 | 0.3726 | UI | model | `model` |
+| from idle release until the common mode stays within 20 mV of final | ≤ 150 |  | 27.97 |  | ns | schematic, drv extracted | `wake` |
+| from idle release until the outer level stays within 5% of final | ≤ 150 |  | 10.3 |  | ns | schematic, drv extracted | `wake` |
+| idle release common-mode settling over fixed-seed mismatch samples, where the CM amplifier's offset acts | ≤ 150 | 23.97 to 116 |  |  | ns | schematic, drv extracted | `wake` |
+| word clocks from reset release to calibration done, logic on the model | ≤ 2048 | 1512 | 1512 | 1512 |  | logic on the model | `model` |
+| timing margin of the smallest sub-eye at 1e-12, an estimate with the noise and jitter that the model states | ≥ 0.2 (stretch) | 0.3767 | 0.3832 | 0.3716 | UI | model | `model` |
 | differential insertion loss of package and stripline at 1 GHz | ≥ 7.9 and ≤ 8.1 | 8.006 |  |  | dB | channel model in ngspice | `channel` |
 | ngspice pulse response against an FFT of the channel's S21, largest error as a share of the peak | ≤ 5 | 0.15 |  |  | % | channel model in ngspice | `channel` |
 | failed checks of the self-checking logic bench on the link model | ≤ 0 | 0 |  |  |  | logic on the model | `logic` |
 | tests run by the logic bench, the calibration-failure case among them | ≥ 6 | 51 |  |  |  | logic on the model | `logic` |
 | outputs unknown after reset in the Icarus reset test | ≤ 0 | 0 |  |  |  | logic on the model | `logic` |
-| smallest Vds - Vdsat of the four stack devices of each segment at k = 15 peak current | ≥ 50 | 125.5 | 59.94 | 185.2 | mV | schematic, drv extracted | `stack` |
-| smallest Vt - Vgs of the off switches at k = 15 peak current | ≥ 300 | 582.7 | 452.8 | 619.8 | mV | schematic, drv extracted | `stack` |
-| slowest 10-90% edge of the switch gate nodes with PRBS data | ≤ 100 | 52.28 | 83.98 |  | ps | schematic, drv extracted | `edges` |
-| CM detector reading against the pad average for 0 to 250 mV differential, largest error | ≤ 2 | 0.02903 to 0.1187 | 0.1042 to 0.1177 | 0.02778 to 0.1241 | mV | schematic, drv extracted | `cmdet` |
+| smallest Vds - Vdsat of the four stack devices of each segment at k = 15 peak current | ≥ 50 | 122.8 | 57.38 | 182.3 | mV | schematic, drv extracted | `stack` |
+| smallest Vt - Vgs of the off switches at k = 15 peak current | ≥ 300 | 582.7 | 452.9 | 619.7 | mV | schematic, drv extracted | `stack` |
+| slowest 10-90% edge of the switch gate nodes in a k = 15 PRBS7 burst, pre-drivers fed by mux4 and clkbuf and biased by prebias and bias | ≤ 100 | 53.01 | 93.84 |  | ps | schematic, drv extracted | `edges` |
+| pad common mode averaged over a 64-symbol PRBS7 burst at post code 15, through package and stripline into the bench receiver | ≥ 0.84 and ≤ 0.96 | 0.9006 | 0.8966 | 0.8939 | V | schematic, drv extracted | `edges` |
+| CM detector reading against the pad average for 0 to 450 mV differential (the k = 15 transition swing) in 50 mV steps, largest error | ≤ 2 | 0.168 to 1.107 | 0.1423 to 1.785 | 0.1747 to 0.774 | mV | schematic, drv extracted | `cmdet` |
 | CM loop phase margin with the channel attached | ≥ 60 | 65.91 | 66.06 | 65.81 | deg | schematic, drv extracted | `cmloop` |
 | CM loop gain margin with the channel attached, at the line's half-wave peak | ≥ 10 | 18.07 | 21.49 | 14.76 | dB | schematic, drv extracted | `cmloop` |
 | CM loop phase margin in idle, closed through the tail replica, with the channel attached | ≥ 60 | 63.99 | 64.58 | 63.55 | deg | schematic, drv extracted | `cmloop` |
 | CM loop gain margin in idle, closed through the tail replica, with the channel attached | ≥ 10 | 20.59 | 20.76 | 20.4 | dB | schematic, drv extracted | `cmloop` |
-| capacitance looking into one pad with the pad block at 1 GHz, trimmed code, k = 15 | ≤ 1.5 | 1.712 (not met) | 1.72 (not met) | 1.773 (not met) | pF | schematic, drv extracted | `stack` |
+| capacitance looking into one pad with the pad block at 1 GHz, trimmed code, k = 15 | ≤ 1.5 | 1.806 (not met) | 1.818 (not met) | 1.865 (not met) | pF | schematic, drv extracted | `stack` |
 | static outer level (+3, post code 0) at the pads into 100 ohm differential and 1 pF a side, with the ZQ code found for 50 ohm and trim at mid-scale, within 10% of the 301.9 mV read at tt | ≥ 271.8 and ≤ 332.1 | 303.5 | 296.7 | 312.3 | mV | schematic, drv extracted | `outer` |
 | common-mode reference from the bandgap, every corner and both temperature ends | ≥ 0.88 and ≤ 0.92 | 0.8949 to 0.8996 | 0.892 to 0.9 | 0.8946 to 0.8994 | V | schematic | `bias_unit` |
 | replica against a copy of the termination half (centre tap 0.9 V) at the code where the comparator turns with the 200 ohm bench resistor | ≥ -2 and ≤ 2 | 0.2663 | -0.325 | 0.1725 | % | schematic | `zqcal` |
@@ -121,17 +123,17 @@ those bits arrive.
 | level ratio 3 min(s)/sum(s) that the link model predicts at the codes the logic found on it | ≥ 0.95 | 0.9992 | 0.9992 | 0.9948 |  | model | `model` |
 | sensor input-referred offset at code 256 over fixed-seed mismatch samples | ≥ -20 and ≤ 20 | -15.62 to 6.375 |  |  | mV | schematic | `sensor_unit` |
 | average differential ladder step, 1.76 mV within 10% | ≥ 1.584 and ≤ 1.936 | 1.759 | 1.66 | 1.86 | mV | schematic | `sensor_unit` |
-| largest deviation of one ladder step from the average over all 511 steps | ≤ 0.5 | 1.02e-06 | 0.000355 | 8.31e-07 | step | schematic | `sensor_unit` |
+| largest deviation of one ladder step from the average over all 511 steps | ≤ 0.5 | 1.02e-06 | 0.0003545 | 8.31e-07 | step | schematic | `sensor_unit` |
 | ladder DNL over fixed-seed mismatch samples | ≤ 0.5 | 0.1619 to 0.2857 |  |  | step | schematic | `sensor_unit` |
 | top of the ladder against the +321 mV static outer level | ≥ 340 and ≤ 500 | 448.6 | 423.4 | 474.4 | mV | schematic | `sensor_unit` |
 | bottom of the ladder against the -321 mV static outer level | ≥ -500 and ≤ -340 | -450.4 | -425.1 | -476.2 | mV | schematic | `sensor_unit` |
-| refp - refn through both trees against the taps at codes setting every bit both ways | ≤ 0.5 | 0.000268 | 0.003626 | 0.00019 | mV | schematic | `sensor_unit` |
+| refp - refn through both trees against the taps at codes setting every bit both ways | ≤ 0.5 | 0.0002681 | 0.003626 | 0.00019 | mV | schematic | `sensor_unit` |
 | ladder error at the next edge after a 128-code change 0.3 ns after an edge | ≤ 1 | 0.08936 | 0.09543 | 0.08472 | step | schematic | `sensor_unit` |
 | clock edge to out at 1 mV overdrive after a decision of the other sign | ≤ 2 | 0.7759 | 1.005 | 0.5994 | ns | schematic | `sensor_unit` |
 | largest pad disturbance from the sensor's clock edges, pads from 50 ohm | ≤ 2 | 0.0264 | 0.0147 | 0.0589 | mV | schematic | `sensor_unit` |
 | sensor load on one pad at 1 GHz, reset and decided | ≤ 20 | 14.09 | 14.78 | 13.14 | fF | schematic | `sensor_unit` |
 | sensor supply current with en low, leakage only | ≤ 1000 | 2.704 | 68.89 | 0.9322 | nA | schematic | `sensor_unit` |
-| sensor out with en low | ≤ 0.1 | 3.61e-07 | 1.08e-05 | 5.96e-08 | V | schematic | `sensor_unit` |
+| sensor out with en low | ≤ 0.1 | 3.608e-07 | 1.077e-05 | 5.955e-08 | V | schematic | `sensor_unit` |
 
 The model's timing margin assumes 1 mV rms of noise at the receiver, 1 ps rms of random jitter and
 25 ps of deterministic jitter (the budget of each output UI), and the bench prints them with the
@@ -140,16 +142,24 @@ CM detector drawn one digit short and a narrow LSB tail (both in the schematic a
 sign slip in the level trim, and the detector pairs' drains swapped in the layout alone, which
 LVS of `signoff/drv.toml` catches.
 
+The stack deck runs with the full path budget in series with the driver's ports: 3 mV at the k = 15
+peak current on vdd, vss and each pad (0.291, 0.294 and 0.690 ohm at ss), and keeps 57.38 mV of
+Vds margin at ss. In the `edges` burst the pad common mode, averaged over the burst, holds 0.894
+to 0.901 V, while its instantaneous value at a few transitions reaches 0.832 V at ss and 0.970 V
+at ff (printed, and listed for review).
+
 Still open, with figures and reasons in `signoff/pending`: the pad capacitance of the extracted
-driver (1.712 to 1.773 pF against the 1.5 pF budget, which the schematic met at 1.40 to 1.47 pF;
-the locked return loss row holds at 11.82 dB or more), zqcal's calibration error over mismatch (one
-sample of eight at 1.01 steps), two crossed corners at ff, 125 °C and 1.71 V that were run on the
-schematic (pad capacitance 1.552 pF, zqcal disabled current 77 µA), the sensor ladder centred on
-half the supply instead of vcmref, a planted CM-detector slip that cmdet does not catch, and the
-parts not built yet: the IBIS-AMI model and the logic's OpenROAD flow. The energy per bit at ff
-(10.28 pJ/bit) misses the 10 pJ stretch row, which gates nothing. Crossed corners (ss at -40 °C,
-ff at 125 °C and 1.71 V, tt with passives high and low) were run once outside CI on the schematic
-and are in `doc/corners.rst`.
+driver (1.806 to 1.865 pF against the 1.5 pF budget, which the schematic met at 1.40 to 1.47 pF;
+the locked return loss row holds at 11.41 dB or more), the drops from the switch bank to the pad
+ports (5.06 and 5.00 mV at ss, 3.38 and 3.37 mV at tt, against 3 mV, after three layout attempts),
+zqcal's calibration error over mismatch (one sample of eight at 1.01 steps), two crossed corners at
+ff, 125 °C and 1.71 V that were run on the schematic (pad capacitance 1.552 pF, zqcal disabled
+current 77 µA), the instantaneous common mode of the burst, a planted CM-detector slip that cmdet
+does not catch, and the parts not built yet: the IBIS-AMI model (row `ibis_agreement`) and the
+logic's OpenROAD flow (the four `flow` rows). The energy per bit at ff (10.29 pJ/bit) misses the
+10 pJ stretch row, which gates nothing. Crossed corners (ss at -40 °C, ff at 125 °C and 1.71 V, tt
+with passives high and low) were run once outside CI on the schematic and are in
+`doc/corners.rst`.
 
 ![Eye at the receiver at ss, lane bench of the clean-clone run above (schematic cells, drv extracted)](doc/eye_ss.png)
 
@@ -163,26 +173,46 @@ and are in `doc/corners.rst`.
 
 drv is drawn by one Magic script, `layout/drv.tcl`, with the kit's device generators and straight
 metal and vias. Three regions stand side by side with their tops aligned, and the nets they share
-run on metal 4 in a channel above them. The pad tracks lie nearest the regions, so that no other
-track crosses them, and the detector's sense taps on the pads are thin.
+run on metal 4 in a channel above them. Each pad's port sits on a metal-5 plate over its half of
+the switch bank, where the switches' current leaves, and a 10 µm metal-5 band joins the plate to
+the termination's legs. The detector's sense taps are 1 µm branches off the plates and carry no
+current. The vdd and vss ports sit on metal-4 and metal-5 straps over the output stage's supply
+buses, and every current path goes through cut arrays.
 
 | Region | What it holds | Size |
 |---|---|---|
 | CM loop | pad and replica detectors, each a common-centroid quad (A1 A2 B2 B1 B1 B2 A2 A1) with its sinks and loads in the same order, integrator, ngate driver, pbias servo and reference | 306.8 × 143.9 µm |
-| output stage | a column for each segment and leg with its P enable, P tail, N enable and N tail rows and dummies at the row ends, every switch in one bank under the pad and gate pins, the decode logic | 312.7 × 200.8 µm |
+| output stage | a column for each segment and leg with its P enable, P tail, N enable and N tail rows and dummies at the row ends, every switch in one bank under the pad plates and gate pins, the decode logic | 312.7 × 200.8 µm |
 | termination | padp's resistor legs mirrored by padn's about the centre tap, the ZQ switches in one isolated p-well, and the 300 pF centre-tap capacitor as 20 units of four 99.9 µm fingers | 223.4 × 245.0 µm |
 
-The block measures 264,364 µm² (0.264 mm²) and its extraction carries 15.28 pF of wiring capacitance,
-2.8 pF of it on the centre tap (`drv.area_um2` and `drv.wiring_fF` of the clean-clone run in
-Results). That run of `signoff/drv.toml` ended SIGNOFF PASS: no DRC error in the kit's KLayout deck
-or in Magic's full rules, an LVS match, the planted layout slip caught by LVS, and the common mode
-of the extracted driver alone (`drvcm`, 100 ohm and 1 pF a side) at 0.873 to 0.921 V over the
-three corners and both temperature ends, against 0.84 to 0.96 V. In the folded extraction of the
-same commit each pad net carries about 240 fF of wiring, the MSB P tail node 234 fF, each switch gate
-net 19 to 54 fF and ngate 494 fF. The schematic's estimates were 18, 30, 16 to 40 and 80 fF, so the
+The figures below come from the `signoff run` of `signoff/drv.toml` in the clean-clone CI run named
+in Results, on the extracted layout. The block measures 269,970 µm² (0.270 mm², `drv.area_um2`)
+and its extraction carries 15.57 pF of wiring capacitance (`drv.wiring_fF`), 2.78 pF of it on the
+centre tap. The run ended SIGNOFF OPEN: no DRC error in the kit's KLayout deck or in Magic's full
+rules, an LVS match (370 devices, 33 ports), the planted layout slip caught by LVS, the common mode
+of the driver alone (`drvcm`, rails and bias from the bias, prebias and pre-driver cells, 100 ohm
+and 1 pF a side) at 0.8755 to 0.9110 V over the three corners and both temperature ends, and the
+two pad path rows open.
+
+`paths` makes Magic's resistance extraction of vdd, vss, padp and padn (wiring, vias and contacts
+down to the devices' local interconnect, with the tech file's resistance corner) and solves it
+with the terminal currents of an op of the driver at k = 15 peak current, at both peak symbols.
+
+| Path at k = 15 peak current | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| vdd port to the P tail legs | ≤ 3 mV | 1.570 mV | 1.758 mV | 1.318 mV |
+| N tail legs to the vss port | ≤ 3 mV | 1.645 mV | 2.154 mV | 1.309 mV |
+| switch bank to the padp port | ≤ 3 mV | 3.384 mV (not met) | 5.055 mV (not met) | 2.217 mV |
+| switch bank to the padn port | ≤ 3 mV | 3.372 mV (not met) | 5.004 mV (not met) | 2.192 mV |
+
+The pad drops come from the N switches, whose current enters the bottom switch row 123 µm below the
+port through one column of contacts and via1 a stripe. They stay open after three layout
+attempts (`doc/failures.rst`). The stack deck carries the full 3 mV budget in series with each
+port, so its margin covers any layout that meets these rows. In the folded extraction of the same
+run each pad net carries 320 to 336 fF of wiring, the MSB P tail node 235 fF, each switch gate net
+35 to 64 fF and ngate 497 fF. The schematic's estimates were 18, 30, 16 to 40 and 80 fF, so the
 pad capacitance misses its 1.5 pF budget on the extracted driver (the return loss row still holds),
-and the replica node's capacitor and the pre-drivers were grown for the ngate and gate wiring
-(`doc/failures.rst`).
+and the replica node's capacitor and the pre-drivers were grown for the ngate and gate wiring.
 
 ![drv layout, built from layout/drv.tcl (KLayout render of build/gds/drv.gds)](doc/layout_drv.png)
 
