@@ -180,8 +180,9 @@ def _devices(text, subckt=None):
     return devices
 
 
-def read_network(text, net):
-    """The resistors and device terminals of one net in Magic's extresist netlist."""
+def read_network(text, net, devices=None):
+    """The resistors and device terminals of one net in Magic's extresist netlist, whose devices
+    may be given already read."""
     network = Network(net)
     member = re.compile(rf"^{re.escape(net)}(\.[nt]\d+)?$")
     for line in text.splitlines():
@@ -198,7 +199,7 @@ def read_network(text, net):
             network.resistors.append((a, b, ohm))
         elif member.match(a) or member.match(b):
             raise PathError(f"a resistor joins {net} to another net: {line}")
-    network.devices = _devices(text)
+    network.devices = _devices(text) if devices is None else devices
     for index, (model, nets, _, _) in network.devices.items():
         for position, node in enumerate(nets):
             if member.match(node):
@@ -382,12 +383,12 @@ def terminal_currents(log, probes):
     return currents
 
 
-def run_op(folder, header, netlist, symbol, cell="drv"):
+def run_op(folder, header, probed_text, probes, symbol):
+    """The op at one symbol on the probed netlist text; terminal currents, figures and CPU seconds."""
     from model import blocks
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    text, probes = probed_netlist(Path(netlist).read_text(), cell, NETS)
-    (folder / "probed.spice").write_text(text)
+    (folder / "probed.spice").write_text(probed_text)
     try:
         log, cpu = blocks.run_deck(folder, "op", op_deck(header, "probed.spice", symbol), "op done")
     except blocks.BlockRunError as error:
@@ -396,7 +397,7 @@ def run_op(folder, header, netlist, symbol, cell="drv"):
     sign = 1 if symbol.startswith("+") else -1
     if "level_mv" not in found or not sign * found["level_mv"] > 300:
         raise PathError(f"the driver is not at its peak level of {symbol} (level_mv = {found.get('level_mv')})")
-    return terminal_currents(log, probes), probes, found, cpu
+    return terminal_currents(log, probes), found, cpu
 
 
 def measure(network, reference, currents, pattern):
@@ -457,14 +458,17 @@ def bench(args):
         raise PathError(f"no Magic extraction style for resistor corner {os.environ.get('SIGNOFF_RES')}")
 
     text, magic_cpu = extract(ROOT / args.gds, args.cell, NETS, folder / "extract", style)
-    reference = _devices(Path(netlist).read_text(), args.cell)
-    networks = {net: read_network(text, net) for net in NETS}
+    netlist_text = Path(netlist).read_text()
+    reference = _devices(netlist_text, args.cell)
+    probed_text, probes = probed_netlist(netlist_text, args.cell, NETS)
+    extracted = _devices(text)
+    networks = {net: read_network(text, net, extracted) for net in NETS}
     print(f"* Magic extraction style {style}", flush=True)
 
     op_cpu = 0.0
     worst = {}
     for symbol in SYMBOLS:
-        currents, probes, found, cpu = run_op(folder / f"op{symbol}", header, netlist, symbol, args.cell)
+        currents, found, cpu = run_op(folder / f"op{symbol}", header, probed_text, probes, symbol)
         op_cpu += cpu
 
         # every terminal on vdd is probed, so the probes add up to the supply's own current
