@@ -3,6 +3,7 @@
 import json
 import os
 import re
+import resource
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -828,8 +829,19 @@ def header_vdd(header):
     return float(match.group(1))
 
 
-def characterise(folder, header, netlist, corner=None):
-    """Run the block decks of one corner in folder and return the link model's parameters."""
+def cpu_seconds():
+    """User and system CPU seconds of this process and of every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def characterise(folder, header, netlist, corner=None, receiver=True):
+    """Run the block decks of one corner in folder and return the link model's parameters.
+
+    Training reads the currents, the termination, the pad step, the ladder and zqcal, so
+    receiver=False leaves out the post-cursor step, which only the waveforms at the receiver use.
+    """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
@@ -869,7 +881,7 @@ def characterise(folder, header, netlist, corner=None):
         text, cpu["dc"] = run_deck(folder, "dc", dc_deck(header, netlist, vdd), "dc_done")
         dc = dc_parameters(figures(text))
         zq = nominal_zq(dc)
-        runs = {kind: pool.submit(step_run, kind, zq) for kind in ("main", "post")}
+        runs = {kind: pool.submit(step_run, kind, zq) for kind in (("main", "post") if receiver else ("main",))}
         text, cpu["line"] = line.result()
         line_input = need(figures(text), "input_ohm")
         steps = {}

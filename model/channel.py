@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 import tempfile
@@ -526,6 +527,9 @@ def bench(folder, netlist=None):
     print(f"pulse_peak_mv = {1e3 * np.max(reference):.2f}")
     print(f"il_1ghz_db = {loss:.4f}")
     print(f"pulse_error_pct = {error:.3f}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
     return loss, error
 
 

@@ -42,15 +42,18 @@ def outer_state(vdd, zq, trim, post):
     return {"vdd": vdd, "zq": zq, "trim": trim, "post": post, "msb": 1, "lsb": 1, "pm": 0, "pl": 0}
 
 
-def levels_deck(header, netlist, vdd, zq, trim, post):
+def levels_deck(header, netlist, vdd, zq, trim, post=None):
     """The slice on the line and the bench receiver, through the static cases.
 
     The slice comes first and in the order of the block runs' DC deck, so a mismatch sample draws
     the same devices there as here and the trim found on the model fits these transistors. The
     sensor loads the pads only through its input gates, so it is left out here, and the port deck
-    carries it and prints how far it moves the outer level.
+    carries it and prints how far it moves the outer level. Without a post code (a run that
+    characterised no post-cursor step) the outer level with de-emphasis is not read.
     """
-    readings = cases(vdd, zq, trim) + [("outer", outer_state(vdd, zq, trim, post))]
+    readings = cases(vdd, zq, trim)
+    if post is not None:
+        readings.append(("outer", outer_state(vdd, zq, trim, post)))
     return blocks.sweep_deck("levels: static levels at the pads with the trained codes", header, netlist,
                              readings, line_loads(), "levels_done",
                              includes=[ROOT / "build/channel/channel.spice"], settled=False)
@@ -98,7 +101,9 @@ def reads_port(environment):
     """True unless the run is a mismatch sample or away from its corner's own temperature.
 
     The return loss and the sensor's load are rows at the corners only, so the port deck, about a
-    third of a run's own simulation, is left out of the sample and temperature runs.
+    third of a run's own simulation, is left out of the sample and temperature runs. Those runs only
+    train and read the static levels, so they characterise no post-cursor step either, and read no
+    outer level with de-emphasis, whose post code comes from the eye at the receiver.
     """
     if environment.get("SIGNOFF_SEED", ""):
         return False
@@ -108,10 +113,10 @@ def reads_port(environment):
 
 
 def levels(folder, header, netlist, port=True):
-    link, _ = build_link(folder)
+    link, params = build_link(folder, receiver=port)
     trained = train(link, folder / "train")
     zq, trim = trained["zq"], trained["trim"]
-    post = link.best_post(zq, trim)
+    post = link.best_post(zq, trim) if port else None
 
     vdd = blocks.header_vdd(header)
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -129,7 +134,8 @@ def levels(folder, header, netlist, port=True):
 
     print(f"zq = {zq}")
     print(f"trim = {trim}")
-    print(f"post = {post}")
+    if port:
+        print(f"post = {post}")
     print(f"zq_error = {int(trained['zq_error'])}")
     print(f"trim_error = {int(trained['trim_error'])}")
     for level, value in enumerate(trained_levels):
@@ -150,7 +156,9 @@ def levels(folder, header, netlist, port=True):
         print(f"pad_cap_pf = {1e12 * measure.pad_capacitance(frequency, -voltage, AC_STOP):.3f}")
         print(f"sensor_shift_uv = {1e6 * sensed:.3g}")
         cpu += port_cpu
-    print(f"cpu_s = {cpu:.0f}")
+    print(f"characterise_cpu_s = {sum(params['cpu_s'].values()):.0f}")
+    print(f"static_cpu_s = {cpu:.0f}")
+    print(f"cpu_s = {blocks.cpu_seconds():.0f}")
     return 0
 
 

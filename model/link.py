@@ -125,9 +125,11 @@ class Link:
         if not 0 < self.lsb_base < self.msb:
             raise ModelError("the LSB current must be positive and below the MSB current")
 
-        # step responses
+        # step responses; parameters for training alone hold the main step without the post step
         self.steps = {}
         for kind in ("main", "post"):
+            if kind == "post" and "post" not in _get(params, "steps"):
+                continue
             step = _get(params, f"steps.{kind}")
             rx = np.array(_list(_get(step, "rx_v"), f"steps.{kind}.rx_v"))
             pad = np.array(_list(_get(step, "pad_v"), f"steps.{kind}.pad_v", rx.size))
@@ -299,6 +301,9 @@ class Link:
 
     def _step_on_grid(self, kind, grid):
         """Receiver step per ampere on a grid of times after the step, its final value beyond the window."""
+        if kind not in self.steps:
+            raise ModelError(f"the {kind} step was not characterised (parameters for training alone), "
+                             "so the model has no waveform at the receiver")
         step = self.steps[kind]
         times = step["t0"] + step["dt"] * np.arange(step["rx"].size)
         if kind == "main":

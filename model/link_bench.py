@@ -34,11 +34,12 @@ def run_folder():
     return folder
 
 
-def build_link(folder):
+def build_link(folder, receiver=True):
     """Characterise the corner of $SIGNOFF_HEADER with the cells of $SIGNOFF_NETLIST."""
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    params = blocks.characterise(folder / "blocks", header, netlist, os.environ.get("SIGNOFF_CORNER"))
+    params = blocks.characterise(folder / "blocks", header, netlist, os.environ.get("SIGNOFF_CORNER"),
+                                 receiver=receiver)
     link = Link(params)
     link.to_json(folder / "link.json")
     return link, params
@@ -94,4 +95,5 @@ def model(args=None):
     print(f"timing_margin_ui = {margins[worst]:.4f}")
     plot_bathtub(offsets, ratio, margins[worst], corner, folder / "bathtub.png")
     print(f"characterise_cpu_s = {cpu:.0f}")
+    print(f"cpu_s = {blocks.cpu_seconds():.0f}")
     return 0

@@ -13,7 +13,7 @@ from xml.etree import ElementTree
 
 import numpy as np
 
-from model import measure
+from model import blocks, measure
 from model import train as training
 from model.link import Link
 
@@ -57,6 +57,14 @@ def worst_clocks(figures):
 
 # runs
 
+def netlist_source(path):
+    """The cells of a netlist and those of them that are extracted, for the log."""
+    text = Path(path).read_text()
+    cells = re.findall(r"^\.subckt\s+(\w+)", text, re.M | re.I)
+    extracted = re.findall(r"^\* (\w+), extracted by ", text, re.M)
+    return f"{path}: {len(cells)} subcircuits, extracted: {', '.join(extracted) or 'none'}"
+
+
 def reset_unknowns(folder, sources=None):
     """Outputs left unknown after reset in the Icarus reset test."""
     folder = Path(folder)
@@ -77,16 +85,19 @@ def reset_unknowns(folder, sources=None):
     return int(found[0])
 
 
-def corner_params(corner, folder, params=None):
-    """Link parameters of a corner, characterised from its blocks, or read from a parameter file."""
+def corner_params(corner, folder, params=None, netlist=None, header=None):
+    """Link parameters of a corner for training, characterised from its blocks or read from a file.
+
+    The netlist is the one that sign-off hands the lane, the drawn driver's extraction in it, and
+    build/cells only when the bench runs on its own. The logic trains on the currents, the
+    termination, the pad step, the ladder and zqcal, so no post-cursor step is characterised.
+    """
     if params is not None:
         return json.loads(Path(params.format(corner=corner)).read_text())
-    from model import blocks
-
     folder = Path(folder)
-    header = blocks.corner_header(corner, folder)
-    netlist = blocks.cell_netlist(folder)
-    return blocks.characterise(folder, header, netlist, corner=corner)
+    header = header or blocks.corner_header(corner, folder)
+    netlist = netlist or blocks.cell_netlist(folder)
+    return blocks.characterise(folder, header, netlist, corner=corner, receiver=False)
 
 
 def bench_cases(xml_path):
@@ -165,10 +176,15 @@ def main(argv=None):
 
     unknowns = reset_unknowns(folder)
 
-    # the corners' block runs are independent ngspice jobs
+    # the corners' block runs are independent ngspice jobs; sign-off's own header serves its corner
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    own_corner = os.environ.get("SIGNOFF_CORNER")
+    if netlist:
+        print(f"note: netlist {netlist_source(netlist)}")
     params, broken = {}, []
     with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        jobs = {corner: pool.submit(corner_params, corner, folder / corner / "blocks", args.params)
+        jobs = {corner: pool.submit(corner_params, corner, folder / corner / "blocks", args.params, netlist,
+                                    os.environ.get("SIGNOFF_HEADER") if corner == own_corner else None)
                 for corner in CORNERS}
         for corner, job in jobs.items():
             try:
@@ -206,6 +222,7 @@ def main(argv=None):
     print(f"tests = {tests}")
     print(f"failures = {failures}")
     print(f"wall_s = {time.time() - started:.0f}")
+    print(f"cpu_s = {blocks.cpu_seconds():.0f}")
     return 1 if broken else 0
 
 

@@ -213,7 +213,7 @@ def lane(args):
     _, op_cpu = blocks.run_deck(folder / "op", "op", text, "op_done")
     (folder / "nodeset.spice").write_text(nodesets(folder / "op" / "op.txt"))
     text, levels = lane_deck(header, netlist, stop, codes, nodeset=folder / "nodeset.spice")
-    _, cpu = blocks.run_deck(folder, "lane", text, "lane_done")
+    _, lane_cpu = blocks.run_deck(folder, "lane", text, "lane_done")
 
     t, v, current, common = read_waveforms(folder / "lane.txt")
     result = measure.measure_lane(t, v, levels, t_first=FIRST_EDGE, ui=UI, settle=SETTLE, compare=COMPARED)
@@ -239,7 +239,8 @@ def lane(args):
     inside = (t >= window[0]) & (t <= window[1])
     print(f"rx_common_mode_mv = {1e3 * np.mean(common[inside]):.1f}")
     print(f"op_cpu_s = {op_cpu:.0f}")
-    print(f"cpu_s = {cpu:.0f}")
+    print(f"lane_cpu_s = {lane_cpu:.0f}")
+    print(f"cpu_s = {blocks.cpu_seconds():.0f}")
     return 0
 
 

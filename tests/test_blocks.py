@@ -1,5 +1,8 @@
 """Block-run readings of the link model: fits, comparator decisions and deck plumbing."""
 
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
@@ -218,3 +221,12 @@ def test_settled_readings_refuse_a_slow_node(tmp_path):
 def test_settled_readings_fail_on_a_missing_node(tmp_path):
     with pytest.raises(BlockRunError):
         blocks.run_deck(tmp_path, "missing", staircase_deck("0.1", 1e-6, probe="v(nowhere)"), "deck_done")
+
+
+def test_cpu_seconds_count_a_waited_child():
+    # a child that burns 0.6 s of its own CPU; startup adds a little
+    before = blocks.cpu_seconds()
+    subprocess.run([sys.executable, "-c",
+                    "import time\nwhile time.process_time() < 0.6: pass"], check=True)
+    spent = blocks.cpu_seconds() - before
+    assert 0.6 <= spent < 0.95

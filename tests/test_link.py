@@ -212,3 +212,23 @@ def test_codes_out_of_range_fail(link):
                  lambda: link.zq_compare(-1)):
         with pytest.raises(ModelError):
             call()
+
+
+def test_training_parameters_without_the_post_step():
+    trained = params()
+    del trained["steps"]["post"]
+    link = Link(trained)
+    assert link.pad_settle(DELAY + PAD_TAU) == pytest.approx(1 - np.exp(-1), abs=0.01)
+    assert link.pad_level_v(3, 32, 32) == pytest.approx(0.3, rel=1e-6)
+    assert link.zq_compare(10) == Link(params()).zq_compare(10)
+    with pytest.raises(ModelError, match="post step was not characterised"):
+        link.eye(0, 32, 32)
+    with pytest.raises(ModelError, match="post step was not characterised"):
+        link.waveform([0, 3, 0, 3], 0, 32, 32)
+
+
+def test_parameters_without_the_main_step_fail():
+    broken = params()
+    del broken["steps"]["main"]
+    with pytest.raises(ModelError, match="steps.main"):
+        Link(broken)
