@@ -31,6 +31,11 @@ MAIN_WINDOW = 60e-9        # within 0.2% of the final level at the receiver by t
 POST_WINDOW = 40e-9
 TRAN_STEP = 10e-12
 TRAN_MAX = 20e-12
+# KLU runs the slice's transients in about a third of the time of the default sparse solver, but on
+# its own it can settle the common-mode loop in another operating point. So the default solver finds
+# the point first, KLU runs the analysis from it, and the run fails if the first point moved.
+START_BOUND_A = 1e-6
+START_BOUND_V = 1e-3
 
 ZQ_CODES = [0, 1, 2, 4, 8, 16, 32, 63]
 TRIM_CODES = [0, 1, 2, 4, 8, 16, 32, 63]
@@ -276,6 +281,9 @@ def sweep_deck(title, header, netlist, cases, loads, done, includes=(), after=()
         "set num_threads=1",
     ]
     if settled:
+        # KLU under a DC sweep with the line attached stops on a time step too small, so only the
+        # staircase takes it
+        lines += ["op", "let start = i(vsense)", "set start = \"$&start\"", "option klu"]
         probes = [("current", "i(vsense)", SETTLED_A), ("pads", "v(pads_diff)", SETTLED_V),
                   ("high", "v(padp)", SETTLED_CM), ("low", "v(padn)", SETTLED_CM)]
         lines += [*settled_readings(len(cases), probes), "if unsettled = 0"]
@@ -292,10 +300,17 @@ def sweep_deck(title, header, netlist, cases, loads, done, includes=(), after=()
         ]
         readings = lambda index: (f"current[{index}]", f"pads[{index}]", f"common[{index}]")
         failed = "the sweep stopped early"
+    if settled:
+        lines += [f"  let moved = abs({readings(0)[0]} - $start)",
+                  f"  if moved gt {START_BOUND_A:g}",
+                  "    echo \"error: the first case left the default solver's operating point by $&moved A\"",
+                  "  end"]
     for index, (tag, _) in enumerate(cases):
         for suffix, expression in zip(("i", "v", "cm"), readings(index)):
             lines += [f"  let value = {expression}", f"  echo \"{tag}_{suffix} = $&value\""]
     lines += ["else", f"  echo \"{failed}\"", "end"]
+    if settled:
+        lines.append("option sparse")
     lines += [*after, f"echo {done}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -395,10 +410,19 @@ def step_deck(header, netlist, vdd, kind, zq, trim):
         ".control",
         "set num_threads=1",
         *code_alters(state),
+        "op",
+        "let start = v(padp) - v(padn)",
+        "set start = \"$&start\"",
+        "option klu",
         "save v(padp) v(padn) v(rxp) v(rxn)",
         f"tran {TRAN_STEP:.3e} {stop:.4e} 0 {TRAN_MAX:.3e}",
         "wrdata step.txt v(padp) v(padn) v(rxp) v(rxn)",
+        "let moved = abs(v(padp)[0] - v(padn)[0] - $start)",
+        f"if moved gt {START_BOUND_V:g}",
+        "  echo \"error: the transient left the default solver's operating point by $&moved V\"",
+        "end",
         "destroy $curplot",
+        "option sparse",
     ]
     for plane in PLANES:
         lines.append(f"alter v{plane}_dc dc = {vdd if after[plane] else 0}")
