@@ -32,6 +32,10 @@ def _key(model, drain, gate, source, body, length):
     return (model, gate, body, tuple(sorted((drain, source))), round(length, 6))
 
 
+def is_transistor(line):
+    return line[:1] in "Xx" and any(token.startswith("sky130_fd_pr__") and "fet" in token for token in line.split())
+
+
 def _transistor(line):
     tokens = line.split()
     models = [index for index, token in enumerate(tokens) if token.startswith("sky130_fd_pr__")]
@@ -78,6 +82,39 @@ def schematic_devices(text):
     return devices
 
 
+def fold_fingers(fingers):
+    """Fold transistor fingers (dicts of _transistor) in their order; (order of keys, groups, dummies).
+
+    Each group holds the first finger's drain and source, the sums with every finger's areas on
+    those ends, and the list of its fingers' positions in the input.
+    """
+    groups = {}
+    order = []
+    dummies = 0
+    for position, device in enumerate(fingers):
+        if len({device["drain"], device["gate"], device["source"], device["body"]}) == 1:
+            dummies += 1
+            continue
+        key = _key(device["model"], device["drain"], device["gate"], device["source"], device["body"],
+                   device["l"])
+        if key not in groups:
+            groups[key] = {"drain": device["drain"], "source": device["source"], "count": 0,
+                           "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "w": 0.0,
+                           "l": device["l"], "model": device["model"], "gate": device["gate"],
+                           "body": device["body"], "fingers": []}
+            order.append(key)
+        group = groups[key]
+        same = device["drain"] == group["drain"]
+        group["ad"] += device["ad"] if same else device["as"]
+        group["as"] += device["as"] if same else device["ad"]
+        group["pd"] += device["pd"] if same else device["ps"]
+        group["ps"] += device["ps"] if same else device["pd"]
+        group["w"] += device["w"]
+        group["count"] += 1
+        group["fingers"].append(position)
+    return order, groups, dummies
+
+
 def fold(text, schematic=None):
     """Return (netlist, statistics) with the transistors of one .subckt folded."""
     lines = text.splitlines()
@@ -88,39 +125,16 @@ def fold(text, schematic=None):
     if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
         raise ValueError("the netlist must hold exactly one .subckt")
 
-    groups = {}
-    order = []
+    fingers = []
     others = []
-    dummies = 0
-    fingers = 0
     for line in lines[starts[0] + 1:ends[0]]:
         if not line.strip() or line.startswith("*"):
             continue
-        if line[0] in "Xx" and any(token.startswith("sky130_fd_pr__") and "fet" in token for token in line.split()):
-            device = _transistor(line)
-            fingers += 1
-            nets = {device["drain"], device["gate"], device["source"], device["body"]}
-            if len(nets) == 1:
-                dummies += 1
-                continue
-            key = _key(device["model"], device["drain"], device["gate"], device["source"], device["body"],
-                       device["l"])
-            if key not in groups:
-                groups[key] = {"drain": device["drain"], "source": device["source"], "count": 0,
-                               "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "w": 0.0,
-                               "l": device["l"], "model": device["model"], "gate": device["gate"],
-                               "body": device["body"]}
-                order.append(key)
-            group = groups[key]
-            same = device["drain"] == group["drain"]
-            group["ad"] += device["ad"] if same else device["as"]
-            group["as"] += device["as"] if same else device["ad"]
-            group["pd"] += device["pd"] if same else device["ps"]
-            group["ps"] += device["ps"] if same else device["pd"]
-            group["w"] += device["w"]
-            group["count"] += 1
+        if is_transistor(line):
+            fingers.append(_transistor(line))
         else:
             others.append(line)
+    order, groups, dummies = fold_fingers(fingers)
 
     names = schematic_devices(schematic) if schematic is not None else {}
     named = 0
@@ -141,8 +155,8 @@ def fold(text, schematic=None):
             f"{name} {group['drain']} {group['gate']} {group['source']} {group['body']} {group['model']} "
             f"w={group['w']:.6g} l={group['l']:.6g} nf={count} "
             f"ad={group['ad']:.6g} as={group['as']:.6g} pd={group['pd']:.6g} ps={group['ps']:.6g}")
-    statistics = {"fingers": fingers, "devices": len(order), "dummies": dummies, "named": named}
-    header = [f"* {fingers} extracted fingers folded into {len(order)} devices, {dummies} dummies dropped"]
+    statistics = {"fingers": len(fingers), "devices": len(order), "dummies": dummies, "named": named}
+    header = [f"* {len(fingers)} extracted fingers folded into {len(order)} devices, {dummies} dummies dropped"]
     netlist = lines[:starts[0] + 1] + header + body + others + lines[ends[0]:]
     return "\n".join(netlist) + "\n", statistics
 

@@ -1,6 +1,6 @@
 import pytest
 
-from model.pex import fold, schematic_devices
+from model.pex import _transistor, fold, fold_fingers, schematic_devices
 
 EXTRACTED = """* proto, extracted by Magic
 .subckt proto d g s b
@@ -39,6 +39,15 @@ def test_fingers_fold_into_one_device_with_sums():
     assert float(parameters["ad"]) == pytest.approx(0.33 + 0.62 + 0.33 + 0.62)
     assert float(parameters["as"]) == pytest.approx(0.33 + 0.33 + 0.33 + 0.33)
     assert float(parameters["pd"]) == pytest.approx(2.33 + 4.62 + 2.33 + 4.62)
+
+
+def test_groups_list_their_fingers():
+    fingers = [_transistor(line) for line in EXTRACTED.splitlines() if "fet" in line]
+    fingers.insert(2, {**fingers[0], "l": 0.5})
+    order, groups, dummies = fold_fingers(fingers)
+    assert dummies == 1
+    assert [groups[key]["fingers"] for key in order] == [[0, 1, 3, 4], [2]]
+    assert [groups[key]["count"] for key in order] == [4, 1]
 
 
 def test_resistors_and_capacitors_are_kept():
