@@ -663,6 +663,12 @@ def read_columns(path, count):
 
 def run_deck(folder, name, text, done):
     """Run one deck in its folder; its log text and the CPU seconds of its own ngspice process."""
+    log, usage = run_deck_usage(folder, name, text, done)
+    return log, usage.ru_utime + usage.ru_stime
+
+
+def run_deck_usage(folder, name, text, done):
+    """Run one deck in its folder; its log text and the resource usage of its own ngspice process."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     # the kit's models need the BSIM nf convention that its spinit sets
@@ -683,7 +689,7 @@ def run_deck(folder, name, text, done):
               or "Timestep too small" in line or "Unable to open" in line or "no such vector" in line]
     if process.returncode != 0 or broken or done not in text:
         raise BlockRunError(f"ngspice failed on {deck} (exit {process.returncode}): {' | '.join(broken[:3])}")
-    return text, usage.ru_utime + usage.ru_stime
+    return text, usage
 
 
 def figures(text):

@@ -3,7 +3,9 @@
 Magic extracts the resistor network of the supply and pad nets from the GDS, an op of the
 extracted driver gives the current of every device terminal on those nets, and the network is
 solved with the port as reference. A path's drop is the largest voltage between the port and a
-terminal of one of its devices, counted in the direction of that device's own current.
+terminal of one of its devices, counted in the direction of that device's own current. The op
+runs on the netlist that signoff gives, finger-level or folded, and a folded device's current is
+split among its fingers by width.
 """
 
 import argparse
@@ -19,6 +21,8 @@ import numpy as np
 from scipy.sparse import coo_matrix
 from scipy.sparse.csgraph import connected_components
 from scipy.sparse.linalg import spsolve
+
+from model import pex
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic"
@@ -43,6 +47,23 @@ DIFFUSION_CONTACT = re.compile(r"^(mv)?[np](d|s|di|dilvt|dihvt|ndi)c$")
 
 class PathError(Exception):
     pass
+
+
+@dataclass
+class Device:
+    model: str
+    nets: tuple
+    w: float
+    l: float
+    fingers: float = 1
+
+
+@dataclass
+class Terminal:
+    """Netlist terminals (name, position, share of their current), and the other channel net."""
+    sources: list
+    other: str
+    device: str
 
 
 @dataclass
@@ -118,7 +139,7 @@ quit -noprompt
 
 
 def extract(gds, cell, nets, folder, style):
-    """Run Magic's resistance extraction of nets; the netlist text and Magic's CPU seconds."""
+    """Run Magic's resistance extraction of nets; the netlist text and Magic's resource usage."""
     gds = Path(gds).resolve()
     if not gds.is_file() or gds.stat().st_size == 0:
         raise PathError(f"no layout at {gds}")
@@ -140,7 +161,7 @@ def extract(gds, cell, nets, folder, style):
     if os.waitstatus_to_exitcode(status) != 0 or errors or "extraction done" not in text or not output.is_file():
         reason = " | ".join(errors[:3]) or "see extract.log"
         raise PathError(f"Magic's resistance extraction failed in {folder}: {reason}")
-    return output.read_text(), usage.ru_utime + usage.ru_stime
+    return output.read_text(), usage
 
 
 def _number(text):
@@ -151,7 +172,7 @@ def _number(text):
 
 
 def _devices(text, subckt=None):
-    """{index: (model, nets, w, l)} of the X lines of one .subckt (or of the whole text)."""
+    """{name: Device} of the X lines of one .subckt (or of the whole text), in netlist order."""
     lines = re.sub(r"\n\+", " ", text).splitlines()
     if subckt is not None:
         opening = re.compile(rf"^\.subckt\s+{re.escape(subckt)}\s", re.I)
@@ -167,16 +188,16 @@ def _devices(text, subckt=None):
         tokens = line.split()
         if not tokens or tokens[0][0] not in "Xx":
             continue
-        match = re.fullmatch(r"[Xx](\d+)", tokens[0])
         models = [i for i, token in enumerate(tokens) if token.startswith("sky130_fd_pr__")]
         if len(models) != 1:
             raise PathError(f"unreadable device line: {line}")
-        if not match:
-            raise PathError(f"{tokens[0]} is not one of Magic's numbered devices: the bench needs the "
-                            "finger-level extraction, whose order the resistance extraction repeats")
-        parameters = dict(re.findall(r"\b([wl])=(\S+)", line))
-        size = tuple(round(_number(parameters[name]), 4) if name in parameters else None for name in "wl")
-        devices[int(match.group(1))] = (tokens[models[0]], tokens[1:models[0]], *size)
+        if tokens[0] in devices:
+            raise PathError(f"device {tokens[0]} appears twice")
+        parameters = dict(re.findall(r"\b(w|l|nf)=(\S+)", line, re.I))
+        parameters = {name.lower(): value for name, value in parameters.items()}
+        w, l = (round(_number(parameters[name]), 4) if name in parameters else None for name in "wl")
+        fingers = _number(parameters.get("nf", "1"))
+        devices[tokens[0]] = Device(tokens[models[0]], tuple(tokens[1:models[0]]), w, l, fingers)
     return devices
 
 
@@ -200,15 +221,135 @@ def read_network(text, net, devices=None):
         elif member.match(a) or member.match(b):
             raise PathError(f"a resistor joins {net} to another net: {line}")
     network.devices = _devices(text) if devices is None else devices
-    for index, (model, nets, _, _) in network.devices.items():
-        for position, node in enumerate(nets):
+    for name, device in network.devices.items():
+        for position, node in enumerate(device.nets):
             if member.match(node):
-                network.terminals[(index, position)] = node
+                network.terminals[(name, position)] = node
     if not network.resistors:
         raise PathError(f"the extraction holds no resistor network of {net}")
     if not any(net in (a, b) for a, b, _ in network.resistors):
         raise PathError(f"no port node {net} in the network of {net}")
     return network
+
+
+def _net(node, nets):
+    """A node of the resistance extraction as its net's name."""
+    base = re.sub(r"\.[nt]\d+$", "", node)
+    return base if base in nets else node
+
+
+def _fingers(devices, nets):
+    """The transistors of a device list, one finger each, as model.pex reads them."""
+    fingers = []
+    for name, device in devices.items():
+        if "fet" not in device.model:
+            continue
+        if len(device.nets) != 4 or device.w is None or device.l is None:
+            raise PathError(f"transistor {name} needs four nets, w and l")
+        drain, gate, source, body = (_net(node, nets) for node in device.nets)
+        fingers.append({"name": name, "model": device.model, "drain": drain, "gate": gate,
+                        "source": source, "body": body, "w": device.w, "l": device.l,
+                        "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0})
+    return fingers
+
+
+def _role(position):
+    return {0: "channel", 1: "gate", 2: "channel", 3: "body"}[position]
+
+
+def assign(extracted, reference, nets):
+    """Map each terminal of the extraction on nets to the netlist's terminals that carry its current.
+
+    Both device lists are folded as model.pex folds them, in their own order, so the n-th group of
+    one is the n-th of the other. The op has no wire resistance, so the fingers of a group all see
+    the same voltages and a finger carries its group's current in proportion to its width. A
+    finger-level netlist folds into the same groups, so either netlist can be given. Devices other
+    than transistors are matched by name, which the fold keeps.
+
+    Returns {(name, position): Terminal}.
+    """
+    mine = _fingers(extracted, nets)
+    theirs = _fingers(reference, nets)
+    order, groups, _ = pex.fold_fingers(mine)
+    reference_order, reference_groups, _ = pex.fold_fingers(theirs)
+    if len(order) != len(reference_order):
+        raise PathError(f"the extraction folds into {len(order)} transistors and the netlist into "
+                        f"{len(reference_order)}")
+
+    terminals = {}
+    for key, reference_key in zip(order, reference_order):
+        group, other = groups[key], reference_groups[reference_key]
+        members = [theirs[index] for index in other["fingers"]]
+        label = members[0]["name"]
+        count = sum(reference[finger["name"]].fingers for finger in members)
+        if (group["model"] != other["model"] or abs(group["l"] - other["l"]) > 1e-4
+                or abs(group["w"] - other["w"]) > 1e-3 * other["w"] or group["count"] != count):
+            raise PathError(f"the extraction and the netlist disagree at {label}: {group['model']} "
+                            f"w={group['w']:.6g} l={group['l']} nf={group['count']} against {other['model']} "
+                            f"w={other['w']:.6g} l={other['l']} nf={count}")
+
+        # the netlist's terminals of the group on each net and role, and their other channel net
+        sources = {}
+        for finger in members:
+            device = reference[finger["name"]]
+            for position, node in enumerate(device.nets):
+                if node in nets:
+                    sources.setdefault((node, _role(position)), []).append((finger["name"], position))
+        channel = (other["drain"], other["source"])
+
+        # every finger's terminals on the nets, with its share of the group's width
+        covered = set()
+        for index in group["fingers"]:
+            finger = mine[index]
+            device = extracted[finger["name"]]
+            roles = {}
+            for position, node in enumerate(device.nets):
+                net = _net(node, nets)
+                if net in nets:
+                    roles.setdefault((net, _role(position)), []).append(position)
+            for (net, role), positions in roles.items():
+                if (net, role) not in sources:
+                    raise PathError(f"{finger['name']} of the extraction has its {role} on {net}, "
+                                    f"which {label} of the netlist has not")
+                covered.add((net, role))
+                share = finger["w"] / group["w"] / len(positions)
+                if role == "channel":
+                    others = [name for name in channel if name != net] or [net]
+                else:
+                    others = [None]
+                for position in positions:
+                    terminals[(finger["name"], position)] = Terminal(
+                        [(name, place, share) for name, place in sources[(net, role)]], others[0], label)
+        if covered != set(sources):
+            missing = ", ".join(f"{role} on {net}" for net, role in sorted(set(sources) - covered))
+            raise PathError(f"{label} of the netlist has its {missing}, which the extraction has not")
+
+    # dummies carry no current
+    folded = {mine[index]["name"] for key in order for index in groups[key]["fingers"]}
+    for finger in mine:
+        if finger["name"] not in folded:
+            for position, node in enumerate(extracted[finger["name"]].nets):
+                if _net(node, nets) in nets:
+                    terminals[(finger["name"], position)] = Terminal([], None, finger["name"])
+
+    # resistors and the like by name
+    for name, device in extracted.items():
+        if "fet" in device.model:
+            continue
+        match = reference.get(name)
+        if match is None or match.model != device.model or (match.w, match.l) != (device.w, device.l):
+            raise PathError(f"device {name} ({device.model}) of the extraction is not in the netlist")
+        for position, node in enumerate(device.nets):
+            net = _net(node, nets)
+            if net in nets:
+                if match.nets[position] != net:
+                    raise PathError(f"{name} is on {net} in the extraction and on {match.nets[position]} "
+                                    "in the netlist")
+                terminals[(name, position)] = Terminal([(name, position, 1.0)], None, name)
+    for name, device in reference.items():
+        if "fet" not in device.model and name not in extracted and set(device.nets) & set(nets):
+            raise PathError(f"device {name} ({device.model}) of the netlist is not in the extraction")
+    return terminals
 
 
 def solve(resistors, port, sinks):
@@ -262,23 +403,24 @@ def probed_netlist(text, cell, nets):
     out = []
     probes = []
     inside = False
+    count = 0
     for line in lines:
         if re.match(rf"^\.subckt\s+{re.escape(cell)}\s", line, re.I):
             inside = True
         elif inside and line.lower().startswith(".ends"):
             inside = False
         tokens = line.split()
-        if inside and tokens and re.fullmatch(r"[Xx]\d+", tokens[0]):
+        if inside and tokens and tokens[0][0] in "Xx":
             models = [i for i, token in enumerate(tokens) if token.startswith("sky130_fd_pr__")]
             if len(models) != 1:
                 raise PathError(f"unreadable device line: {line}")
-            index = int(tokens[0][1:])
             for position in range(1, models[0]):
                 if tokens[position] in nets:
-                    probe = f"vprobe_{index}_{position - 1}"
+                    probe = f"vprobe_{count}_{position - 1}"
                     out.append(f"{probe} {tokens[position]} {probe}_node 0")
-                    probes.append((probe, tokens[position], index, position - 1))
+                    probes.append((probe, tokens[position], tokens[0], position - 1))
                     tokens[position] = f"{probe}_node"
+            count += 1
             line = " ".join(tokens)
         out.append(line)
     if not probes:
@@ -371,64 +513,60 @@ echo "op done"
 
 
 def terminal_currents(log, probes):
-    """{(index, position): amps into the device} from the op's printout."""
+    """{(name, position): amps into the device} from the op's printout."""
     values = {}
     for match in re.finditer(r"^\s*(?:v\.\w+\.)?(vprobe_\d+_\d+)#branch\s*=\s*(\S+)", log, re.M | re.I):
         values[match.group(1).lower()] = _number(match.group(2))
     currents = {}
-    for probe, _, index, position in probes:
+    for probe, _, name, position in probes:
         if probe not in values:
             raise PathError(f"the op printed no current of {probe}")
-        currents[(index, position)] = values[probe]
+        currents[(name, position)] = values[probe]
     return currents
 
 
 def run_op(folder, header, probed_text, probes, symbol):
-    """The op at one symbol on the probed netlist text; terminal currents, figures and CPU seconds."""
+    """The op at one symbol on the probed netlist text; terminal currents, figures and ngspice's usage."""
     from model import blocks
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "probed.spice").write_text(probed_text)
     try:
-        log, cpu = blocks.run_deck(folder, "op", op_deck(header, "probed.spice", symbol), "op done")
+        log, usage = blocks.run_deck_usage(folder, "op", op_deck(header, "probed.spice", symbol), "op done")
     except blocks.BlockRunError as error:
         raise PathError(str(error)) from None
     found = blocks.figures(log)
     sign = 1 if symbol.startswith("+") else -1
     if "level_mv" not in found or not sign * found["level_mv"] > 300:
         raise PathError(f"the driver is not at its peak level of {symbol} (level_mv = {found.get('level_mv')})")
-    return terminal_currents(log, probes), found, cpu
+    return terminal_currents(log, probes), found, usage
 
 
-def measure(network, reference, currents, pattern):
-    """Drop, path current and resistance of one net; reference holds the named netlist's devices."""
+def terminal_amps(terminal, currents):
+    """Current into an extraction terminal, from the op's currents of the netlist's terminals."""
+    amps = 0.0
+    for name, position, share in terminal.sources:
+        if (name, position) not in currents:
+            raise PathError(f"no current for {name} terminal {position}")
+        amps += share * currents[(name, position)]
+    return amps
+
+
+def measure(network, terminals, currents, pattern):
+    """Drop, path current and resistance of one net; terminals from assign(), currents of the op."""
     net = network.net
     sinks = {}
     path = {}
     where = {}
-    for (index, position), node in network.terminals.items():
-        if index not in reference:
-            raise PathError(f"device X{index} of the extraction is not in the netlist")
-        model, nets, w, l = reference[index]
-        mine = network.devices[index]
-        if mine[0] != model or mine[2:] != (w, l) or nets[position] != net:
-            raise PathError(f"the extraction and the netlist disagree at X{index} ({mine[0]} w={mine[2]} "
-                            f"on {node}, against {model} w={w} on {nets[position]})")
-        if (index, position) not in currents:
-            raise PathError(f"no current for X{index} terminal {position} on {net}")
-        amps = currents[(index, position)]
+    for key, node in network.terminals.items():
+        if key not in terminals:
+            raise PathError(f"no netlist terminal for {key[0]} terminal {key[1]} on {net}")
+        terminal = terminals[key]
+        amps = terminal_amps(terminal, currents)
         sinks[node] = sinks.get(node, 0.0) + amps
-        if "fet" in model and position in (0, 2):
-            other = nets[2 - position]
-            if re.search(pattern, other):
-                path[node] = path.get(node, 0.0) + amps
-                where[node] = f"X{index} to {other}"
-    expected = {(index, position) for index, (_, nets, _, _) in reference.items()
-                for position, name in enumerate(nets) if name == net}
-    if expected != set(network.terminals):
-        missing = sorted(expected - set(network.terminals))[:3]
-        extra = sorted(set(network.terminals) - expected)[:3]
-        raise PathError(f"terminals on {net} differ between extraction and netlist: {missing} {extra}")
+        if terminal.other is not None and re.search(pattern, terminal.other):
+            path[node] = path.get(node, 0.0) + amps
+            where[node] = f"{key[0]} of {terminal.device} to {terminal.other}"
     voltages = solve(network.resistors, net, sinks)
     drop, node = worst_drop(voltages, net, path)
     port_amps = abs(sum(sinks.values()))
@@ -457,30 +595,39 @@ def bench(args):
     if style is None:
         raise PathError(f"no Magic extraction style for resistor corner {os.environ.get('SIGNOFF_RES')}")
 
-    text, magic_cpu = extract(ROOT / args.gds, args.cell, NETS, folder / "extract", style)
+    text, magic = extract(ROOT / args.gds, args.cell, NETS, folder / "extract", style)
+    magic_cpu = magic.ru_utime + magic.ru_stime
     netlist_text = Path(netlist).read_text()
     reference = _devices(netlist_text, args.cell)
     probed_text, probes = probed_netlist(netlist_text, args.cell, NETS)
     extracted = _devices(text)
     networks = {net: read_network(text, net, extracted) for net in NETS}
+    terminals = assign(extracted, reference, NETS)
     print(f"* Magic extraction style {style}", flush=True)
 
     op_cpu = 0.0
+    op_kb = 0
     worst = {}
     for symbol in SYMBOLS:
-        currents, found, cpu = run_op(folder / f"op{symbol}", header, probed_text, probes, symbol)
-        op_cpu += cpu
+        currents, found, usage = run_op(folder / f"op{symbol}", header, probed_text, probes, symbol)
+        op_cpu += usage.ru_utime + usage.ru_stime
+        op_kb = max(op_kb, usage.ru_maxrss)
 
         # every terminal on vdd is probed, so the probes add up to the supply's own current
-        probed = sum(currents[(index, position)] for _, net, index, position in probes if net == "vdd")
+        probed = sum(currents[(name, position)] for _, net, name, position in probes if net == "vdd")
         if "vdd_ma" not in found or abs(probed * 1000 - found["vdd_ma"]) > 0.01 * abs(found["vdd_ma"]):
             raise PathError(f"the vdd probes carry {probed * 1000:.4g} mA against {found.get('vdd_ma')} mA "
                             f"from the supply at {symbol}")
         print(f"* {symbol}: level {found['level_mv']:.4g} mV, supply {found['vdd_ma']:.4g} mA", flush=True)
 
         for net in NETS:
-            result = measure(networks[net], reference, currents, PATHS[net])
+            result = measure(networks[net], terminals, currents, PATHS[net])
             result["symbol"] = symbol
+
+            # the fingers' shares must add up to the supply's current again
+            if net == "vdd" and abs(result["port_a"] * 1000 - abs(found["vdd_ma"])) > 0.01 * abs(found["vdd_ma"]):
+                raise PathError(f"the extraction's vdd terminals carry {result['port_a'] * 1000:.4g} mA "
+                                f"against {found['vdd_ma']:.4g} mA from the supply at {symbol}")
             print(f"* {net} at {symbol}: {result['drop_v'] * 1000:.4g} mV, worst at {result['node']}, "
                   f"{result['terminals']} terminals, {result['resistors']} resistors", flush=True)
             worst[net] = worse(worst.get(net), result)
@@ -495,6 +642,10 @@ def bench(args):
     own = time.process_time() - started
     print(f"extract_cpu_s = {magic_cpu:.1f}")
     print(f"op_cpu_s = {op_cpu:.1f}")
+
+    # peak resident memory of Magic and of the larger op, from each child's own usage
+    print(f"extract_mb = {magic.ru_maxrss / 1024:.0f}")
+    print(f"op_mb = {op_kb / 1024:.0f}")
     print(f"cpu_s = {own + magic_cpu + op_cpu:.1f}")
 
 
