@@ -44,7 +44,7 @@ layout-png: build/gds/drv.gds layout/render.py
 pex: build/pex/drv.spice
 
 build/pex/drv.spice: build/gds/drv.gds build/cells/drv.spice model/pex.py .venv/.done
-	signoff extract signoff/drv.toml drv
+	signoff extract -D drv_netlist= signoff/drv.toml drv
 	$(PYTHON) -m model.pex build/extracted/drv.spice $@ --schematic build/cells/drv.spice
 
 # Yosys reads the logic with its built-in slang front end; any warning stops the build

@@ -74,6 +74,11 @@ else
   print level_mv
 end
 
+* peak resident memory of this ngspice process (ngspice lowercases a backquoted command, so grep -i)
+set peak = ( `grep -i vmhwm /proc/$$/status` )
+let peak_mb = $peak[2] / 1024
+echo "peak_mb = $&peak_mb"
+
 * CPU seconds of this ngspice process, user and system, in the kernel's 100 ticks a second
 set ticks = ( `cut -d " " -f 14-15 /proc/$$/stat` )
 let cpu_s = ($ticks[1] + $ticks[2]) / 100
