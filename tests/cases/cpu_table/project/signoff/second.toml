@@ -1,0 +1,3 @@
+[[bench]]
+name = "drvcm"
+deck = "benches/drvcm.sp"
