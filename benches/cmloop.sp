@@ -178,6 +178,11 @@ foreach mode 0 1
   end
   unset readings_ok
 end
+
+* CPU seconds of this ngspice process, user and system, in the kernel's 100 ticks a second
+set ticks = ( `cut -d " " -f 14-15 /proc/$$/stat` )
+let cpu_s = ($ticks[1] + $ticks[2]) / 100
+echo "cpu_s = $&cpu_s"
 .endc
 
 .end

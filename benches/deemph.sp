@@ -266,6 +266,11 @@ if abs(known_cross - 3n) lt 1p & abs(known_ui1 - 0.1) lt 1m & abs(known_ui7 - 0.
 else
   echo "the line readings are missing or the known step misread"
 end
+
+* CPU seconds of this ngspice process, user and system, in the kernel's 100 ticks a second
+set ticks = ( `cut -d " " -f 14-15 /proc/$$/stat` )
+let cpu_s = ($ticks[1] + $ticks[2]) / 100
+echo "cpu_s = $&cpu_s"
 .endc
 
 .end

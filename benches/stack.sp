@@ -309,6 +309,11 @@ echo "hold_idle_shift_mv = $&value"
 let value = (v(xdrv.rep) - v(vcmref)) * 1000
 echo "replica_offset_mv = $&value"
 echo "hold_v = $held"
+
+* CPU seconds of this ngspice process, user and system, in the kernel's 100 ticks a second
+set ticks = ( `cut -d " " -f 14-15 /proc/$$/stat` )
+let cpu_s = ($ticks[1] + $ticks[2]) / 100
+echo "cpu_s = $&cpu_s"
 .endc
 
 .end

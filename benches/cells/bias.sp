@@ -242,6 +242,11 @@ else
   echo "ibias0 is missing or never settles after en rises"
 end
 echo "wake_ibias0_ua = $&wake_ibias0_ua"
+
+* CPU seconds of this ngspice process, user and system, in the kernel's 100 ticks a second
+set ticks = ( `cut -d " " -f 14-15 /proc/$$/stat` )
+let cpu_s = ($ticks[1] + $ticks[2]) / 100
+echo "cpu_s = $&cpu_s"
 .endc
 
 .end

@@ -315,6 +315,11 @@ echo "off_supply_na = $&off_supply_na"
 echo "off_out_v = $&off_out_v"
 
 end
+
+* CPU seconds of this ngspice process, user and system, in the kernel's 100 ticks a second
+set ticks = ( `cut -d " " -f 14-15 /proc/$$/stat` )
+let cpu_s = ($ticks[1] + $ticks[2]) / 100
+echo "cpu_s = $&cpu_s"
 .endc
 
 .end

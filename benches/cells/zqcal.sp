@@ -327,6 +327,11 @@ if $?boundary_code
   echo "offset_mv = $&offset_mv"
   echo "offset_steps = $&offset_steps"
 end
+
+* CPU seconds of this ngspice process, user and system, in the kernel's 100 ticks a second
+set ticks = ( `cut -d " " -f 14-15 /proc/$$/stat` )
+let cpu_s = ($ticks[1] + $ticks[2]) / 100
+echo "cpu_s = $&cpu_s"
 .endc
 
 .end
