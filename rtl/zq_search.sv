@@ -1,10 +1,10 @@
 // ZQ search: a 6-bit successive approximation on the zqcal comparator, whose 1 asks for a higher code.
 //
-// A search that ends at 63, or at 0 with the comparator still asking for lower there, reads the
-// comparator once more with the test leg that drives the replica past the far end of the range
-// (test_lo at 63, test_hi at 0). A working comparator flips, so the true value lies beyond the range
-// and the end code is kept. One that does not flip told us nothing, so the code goes to mid-scale.
-// Both set the error flag, and a search that ends inside the range clears it.
+// The replica runs half a step light, so each trial code is judged at its midpoint with the code below
+// and the search ends at the code nearest the crossing. An end code is read once more at its outer
+// midpoint (63 with the over leg, 0 as it stands), and only a crossing beyond it keeps the end code
+// with the error flag. That case takes one more read with the test leg that drives the replica past the
+// far end, and a comparator that does not flip there told us nothing, so the code goes to mid-scale.
 module zq_search #(
     parameter int unsigned SETTLE = 16,
     parameter int unsigned STEP = 4
@@ -15,6 +15,7 @@ module zq_search #(
     input  logic       compare,
     output logic [5:0] code,
     output logic       enable,
+    output logic       over,
     output logic       test_lo,
     output logic       test_hi,
     output logic       error,
@@ -25,8 +26,9 @@ module zq_search #(
     localparam logic [2:0] WARM = 3'd1;
     localparam logic [2:0] SEARCH = 3'd2;
     localparam logic [2:0] ZERO = 3'd3;
-    localparam logic [2:0] TEST = 3'd4;
-    localparam logic [2:0] DONE = 3'd5;
+    localparam logic [2:0] TOP = 3'd4;
+    localparam logic [2:0] TEST = 3'd5;
+    localparam logic [2:0] DONE = 3'd6;
 
     logic [2:0] phase;
     logic [5:0] mask;
@@ -45,6 +47,7 @@ module zq_search #(
             mask <= 6'd32;
             count <= '0;
             enable <= 1'b0;
+            over <= 1'b0;
             test_lo <= 1'b0;
             test_hi <= 1'b0;
             error <= 1'b0;
@@ -52,6 +55,7 @@ module zq_search #(
         end else if (!run) begin
             phase <= IDLE;
             enable <= 1'b0;
+            over <= 1'b0;
             test_lo <= 1'b0;
             test_hi <= 1'b0;
             done <= 1'b0;
@@ -83,8 +87,8 @@ module zq_search #(
                         end else begin
                             code <= kept;
                             if (kept == 6'd63) begin
-                                phase <= TEST;
-                                test_lo <= 1'b1;
+                                phase <= TOP;
+                                over <= 1'b1;
                             end else if (kept == 6'd0)
                                 phase <= ZERO;
                             else
@@ -93,7 +97,20 @@ module zq_search #(
                     end
                 end
 
-                // the last trial was code 1, so code 0 itself is read before calling it an end
+                // the last trial judged 62.5, so 63.5 is read before calling it an end
+                TOP: begin
+                    if (decide) begin
+                        count <= '0;
+                        over <= 1'b0;
+                        if (compare) begin
+                            phase <= TEST;
+                            test_lo <= 1'b1;
+                        end else
+                            phase <= DONE;
+                    end
+                end
+
+                // the last trial judged 0.5, so code 0 itself, at -0.5, is read before calling it an end
                 ZERO: begin
                     if (decide) begin
                         count <= '0;
@@ -106,7 +123,7 @@ module zq_search #(
                     end
                 end
 
-                // at 63 the comparator said 1, at 0 it said 0: a flip means the value is beyond
+                // at 63.5 the comparator said 1, at -0.5 it said 0: a flip means the value is beyond
                 TEST: begin
                     if (decide) begin
                         if (compare == code[5])

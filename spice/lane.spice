@@ -50,8 +50,8 @@ rtrim2 trim2s trim2 100
 rtrim1 trim1s trim1 100
 rtrim0 trim0s trim0 100
 
-* In ACTIVE the logic holds zqcal off with its test legs low, and the word clock is left out: the
-* lane's serialisers start at CK250.
+* In ACTIVE the logic holds zqcal off with its test and over legs low, and the word clock is left
+* out: the lane's serialisers start at CK250.
 rlow vss low 100
 rhigh vdd high 100
 xtx ck250 p0 p1 p2 p3
@@ -59,7 +59,7 @@ xtx ck250 p0 p1 p2 p3
 + dl0_0 dl0_1 dl1_0 dl1_1 dl2_0 dl2_1 dl3_0 dl3_1
 + zq5 zq4 zq3 zq2 zq1 zq0 post3 post2 post1 post0 trim5 trim4 trim3 trim2 trim1 trim0
 + high high
-+ rext low low low low zqcal_out
++ rext low low low low low zqcal_out
 + padp padn vdd vss tx
 czqcal zqcal_out vss 10f
 

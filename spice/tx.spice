@@ -6,7 +6,7 @@
 + dl0_0 dl0_1 dl1_0 dl1_1 dl2_0 dl2_1 dl3_0 dl3_1
 + zq5 zq4 zq3 zq2 zq1 zq0 post3 post2 post1 post0 trim5 trim4 trim3 trim2 trim1 trim0
 + tail_en en
-+ rext ck125 zq_test_lo zq_test_hi zqcal_en zqcal_out
++ rext ck125 zq_test_lo zq_test_hi zq_over zqcal_en zqcal_out
 + padp padn vdd vss
 
 * clock buffers
@@ -59,5 +59,5 @@ xbias en zq5 zq4 zq3 zq2 zq1 zq0 ib1 ib0 vcmref vdd vss bias
 * ZQ replica against the resistor on rext. The level sensor sits on the pads beside the slice: it is
 * off in ACTIVE and doubles the lane's run time, so the benches that use it (levels, the block runs)
 * place it themselves.
-xzqcal rext zq5 zq4 zq3 zq2 zq1 zq0 zq_test_lo zq_test_hi ck125 zqcal_en zqcal_out vdd vss zqcal
+xzqcal rext zq5 zq4 zq3 zq2 zq1 zq0 zq_test_lo zq_test_hi zq_over ck125 zqcal_en zqcal_out vdd vss zqcal
 .ends tx

@@ -20,6 +20,7 @@ module reset_tb;
     logic [8:0]  sensor_code;
     logic        sensor_en;
     logic        zqcal_en;
+    logic        zq_over;
     logic        zq_test_lo;
     logic        zq_test_hi;
     logic        bias_en;
@@ -29,7 +30,7 @@ module reset_tb;
 
     txlogic dut (.*);
 
-    localparam int OUTPUTS = 15;
+    localparam int OUTPUTS = 16;
     bit [OUTPUTS-1:0] unknown = '0;
 
     task automatic mark(input int index, input string name, input logic known, input string stage);
@@ -55,6 +56,7 @@ module reset_tb;
         mark(12, "lsb", !$isunknown(lsb), stage);
         mark(13, "state", !$isunknown(dut.state), stage);
         mark(14, "done", !$isunknown(dut.done), stage);
+        mark(15, "zq_over", !$isunknown(zq_over), stage);
     endtask
 
     // one word clock: CK125 and CK250 rise together
