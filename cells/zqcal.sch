@@ -9,6 +9,7 @@ C {iopin.sym} -300 0 0 0 {name=p1 lab=rext}
 C {ipin.sym} -300 40 0 0 {name=p2 lab=zq[5:0]}
 C {ipin.sym} -300 80 0 0 {name=p3 lab=test_lo}
 C {ipin.sym} -300 120 0 0 {name=p4 lab=test_hi}
+C {ipin.sym} -300 140 0 0 {name=p10 lab=over}
 C {ipin.sym} -300 160 0 0 {name=p5 lab=clk}
 C {ipin.sym} -300 200 0 0 {name=p6 lab=en}
 C {opin.sym} -300 240 0 0 {name=p7 lab=out}
@@ -43,22 +44,22 @@ C {lab_pin.sym} 520 290 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 520 320 0 0 {name=l12 lab=vdd}
 T {about 5 ohm, 25 mV at 4.5 mA; the ratio does not see the drop, but the switch sources sit at half of vtop and must stay near 0.9 V} 560 300 0 0 0.25 0.25 {layer=8}
 T {replica of one termination half at four times its resistance} 940 -90 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1000 0 0 0 {name=RF_0 L=3.6 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1000 0 0 0 {name=RF_0 L=3.62 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 -30 0 0 {name=l13 lab=vtop}
 C {lab_pin.sym} 1000 30 0 0 {name=l14 lab=f0}
 C {lab_pin.sym} 980 0 0 1 {name=l15 lab=vss}
-T {fixed part: 2 x 2 of the half's 277 ohm gives 277 ohm, four times the half's 69.3 ohm with as many devices, so the same mismatch} 1060 -20 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1000 160 0 0 {name=RF_1 L=3.6 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {fixed part: 2 x 2 of the half's 277 ohm legs drawn 3.635 um long, not 3.6, which takes half a zq step (about 24 uS here) out of the replica. The comparator then judges each code at its midpoint with the code below, and the search ends at the nearest code. As many devices as the half's four, so the same mismatch} 1060 -20 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1000 160 0 0 {name=RF_1 L=3.62 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 130 0 0 {name=l16 lab=f0}
 C {lab_pin.sym} 1000 190 0 0 {name=l17 lab=rext}
 C {lab_pin.sym} 980 160 0 1 {name=l18 lab=vss}
 T {as RF_0} 1060 140 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1000 320 0 0 {name=RF_2 L=3.6 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1000 320 0 0 {name=RF_2 L=3.62 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 290 0 0 {name=l19 lab=vtop}
 C {lab_pin.sym} 1000 350 0 0 {name=l20 lab=f1}
 C {lab_pin.sym} 980 320 0 1 {name=l21 lab=vss}
 T {as RF_0} 1060 300 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1000 480 0 0 {name=RF_3 L=3.6 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1000 480 0 0 {name=RF_3 L=3.62 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 450 0 0 {name=l22 lab=f1}
 C {lab_pin.sym} 1000 510 0 0 {name=l23 lab=rext}
 C {lab_pin.sym} 980 480 0 1 {name=l24 lab=vss}
@@ -214,6 +215,36 @@ C {lab_pin.sym} 1480 800 0 1 {name=l98 lab=test_hi}
 C {lab_pin.sym} 1520 830 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 1520 800 0 0 {name=l100 lab=vss}
 T {full gate drive from vss, about 10 ohm} 1560 780 0 0 0.25 0.25 {layer=8}
+T {over leg} 1440 900 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 960 0 0 {name=RZO_0 L=3.773 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 930 0 0 {name=l298 lab=vtop}
+C {lab_pin.sym} 1500 990 0 0 {name=l299 lab=zoa}
+C {lab_pin.sym} 1480 960 0 1 {name=l300 lab=vss}
+T {a copy of bit 0, on only for the read above code 63: with the fixed part half a step light it reads code 63 at 63.5} 1560 940 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1120 0 0 {name=RZO_1 L=3.773 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 1090 0 0 {name=l301 lab=zoa}
+C {lab_pin.sym} 1500 1150 0 0 {name=l302 lab=zob}
+C {lab_pin.sym} 1480 1120 0 1 {name=l303 lab=vss}
+T {as RZO_0} 1560 1100 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1280 0 0 {name=RZO_2 L=3.773 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 1250 0 0 {name=l304 lab=zob}
+C {lab_pin.sym} 1500 1310 0 0 {name=l305 lab=zoc}
+C {lab_pin.sym} 1480 1280 0 1 {name=l306 lab=vss}
+T {as RZO_0} 1560 1260 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1440 0 0 {name=RZO_3 L=3.773 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 1410 0 0 {name=l307 lab=zoc}
+C {lab_pin.sym} 1500 1470 0 0 {name=l308 lab=zo}
+C {lab_pin.sym} 1480 1440 0 1 {name=l309 lab=vss}
+T {as RZO_0} 1560 1420 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1600 0 0 {name=MZO W=1.41 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1520 1570 0 0 {name=l310 lab=zo}
+C {lab_pin.sym} 1480 1600 0 1 {name=l311 lab=over}
+C {lab_pin.sym} 1520 1630 0 0 {name=l312 lab=rext}
+C {lab_pin.sym} 1520 1600 0 0 {name=l313 lab=rext}
+T {as MZ0, so the leg is the step of bit 0 at the same switch bias} 1560 1580 0 0 0.25 0.25 {layer=8}
 T {reference divider} 1940 -90 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 2000 0 0 0 {name=RD_0 L=20 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 -30 0 0 {name=l101 lab=vtop}

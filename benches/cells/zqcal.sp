@@ -1,4 +1,4 @@
-zqcal cell: code boundary against the bench resistor, tracking of the termination, test legs, offset and supply current
+zqcal cell: code boundary against the bench resistor, tracking of the termination, test and over legs, offset and supply current
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -11,8 +11,8 @@ xpad rext_pad rext vdd vss pad
 Vclk clk_source 0 pulse(0 {vdd} 7.95n 100p 100p 3.9n 8n)
 Rclk clk_source clk 100
 
-* the logic counts zq from 0 to 63 once plain, once with test_lo and once with test_hi,
-* a code each word clock, 0.5 ns after the rising edge
+* the logic counts zq from 0 to 63 once plain, once with test_lo, once with test_hi and once
+* with the over leg, a code each word clock, 0.5 ns after the rising edge
 Vzq0 zq0_source 0 dc 0 pulse(0 {vdd} 72.45n 100p 100p 7.9n 16n)
 Vzq1 zq1_source 0 dc 0 pulse(0 {vdd} 80.45n 100p 100p 15.9n 32n)
 Vzq2 zq2_source 0 dc 0 pulse(0 {vdd} 96.45n 100p 100p 31.9n 64n)
@@ -27,14 +27,16 @@ Rzq4 zq4_source zq4 200
 Rzq5 zq5_source zq5 200
 Vtestlo testlo_source 0 dc 0 pulse(0 {vdd} 576.45n 100p 100p 511.9n 10u)
 Vtesthi testhi_source 0 dc 0 pulse(0 {vdd} 1088.45n 100p 100p 511.9n 10u)
+Vover over_source 0 dc 0 pulse(0 {vdd} 1600.45n 100p 100p 511.9n 10u)
 Rtestlo testlo_source test_lo 200
 Rtesthi testhi_source test_hi 200
+Rover over_source over 200
 
-* en low until 40 ns and again after 1610 ns
-Ven en_source 0 dc 0 pulse(0 {vdd} 40n 100p 100p 1570n 10u)
+* en low until 40 ns and again after 2122 ns
+Ven en_source 0 dc 0 pulse(0 {vdd} 40n 100p 100p 2082n 10u)
 Ren en_source en 200
 
-xdut rext zq5 zq4 zq3 zq2 zq1 zq0 test_lo test_hi clk en out vdd vss zqcal
+xdut rext zq5 zq4 zq3 zq2 zq1 zq0 test_lo test_hi over clk en out vdd vss zqcal
 
 * a flop input and its wire
 Cout out 0 10f
@@ -94,7 +96,7 @@ X2 a b sub units16
 set num_threads=1
 option noinit
 save v(out) v(clk) v(en) v(rext) v(rext_pad) v(xdut.vtop) v(xdut.vref) i(vtp) i(vdd) v(vdd) i(vknownpad)
-tran 20p 1700n
+tran 20p 2212n
 
 meas tran known_read find i(vknownpad) at=100n
 let known_ohm = -0.01 / known_read
@@ -112,12 +114,12 @@ let period = 8e-9
 
 * decision for the code of cycle j, 2 ns after the edge that reads it and again just before
 * the next edge; replica and termination read 0.5 ns before that edge
-let decision = vector(192) * 0
+let decision = vector(256) * 0
 let late = 0
 let replica = vector(64) * 0
 let termination = vector(64) * 0
 let j = 0
-while j < 192
+while j < 256
   let edge = first_edge + j * period
   let early_time = edge + 2e-9
   let late_time = edge + 7.8e-9
@@ -141,7 +143,9 @@ while j < 192
   let j = j + 1
 end
 
-* code boundary: the first code that reads 0, and the number of changes in the plain sweep
+* code boundary: the first code that reads 0, and the number of changes in the plain sweep.
+* The replica runs half a step light, so the boundary code is judged at the midpoint between
+* it and the code below, and the search keeps the code below.
 let boundary = -1
 let changes = 0
 let j = 1
@@ -156,6 +160,23 @@ while j < 64
 end
 if decision[0] eq 0
   let boundary = 0
+end
+
+* the over leg adds a step, so its sweep must turn exactly one code below the plain one
+let over_boundary = -1
+let over_changes = 0
+let j = 1
+while j < 64
+  if decision[192 + j] ne decision[191 + j]
+    let over_changes = over_changes + 1
+    if over_boundary lt 0
+      let over_boundary = j
+    end
+  end
+  let j = j + 1
+end
+if decision[192] eq 0
+  let over_boundary = 0
 end
 
 * test legs, at the end code the logic uses and over every code
@@ -192,8 +213,8 @@ let boundary_edge = first_edge + boundary * period
 let cycle_start = boundary_edge - period
 meas tran supply_cycle avg i(vdd) from=$&cycle_start to=$&boundary_edge
 meas tran supply_before avg i(vdd) from=10n to=38n
-meas tran supply_after avg i(vdd) from=1650n to=1700n
-meas tran out_disabled max v(out) from=1650n to=1700n
+meas tran supply_after avg i(vdd) from=2162n to=2212n
+meas tran out_disabled max v(out) from=2162n to=2212n
 let supply_enabled_ma = -supply_cycle * 1e3
 let supply_disabled_ua = -supply_after * 1e6
 if -supply_before * 1e6 gt supply_disabled_ua
@@ -216,14 +237,16 @@ if $?known_ok & boundary gt 0 & changes eq 1
   let code_boundary = boundary
   let replica_half_ohm = replica[boundary] / 4
   let termination_half_ohm = termination[boundary]
-  let tracking_error_pct = (replica_half_ohm - termination_half_ohm) / termination_half_ohm * 100
+  let termination_mid_ohm = 2 / (1 / termination[boundary - 1] + 1 / termination[boundary])
+  let tracking_error_pct = (replica_half_ohm - termination_mid_ohm) / termination_mid_ohm * 100
   let step_pct = (termination[boundary - 1] - termination[boundary]) / termination[boundary] * 100
-  let calibrated_error_pct = (termination_half_ohm - 50) / 50 * 100
+  let calibrated_error_pct = (termination[boundary - 1] - 50) / 50 * 100
   let code0_half_ohm = termination[0]
   let code63_half_ohm = termination[63]
   echo "code_boundary = $&code_boundary"
   echo "replica_half_ohm = $&replica_half_ohm"
   echo "termination_half_ohm = $&termination_half_ohm"
+  echo "termination_mid_ohm = $&termination_mid_ohm"
   echo "tracking_error_pct = $&tracking_error_pct"
   echo "step_pct = $&step_pct"
   echo "calibrated_error_pct = $&calibrated_error_pct"
@@ -234,7 +257,7 @@ if $?known_ok & boundary gt 0 & changes eq 1
   set boundary_code = "$&boundary"
   set replica_text = "$&replica_half_ohm"
   let step_ohm = termination[boundary - 1] - termination[boundary]
-  set termination_ohm = "$&termination_half_ohm"
+  set termination_ohm = "$&termination_mid_ohm"
   set step_ohm = "$&step_ohm"
 else
   echo "no single boundary in the plain sweep: first change at $&boundary, $&changes changes"
@@ -243,6 +266,12 @@ echo "test_lo_ok = $&test_lo_ok"
 echo "test_hi_ok = $&test_hi_ok"
 echo "test_lo_codes_ok = $&test_lo_codes_ok"
 echo "test_hi_codes_ok = $&test_hi_codes_ok"
+if boundary gt 0 & changes eq 1 & over_changes eq 1
+  let over_shift_codes = boundary - over_boundary
+  echo "over_shift_codes = $&over_shift_codes"
+else
+  echo "no single boundary in the over sweep: first change at $&over_boundary, $&over_changes changes"
+end
 if $?known_ok
   echo "test_lo_margin_pct = $&test_lo_margin_pct"
   echo "test_hi_margin_pct = $&test_hi_margin_pct"
@@ -256,38 +285,48 @@ destroy all
 * offset: hold the boundary code, enable from the start, and search the bench resistor for
 * the value where the decision flips
 if $?boundary_code
-  let code = $boundary_code
-  let level = vector(6) * 0
-  let b = 0
-  while b < 6
-    let weight = 2 ^ b
-    let level[b] = (floor(code / weight) - 2 * floor(code / (2 * weight))) * $supply_text
-    let b = b + 1
-  end
-  let v0 = level[0]
-  let v1 = level[1]
-  let v2 = level[2]
-  let v3 = level[3]
-  let v4 = level[4]
-  let v5 = level[5]
-
-* termination with its centre tap at half the supply, where the present vcmref divider puts it
-  alter vzq0 dc = $&v0
-  alter vzq1 dc = $&v1
-  alter vzq2 dc = $&v2
-  alter vzq3 dc = $&v3
-  alter vzq4 dc = $&v4
-  alter vzq5 dc = $&v5
   let tap = $supply_text / 2
   let pad = tap + 0.01
   alter vct dc = $&tap
   alter vtp dc = $&pad
-  op
-  let termination_vdd_half_ohm = -0.01 / i(vtp)
+
+* termination with its centre tap at half the supply, where the present vcmref divider puts it,
+* at the code below the boundary and then at the boundary code, whose levels the search keeps
+  let first_code = $boundary_code - 1
+  set code_text = "$&first_code"
+  set conductance_text = "0"
+  repeat 2
+    let code = $code_text
+    let level = vector(6) * 0
+    let b = 0
+    while b < 6
+      let weight = 2 ^ b
+      let level[b] = (floor(code / weight) - 2 * floor(code / (2 * weight))) * $supply_text
+      let b = b + 1
+    end
+    let v0 = level[0]
+    let v1 = level[1]
+    let v2 = level[2]
+    let v3 = level[3]
+    let v4 = level[4]
+    let v5 = level[5]
+    alter vzq0 dc = $&v0
+    alter vzq1 dc = $&v1
+    alter vzq2 dc = $&v2
+    alter vzq3 dc = $&v3
+    alter vzq4 dc = $&v4
+    alter vzq5 dc = $&v5
+    op
+    let conductance = $conductance_text - i(vtp) / 0.01
+    set conductance_text = "$&conductance"
+    let next_code = $code_text + 1
+    set code_text = "$&next_code"
+    destroy all
+  end
+  let termination_vdd_half_ohm = 2 / $conductance_text
   let tracking_vdd_half_pct = ($replica_text - termination_vdd_half_ohm) / termination_vdd_half_ohm * 100
   echo "termination_vdd_half_ohm = $&termination_vdd_half_ohm"
   echo "tracking_vdd_half_pct = $&tracking_vdd_half_pct"
-  destroy all
 
   alter @vzq0[pulse] = [ $&v0 $&v0 0 100p 100p 1n 2n ]
   alter @vzq1[pulse] = [ $&v1 $&v1 0 100p 100p 1n 2n ]
@@ -297,6 +336,7 @@ if $?boundary_code
   alter @vzq5[pulse] = [ $&v5 $&v5 0 100p 100p 1n 2n ]
   alter @vtestlo[pulse] = [ 0 0 0 100p 100p 1n 2n ]
   alter @vtesthi[pulse] = [ 0 0 0 100p 100p 1n 2n ]
+  alter @vover[pulse] = [ 0 0 0 100p 100p 1n 2n ]
   alter @ven[pulse] = [ 0 $supply_text 1n 100p 100p 1u 2u ]
 
   let bound = 4 * $termination_ohm * 0.9
