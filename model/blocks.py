@@ -447,14 +447,15 @@ def code_source(name, node, values, vdd):
 
 
 def zqcal_schedule():
-    """(zq, test_lo, test_hi) of each cycle: every code, then each test leg at the far end code."""
-    return [(code, 0, 0) for code in range(64)] + [(63, 1, 0), (0, 0, 1), (0, 0, 0)]
+    """(zq, test_lo, test_hi, over) of each cycle: every code, the over leg at 63, then each test leg at
+    the far end code."""
+    return [(code, 0, 0, 0) for code in range(64)] + [(63, 0, 0, 1), (63, 1, 0, 0), (0, 0, 1, 0), (0, 0, 0, 0)]
 
 
 def zqcal_deck(header, netlist, vdd):
     schedule = zqcal_schedule()
     lines = [
-        "zqcal: replica against the bench resistor at every zq code, and its test legs",
+        "zqcal: replica against the bench resistor at every zq code, its over leg and its test legs",
         f".include {header}",
         f".include {netlist}",
         "Vdd vdd 0 {vdd}",
@@ -469,9 +470,10 @@ def zqcal_deck(header, netlist, vdd):
         clock_source("clk", "clk", len(schedule)),
     ]
     for bit in range(6):
-        lines.append(code_source(f"zq{bit}", f"zq{bit}", [(zq >> bit) & 1 for zq, _, _ in schedule], vdd))
-    lines.append(code_source("testlo", "test_lo", [lo for _, lo, _ in schedule], vdd))
-    lines.append(code_source("testhi", "test_hi", [hi for _, _, hi in schedule], vdd))
+        lines.append(code_source(f"zq{bit}", f"zq{bit}", [(zq >> bit) & 1 for zq, _, _, _ in schedule], vdd))
+    lines.append(code_source("testlo", "test_lo", [lo for _, lo, _, _ in schedule], vdd))
+    lines.append(code_source("testhi", "test_hi", [hi for _, _, hi, _ in schedule], vdd))
+    lines.append(code_source("over", "over", [over for _, _, _, over in schedule], vdd))
     lines += [
         instance(Path(netlist).read_text(), "xzqcal", "zqcal", {}),
         "* a flop input and its wire",
@@ -511,16 +513,23 @@ def boundary(outputs, name):
 
 
 def zqcal_parameters(t, out, vdd):
+    """The replica runs half a step light, so code c reads 1 when c - 0.5 lies below the crossing x, and
+    the first code that reads 0 (the boundary b) puts x between b - 1.5 and b - 0.5. Its middle, b - 1,
+    is the code that the search keeps. Above 63 only the over leg's read at 63.5 tells 63 from beyond."""
     schedule = zqcal_schedule()
     outputs = decisions(t, out, len(schedule), vdd)
     first = boundary(outputs[:64], "zqcal")
+    over = outputs[64]
+    if over and first < 64:
+        raise BlockRunError(f"zqcal: code 63 with the over leg reads 1, though code {first} reads 0 without it")
     return {
         "bench_ohm": ZQCAL_BENCH_OHM,
         "outputs": outputs[:64],
         "boundary": first,
-        "crossing": first - 0.5,
-        "test_lo_out": outputs[64],
-        "test_hi_out": outputs[65],
+        "crossing": first - 1 + over,
+        "over_out": over,
+        "test_lo_out": outputs[65],
+        "test_hi_out": outputs[66],
     }
 
 

@@ -250,8 +250,11 @@ class Link:
                              "no replica crossing")
         return _number(self.zqcal["crossing"], "zqcal.crossing")
 
-    def zq_compare(self, code: int, test_lo: bool = False, test_hi: bool = False) -> int:
-        """zqcal output for a zq code: 1 when the replica is above the bench resistor (raise the code)."""
+    def zq_compare(self, code: int, test_lo: bool = False, test_hi: bool = False, over: bool = False) -> int:
+        """zqcal output for a zq code: 1 when the replica is above the bench resistor (raise the code).
+
+        The replica runs half a step light, so code c is judged at c - 0.5, and the over leg adds a step.
+        """
         code = _code(code, ZQ_CODES, "zq")
         crossing = self.zq_crossing()
         if self.case.get("zq_dead") or self.case.get("rext_open"):
@@ -263,7 +266,7 @@ class Link:
             return int(self.zqcal["test_lo_out"]) if self.zqcal else 0
         if test_hi:
             return int(self.zqcal["test_hi_out"]) if self.zqcal else 1
-        return int(code < crossing)
+        return int(code - 0.5 + bool(over) < crossing)
 
     # cases for the logic bench
 
@@ -292,8 +295,9 @@ class Link:
         return int(np.argmin(errors))
 
     def zq_target(self) -> int:
-        """The zq code (0..63) nearest the crossing, for judging the ZQ result."""
-        return int(min(max(math.floor(self.zq_crossing() + 0.5), 0), ZQ_CODES - 1))
+        """The zq code (0..63) nearest the crossing, for judging the ZQ result. At an exact half it is the
+        code below, as the comparator reads c - 0.5 < x."""
+        return int(min(max(math.ceil(self.zq_crossing() + 0.5) - 1, 0), ZQ_CODES - 1))
 
     # waveforms at the receiver
 

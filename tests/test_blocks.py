@@ -93,18 +93,35 @@ def comparator_waveform(outputs, vdd=1.8):
 
 
 def test_zqcal_readings():
-    outputs = [1] * 40 + [0] * 24 + [0, 1, 0]
+    # codes are judged half a step low, so a first 0 at code 40 puts the crossing nearest 39
+    outputs = [1] * 40 + [0] * 24 + [0, 0, 1, 0]
     t, out = comparator_waveform(outputs)
     found = blocks.zqcal_parameters(t, out, 1.8)
-    assert found["boundary"] == 40 and found["crossing"] == 39.5
-    assert (found["test_lo_out"], found["test_hi_out"]) == (0, 1)
+    assert found["boundary"] == 40 and found["crossing"] == 39
+    assert (found["over_out"], found["test_lo_out"], found["test_hi_out"]) == (0, 0, 1)
     # swapped legs read back swapped
-    t, out = comparator_waveform([1] * 40 + [0] * 24 + [1, 0, 0])
+    t, out = comparator_waveform([1] * 40 + [0] * 24 + [0, 1, 0, 0])
     assert blocks.zqcal_parameters(t, out, 1.8)["test_lo_out"] == 1
 
 
+def test_zqcal_ends():
+    t, out = comparator_waveform([0] * 64 + [0, 0, 1, 0])
+    assert blocks.zqcal_parameters(t, out, 1.8)["crossing"] == -1
+    # above 63 the over leg's read decides between 63 and beyond
+    t, out = comparator_waveform([1] * 64 + [0, 0, 1, 0])
+    assert blocks.zqcal_parameters(t, out, 1.8)["crossing"] == 63
+    t, out = comparator_waveform([1] * 64 + [1, 0, 1, 0])
+    assert blocks.zqcal_parameters(t, out, 1.8)["crossing"] == 64
+
+
+def test_zqcal_over_leg_against_the_sweep_fails():
+    t, out = comparator_waveform([1] * 40 + [0] * 24 + [1, 0, 1, 0])
+    with pytest.raises(BlockRunError, match="over leg"):
+        blocks.zqcal_parameters(t, out, 1.8)
+
+
 def test_undecided_comparator_fails():
-    t, out = comparator_waveform([1] * 67)
+    t, out = comparator_waveform([1] * 68)
     out[(t > blocks.word_edge(10) + 2e-9) & (t < blocks.word_edge(11))] = 0.9
     with pytest.raises(BlockRunError, match="cycle 10"):
         blocks.zqcal_parameters(t, out, 1.8)

@@ -64,7 +64,7 @@ def params(sensor=True, zqcal=True, edge=RAMP):
                      "rx_final_v": -2 * 15 / 32 * (MSB + LSB) * 50},
         },
         "sensor": {"step_v": 1.76e-3, "offset_v": 2e-3} if sensor else None,
-        "zqcal": {"crossing": 33.5, "test_lo_out": 0, "test_hi_out": 1} if zqcal else None,
+        "zqcal": {"crossing": 34, "test_lo_out": 0, "test_hi_out": 1} if zqcal else None,
     }
 
 
@@ -97,7 +97,9 @@ def test_trim_target_undoes_the_ratio_error(link):
 
 
 def test_zq_comparator_and_its_cases(link):
-    assert [link.zq_compare(code) for code in (0, 33, 34, 63)] == [1, 1, 0, 0]
+    # code c is judged at c - 0.5, and the over leg adds a step
+    assert [link.zq_compare(code) for code in (0, 34, 35, 63)] == [1, 1, 0, 0]
+    assert [link.zq_compare(code, over=True) for code in (33, 34)] == [1, 0]
     assert link.zq_target() == 34
     assert link.zq_compare(0, test_lo=True) == 0
     assert link.zq_compare(63, test_hi=True) == 1
@@ -107,7 +109,21 @@ def test_zq_comparator_and_its_cases(link):
     assert link.perturbed(zq_needed=-3).zq_compare(0) == 0
     assert link.perturbed(zq_needed=-3).zq_target() == 0
     for case in (link.perturbed(zq_dead=True), link.perturbed(rext_open=True)):
+        assert case.zq_compare(63, over=True) == 0
         assert {case.zq_compare(code, test_hi=hi) for code in (0, 63) for hi in (False, True)} == {0}
+
+
+@pytest.mark.parametrize("needed, target, bottom, top, over", [
+    (33.4, 33, 1, 0, 0), (33.6, 34, 1, 0, 0), (33.5, 33, 1, 0, 0),
+    (-0.7, 0, 0, 0, 0), (-0.3, 0, 1, 0, 0), (0.3, 0, 1, 0, 0), (0.7, 1, 1, 0, 0),
+    (62.3, 62, 1, 0, 0), (62.7, 63, 1, 1, 0), (63.3, 63, 1, 1, 0), (63.7, 63, 1, 1, 1),
+])
+def test_zq_rounds_to_the_nearest_code(link, needed, target, bottom, top, over):
+    case = link.perturbed(zq_needed=needed)
+    assert case.zq_target() == target
+    assert (case.zq_compare(0), case.zq_compare(63), case.zq_compare(63, over=True)) == (bottom, top, over)
+    # the search's own rule: the highest code judged below the crossing
+    assert max([code for code in range(64) if case.zq_compare(code)], default=0) == target
 
 
 def test_sensor_compares_against_ladder_and_offset(link):
