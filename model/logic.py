@@ -20,7 +20,7 @@ from model.link import Link
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
 RESET_BENCH = ROOT / "tests" / "logic" / "reset_tb.sv"
-CASES_PER_CORNER = 17
+CASES_PER_CORNER = 31
 
 
 # figures of the cases
@@ -34,6 +34,18 @@ def criterion(link, zq, trim):
 def trim_beyond(link, zq):
     """True when the trim that balances the levels lies outside codes 0 to 63."""
     return criterion(link, zq, 63) > 0 or criterion(link, zq, 0) < 0
+
+
+def trim_unresolved(link, zq, step_v):
+    """True when the criterion at trim code 0 or 63 lies within two ladder steps of zero.
+
+    The logic reads each level to a ladder step and forms 2 s2 - s1 - s3 with weights 1, 3, 3 and 1,
+    so its sign can differ from the exact one while that sum is below 4 steps, and trim_error at an
+    end code can go either way."""
+    step_v = float(step_v)
+    if not np.isfinite(step_v) or step_v <= 0:
+        raise ValueError(f"a ladder step must be a positive number of volts, got {step_v}")
+    return any(abs(criterion(link, zq, end)) < 2 * step_v for end in (0, 63))
 
 
 def prbs_errors(levels):
@@ -116,6 +128,10 @@ def run_corner(corner, folder, link):
             written[entry["case"]] = entry
     if len(cases) < CASES_PER_CORNER:
         raise RuntimeError(f"only {len(cases)} logic cases ran at {corner}, see {folder / 'bench.log'}")
+
+    unjudged = [name for name, _ in cases if written.get(name, {}).get("figures", {}).get("trim_error_unjudged")]
+    print(f"trim_error not judged at {corner}, the criterion within two ladder steps of an end code: "
+          f"{', '.join(unjudged) if unjudged else 'no case'}")
 
     failed = []
     for name, cocotb_failed in cases:

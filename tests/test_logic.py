@@ -72,6 +72,26 @@ def test_trim_beyond_either_end():
     assert logic.trim_beyond(Levels(balanced, top=narrow, bottom=narrow), 30)
 
 
+def test_trim_window_at_either_end():
+    balanced = [-0.3, -0.1, 0.1, 0.3]
+    # criterion 3 mV at 63 against a 1.76 mV step is inside the two-step window, 4.2 mV is outside
+    inside = [-0.3, -0.101, 0.101, 0.3]
+    outside = [-0.3, -0.1014, 0.1014, 0.3]
+    assert logic.criterion(Levels(inside), 63, 63) == pytest.approx(0.003)
+    assert logic.trim_unresolved(Levels(balanced, top=inside, bottom=[-0.3, -0.08, 0.08, 0.3]), 30, 1.76e-3)
+    assert not logic.trim_unresolved(Levels(balanced, top=outside, bottom=[-0.3, -0.08, 0.08, 0.3]), 30, 1.76e-3)
+    # the same at code 0, with the sign the other way
+    low = [-0.3, -0.099, 0.099, 0.3]
+    assert logic.trim_unresolved(Levels(balanced, top=[-0.3, -0.12, 0.12, 0.3], bottom=low), 30, 1.76e-3)
+    assert not logic.trim_unresolved(Levels(balanced, top=[-0.3, -0.12, 0.12, 0.3], bottom=low), 30, 0.7e-3)
+
+
+@pytest.mark.parametrize("step", [0.0, -1.76e-3, float("nan"), "step"])
+def test_trim_window_refuses_a_garbled_step(step):
+    with pytest.raises(ValueError):
+        logic.trim_unresolved(Levels([-0.3, -0.1, 0.1, 0.3]), 30, step)
+
+
 def test_worst_clocks_in_either_order():
     assert logic.worst_clocks([{"cal_clocks": 900}, {"cal_clocks": 1300}, {}]) == 1300
     assert logic.worst_clocks([{"cal_clocks": 1300}, {"cal_clocks": None}, {"cal_clocks": 900}]) == 1300

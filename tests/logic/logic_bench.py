@@ -13,7 +13,7 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 from model import measure
 from model.link import Link
-from model.logic import prbs_errors, trim_beyond
+from model.logic import prbs_errors, trim_beyond, trim_unresolved
 
 WORD_NS = 8
 # planes to pads through ser2, retime4, mux4 and the pre-drivers, an estimate from the lane
@@ -27,6 +27,12 @@ CTRL, DEEMPH, OVERRIDE, STATUS, CODES = range(5)
 ENABLE, TRAIN, IDLE_BIT = 1, 2, 4
 PATTERN_PRBS, PATTERN_USER, PATTERN_STATIC, PATTERN_CLOCK = range(4)
 LSB_ERRORS = (-0.20, -0.12, -0.04, 0.04, 0.12, 0.22)
+# replica crossings at and around both end codes, with the code and flag that the search must give:
+# the nearest code, and zq_error only beyond the outer midpoints -0.5 and 63.5
+ZQ_ENDS = ((-3, 0, True), (-0.8, 0, True), (-0.55, 0, True), (-0.45, 0, False), (-0.2, 0, False),
+           (0, 0, False), (0.3, 0, False), (0.7, 1, False), (62.3, 62, False), (62.7, 63, False),
+           (63, 63, False), (63.3, 63, False), (63.45, 63, False), (63.55, 63, True), (63.7, 63, True),
+           (66, 63, True))
 
 
 def ctrl(enable=True, train=True, idle=False, pattern=PATTERN_PRBS, level=0):
@@ -166,8 +172,8 @@ class Harness:
             t_decide = get_sim_time("sec") + WORD_NS * 0.5e-9
             pending_zq = 0
             if int(dut.zqcal_en.value):
-                pending_zq = self.link.zq_compare(int(dut.zq.value), bool(int(dut.zq_test_lo.value)),
-                                                  bool(int(dut.zq_test_hi.value)))
+                legs = (int(dut.zq_test_lo.value), int(dut.zq_test_hi.value), int(dut.zq_over.value))
+                pending_zq = self.link.zq_compare(int(dut.zq.value), *map(bool, legs))
             pending_sensor = 0
             if int(dut.sensor_en.value):
                 pending_sensor = self.link.sensor_compare(self.pads.voltage(t_decide), int(dut.sensor_code.value))
@@ -283,9 +289,16 @@ def check_training(case, link, result, zq_expected=None, zq_error=False, trim_er
     target = link.trim_target(result["zq"])
     case.figures["trim_target"] = target
     case.expect(abs(result["trim"] - target) <= 1, f"trim {result['trim']} against target {target}")
+
+    # The sensor reads the criterion only to about two ladder steps, so where the exact one lies that
+    # close to zero at an end code, trim_error may go either way and is not judged.
     if trim_error is None:
-        trim_error = trim_beyond(link, result["zq"])
-    case.expect(result["trim_error"] == trim_error, f"trim_error {result['trim_error']}, expected {trim_error}")
+        if trim_unresolved(link, result["zq"], link.sensor["step_v"]):
+            case.figures["trim_error_unjudged"] = True
+        else:
+            trim_error = trim_beyond(link, result["zq"])
+    if trim_error is not None:
+        case.expect(result["trim_error"] == trim_error, f"trim_error {result['trim_error']}, expected {trim_error}")
 
 
 async def capture(harness, cycles, skip=4):
@@ -310,12 +323,10 @@ def lsb_ratio_case(error):
     return body
 
 
-async def zq_high(harness, case):
-    check_training(case, harness.link, await harness.wake(), zq_expected=63, zq_error=True)
-
-
-async def zq_low(harness, case):
-    check_training(case, harness.link, await harness.wake(), zq_expected=0, zq_error=True)
+def zq_end_case(expected, error):
+    async def body(harness, case):
+        check_training(case, harness.link, await harness.wake(), zq_expected=expected, zq_error=error)
+    return body
 
 
 async def zq_dead(harness, case):
@@ -484,9 +495,10 @@ CASES = {}
 for error in LSB_ERRORS:
     CASES[f"lsb_ratio_{'m' if error < 0 else 'p'}{round(abs(error) * 100):02d}"] = (
         lsb_ratio_case(error), {"lsb_ratio_error": error})
+for needed, expected, error in ZQ_ENDS:
+    CASES[f"zq_needs_{'m' if needed < 0 else ''}{abs(needed):g}".replace(".", "p")] = (
+        zq_end_case(expected, error), {"zq_needed": needed})
 CASES.update({
-    "zq_needs_66": (zq_high, {"zq_needed": 66}),
-    "zq_needs_m3": (zq_low, {"zq_needed": -3}),
     "zq_dead": (zq_dead, {"zq_dead": True}),
     "rext_open": (rext_open, {"rext_open": True}),
     "zq_stall": (stall_case("zq_done", "ZQ"), {}),
