@@ -48,7 +48,7 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 1000 0 0 0 {name=RF_0 L=3.62 model=res_hig
 C {lab_pin.sym} 1000 -30 0 0 {name=l13 lab=vtop}
 C {lab_pin.sym} 1000 30 0 0 {name=l14 lab=f0}
 C {lab_pin.sym} 980 0 0 1 {name=l15 lab=vss}
-T {fixed part: 2 x 2 of the half's 277 ohm legs drawn 3.635 um long, not 3.6, which takes half a zq step (about 24 uS here) out of the replica. The comparator then judges each code at its midpoint with the code below, and the search ends at the nearest code. As many devices as the half's four, so the same mismatch} 1060 -20 0 0 0.25 0.25 {layer=8}
+T {fixed part: 2 x 2 of the half's 277 ohm legs, drawn 3.62 um long rather than 3.6. That takes 15 uS, 0.31 of a zq step, out of the replica, which with its comparator already read 0.17 step light at tt, so each code is now judged at its midpoint with the code below and the search ends at the nearest code. As many devices as the half's four, so the same mismatch} 1060 -20 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1000 160 0 0 {name=RF_1 L=3.62 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 130 0 0 {name=l16 lab=f0}
 C {lab_pin.sym} 1000 190 0 0 {name=l17 lab=rext}
@@ -220,7 +220,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1500 960 0 0 {name=RZO_0 L=3.773 model=res
 C {lab_pin.sym} 1500 930 0 0 {name=l298 lab=vtop}
 C {lab_pin.sym} 1500 990 0 0 {name=l299 lab=zoa}
 C {lab_pin.sym} 1480 960 0 1 {name=l300 lab=vss}
-T {a copy of bit 0, on only for the read above code 63: with the fixed part half a step light it reads code 63 at 63.5} 1560 940 0 0 0.25 0.25 {layer=8}
+T {a copy of bit 0, on only for the read above code 63: with the replica half a step light it reads code 63 at 63.5} 1560 940 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1120 0 0 {name=RZO_1 L=3.773 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 1090 0 0 {name=l301 lab=zoa}
 C {lab_pin.sym} 1500 1150 0 0 {name=l302 lab=zob}
