@@ -215,36 +215,6 @@ C {lab_pin.sym} 1480 800 0 1 {name=l98 lab=test_hi}
 C {lab_pin.sym} 1520 830 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 1520 800 0 0 {name=l100 lab=vss}
 T {full gate drive from vss, about 10 ohm} 1560 780 0 0 0.25 0.25 {layer=8}
-T {over leg} 1440 900 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 960 0 0 {name=RZO_0 L=3.773 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 930 0 0 {name=l298 lab=vtop}
-C {lab_pin.sym} 1500 990 0 0 {name=l299 lab=zoa}
-C {lab_pin.sym} 1480 960 0 1 {name=l300 lab=vss}
-T {a copy of bit 0, on only for the read above code 63: with the replica half a step light it reads code 63 at 63.5} 1560 940 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1120 0 0 {name=RZO_1 L=3.773 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 1090 0 0 {name=l301 lab=zoa}
-C {lab_pin.sym} 1500 1150 0 0 {name=l302 lab=zob}
-C {lab_pin.sym} 1480 1120 0 1 {name=l303 lab=vss}
-T {as RZO_0} 1560 1100 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1280 0 0 {name=RZO_2 L=3.773 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 1250 0 0 {name=l304 lab=zob}
-C {lab_pin.sym} 1500 1310 0 0 {name=l305 lab=zoc}
-C {lab_pin.sym} 1480 1280 0 1 {name=l306 lab=vss}
-T {as RZO_0} 1560 1260 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1440 0 0 {name=RZO_3 L=3.773 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 1410 0 0 {name=l307 lab=zoc}
-C {lab_pin.sym} 1500 1470 0 0 {name=l308 lab=zo}
-C {lab_pin.sym} 1480 1440 0 1 {name=l309 lab=vss}
-T {as RZO_0} 1560 1420 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1600 0 0 {name=MZO W=1.41 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1520 1570 0 0 {name=l310 lab=zo}
-C {lab_pin.sym} 1480 1600 0 1 {name=l311 lab=over}
-C {lab_pin.sym} 1520 1630 0 0 {name=l312 lab=rext}
-C {lab_pin.sym} 1520 1600 0 0 {name=l313 lab=rext}
-T {as MZ0, so the leg is the step of bit 0 at the same switch bias} 1560 1580 0 0 0.25 0.25 {layer=8}
 T {reference divider} 1940 -90 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 2000 0 0 0 {name=RD_0 L=20 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 -30 0 0 {name=l101 lab=vtop}
@@ -673,3 +643,33 @@ C {capa.sym} 4500 320 0 0 {name=Cwout m=1 value=12f device="wire estimate"}
 C {lab_pin.sym} 4500 290 0 0 {name=l278 lab=out}
 C {lab_pin.sym} 4500 350 0 0 {name=l279 lab=vss}
 T {100 um of met2 to the logic} 4560 300 0 0 0.25 0.25 {layer=8}
+T {over leg} 1440 900 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 960 0 0 {name=RZO_0 L=3.773 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 930 0 0 {name=l298 lab=vtop}
+C {lab_pin.sym} 1500 990 0 0 {name=l299 lab=zoa}
+C {lab_pin.sym} 1480 960 0 1 {name=l300 lab=vss}
+T {a copy of bit 0, on only for the read above code 63: with the replica half a step light it reads code 63 at 63.5} 1560 940 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1120 0 0 {name=RZO_1 L=3.773 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 1090 0 0 {name=l301 lab=zoa}
+C {lab_pin.sym} 1500 1150 0 0 {name=l302 lab=zob}
+C {lab_pin.sym} 1480 1120 0 1 {name=l303 lab=vss}
+T {as RZO_0} 1560 1100 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1280 0 0 {name=RZO_2 L=3.773 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 1250 0 0 {name=l304 lab=zob}
+C {lab_pin.sym} 1500 1310 0 0 {name=l305 lab=zoc}
+C {lab_pin.sym} 1480 1280 0 1 {name=l306 lab=vss}
+T {as RZO_0} 1560 1260 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1440 0 0 {name=RZO_3 L=3.773 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 1410 0 0 {name=l307 lab=zoc}
+C {lab_pin.sym} 1500 1470 0 0 {name=l308 lab=zo}
+C {lab_pin.sym} 1480 1440 0 1 {name=l309 lab=vss}
+T {as RZO_0} 1560 1420 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1600 0 0 {name=MZO W=1.41 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1520 1570 0 0 {name=l310 lab=zo}
+C {lab_pin.sym} 1480 1600 0 1 {name=l311 lab=over}
+C {lab_pin.sym} 1520 1630 0 0 {name=l312 lab=rext}
+C {lab_pin.sym} 1520 1600 0 0 {name=l313 lab=rext}
+T {as MZ0, so the leg is the step of bit 0 at the same switch bias} 1560 1580 0 0 0.25 0.25 {layer=8}
