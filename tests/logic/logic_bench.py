@@ -28,7 +28,8 @@ ENABLE, TRAIN, IDLE_BIT = 1, 2, 4
 PATTERN_PRBS, PATTERN_USER, PATTERN_STATIC, PATTERN_CLOCK = range(4)
 LSB_ERRORS = (-0.20, -0.12, -0.04, 0.04, 0.12, 0.22)
 # replica crossings at and around both end codes, with the code and flag that the search must give:
-# the nearest code, and zq_error only beyond the outer midpoints -0.5 and 63.5
+# the nearest code, and zq_error only beyond the outer midpoints -0.5 and 63.5. The exact halves, where
+# either answer is right, are left out.
 ZQ_ENDS = ((-3, 0, True), (-0.8, 0, True), (-0.55, 0, True), (-0.45, 0, False), (-0.2, 0, False),
            (0, 0, False), (0.3, 0, False), (0.7, 1, False), (62.3, 62, False), (62.7, 63, False),
            (63, 63, False), (63.3, 63, False), (63.45, 63, False), (63.55, 63, True), (63.7, 63, True),
