@@ -726,6 +726,68 @@ def run_deck_usage(folder, name, text, done):
     return text, usage
 
 
+def nodesets(path, skip=()):
+    """.nodeset lines for every node voltage of an ngspice 'print all' listing.
+
+    Branch currents and device-internal nodes (names with #) are left out, and so are the nodes
+    named in skip.
+    """
+    lines = []
+    for row in Path(path).read_text().splitlines():
+        match = re.fullmatch(r"\s*([^\s=#]+)\s*=\s*([-+0-9.eE]+)\s*", row)
+        if match:
+            if match.group(1) not in skip:
+                lines.append(f".nodeset v({match.group(1)})={float(match.group(2)):.9g}")
+        elif row.strip() and "#" not in row:
+            raise ValueError(f"{path}: cannot read the operating point line {row!r}")
+    if not lines:
+        raise ValueError(f"{path} holds no node voltage")
+    return "\n".join(lines) + "\n"
+
+
+def source_only_nodes(text):
+    """Top-level nodes of a deck that only voltage sources touch, as between two sources in series
+    or on a behavioural source read by others. KLU has no diagonal entry there for a .nodeset and
+    stops with "out of memory"."""
+    joined = re.sub(r"\n\+", " ", text.split("\n.control")[0])
+    touched, sourced = set(), set()
+    for line in joined.splitlines()[1:]:
+        words = line.split()
+        if not words or words[0].startswith(("*", ".")):
+            continue
+        nodes = [word.lower() for word in words[1:] if "=" not in word and "(" not in word]
+        if words[0][0] in "VvBb":
+            sourced.update(nodes[:2])
+        else:
+            touched.update(nodes)
+    return sourced - touched - {"0"}
+
+
+def run_from_op(folder, name, text, done):
+    """Run a deck whose transient takes KLU, from every node of the default solver's operating point.
+
+    On its own KLU found another operating point for the step deck at ss (the pads 0.16 V apart from
+    the default solver's), as it did for the lane at ff. So a first run takes the deck's control
+    lines up to its first op, with the default solver, and lists the point; the deck then runs with
+    a .nodeset of every node of it. Its log text and the CPU seconds of both runs.
+    """
+    folder = Path(folder)
+    lines = text.splitlines()
+    try:
+        control = lines.index(".control")
+        first_op = lines.index("op", control)
+    except ValueError:
+        raise BlockRunError(f"{name}: the deck has no op in its control section") from None
+    listing = f"{name}_op.txt"
+    point = lines[:first_op + 1] + [f"print all > {listing}", f"echo {name}_op_done", ".endc", ".end"]
+    _, cpu_point = run_deck(folder, f"{name}_op", "\n".join(point) + "\n", f"{name}_op_done")
+    nodeset = folder / f"{name}_nodeset.spice"
+    nodeset.write_text(nodesets(folder / listing, source_only_nodes(text)))
+    lines.insert(control, f".include {nodeset.resolve()}")
+    log, cpu = run_deck(folder, name, "\n".join(lines) + "\n", done)
+    return log, cpu_point + cpu
+
+
 def figures(text):
     """name = number lines of an ngspice log."""
     found = {}
@@ -895,7 +957,7 @@ def characterise(folder, header, netlist, corner=None, receiver=True):
     def step_run(kind, zq):
         sub = folder / f"step_{kind}"
         sub.mkdir(exist_ok=True)
-        text, cpu = run_deck(sub, "step", step_deck(header, netlist, vdd, kind, zq, TRIM_MID), "step_done")
+        text, cpu = run_from_op(sub, "step", step_deck(header, netlist, vdd, kind, zq, TRIM_MID), "step_done")
         t, pad, rx = read_step(sub / "step.txt")
         found = step_parameters(t, pad, rx, figures(text), kind, UI / 32)
         found.update(zq=zq, trim=TRIM_MID, post=0 if kind == "main" else POST_STEP_CODE)
@@ -917,7 +979,7 @@ def characterise(folder, header, netlist, corner=None, receiver=True):
     with ThreadPoolExecutor(max_workers=4) as pool:
         slow = {cell: pool.submit(comparator_run, cell) for cell in comparators}
         line = pool.submit(run_deck, folder, "line", channel_deck(header, netlist), "line_done")
-        text, cpu["dc"] = run_deck(folder, "dc", dc_deck(header, netlist, vdd), "dc_done")
+        text, cpu["dc"] = run_from_op(folder, "dc", dc_deck(header, netlist, vdd), "dc_done")
         dc = dc_parameters(figures(text))
         zq = nominal_zq(dc)
         runs = {kind: pool.submit(step_run, kind, zq) for kind in (("main", "post") if receiver else ("main",))}

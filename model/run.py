@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from model import blocks, measure
+from model.blocks import nodesets
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 500e-12
@@ -152,23 +153,6 @@ def lane_deck(header, netlist, stop, codes, nodeset=None):
         ".endc",
         ".end",
     ]) + "\n", levels
-
-
-def nodesets(path):
-    """.nodeset lines for every node voltage of an ngspice 'print all' listing.
-
-    Branch currents and device-internal nodes (names with #) are left out.
-    """
-    lines = []
-    for row in Path(path).read_text().splitlines():
-        match = re.fullmatch(r"\s*([^\s=#]+)\s*=\s*([-+0-9.eE]+)\s*", row)
-        if match:
-            lines.append(f".nodeset v({match.group(1)})={float(match.group(2)):.9g}")
-        elif row.strip() and "#" not in row:
-            raise ValueError(f"{path}: cannot read the operating point line {row!r}")
-    if not lines:
-        raise ValueError(f"{path} holds no node voltage")
-    return "\n".join(lines) + "\n"
 
 
 def read_waveforms(path):

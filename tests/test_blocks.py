@@ -247,3 +247,50 @@ def test_cpu_seconds_count_a_waited_child():
                     "import time\nwhile time.process_time() < 0.6: pass"], check=True)
     spent = blocks.cpu_seconds() - before
     assert 0.6 <= spent < 0.95
+
+
+DIVIDER = """divider
+V1 a 0 1.8
+R1 a b 1k
+R2 b 0 3k
+.control
+set num_threads=1
+op
+let value = v(b)
+echo "value = $&value"
+echo divider_done
+.endc
+.end
+"""
+
+
+def test_run_from_op_lists_the_point_and_starts_from_it(tmp_path):
+    text, cpu = blocks.run_from_op(tmp_path, "divider", DIVIDER, "divider_done")
+    assert blocks.figures(text)["value"] == pytest.approx(1.35, abs=1e-9)
+    assert cpu > 0
+    nodeset = (tmp_path / "divider_nodeset.spice").read_text()
+    assert ".nodeset v(b)=1.35" in nodeset and ".nodeset v(a)=1.8" in nodeset
+    assert f".include {(tmp_path / 'divider_nodeset.spice').resolve()}" in (tmp_path / "divider.sp").read_text()
+
+
+def test_run_from_op_needs_an_op(tmp_path):
+    with pytest.raises(BlockRunError, match="no op"):
+        blocks.run_from_op(tmp_path, "divider", DIVIDER.replace("\nop\n", "\ntran 1n 2n\n"), "divider_done")
+
+
+def test_source_only_nodes():
+    deck = """title
+Vcase case 0 pwl(0 0 1 1)
+Bzq zq_source 0 V = pwl(v(case),
++ 0, 0, 1, 1.8)
+Rzq zq_source zq 1k
+Va a_mid 0 0.9
+Vb a_source a_mid pwl(0 0 1n 1)
+Ra a_source a 100
+Bdiff diff 0 v = v(a) - v(zq)
+xdut a zq cell
+.control
+op
+.endc
+"""
+    assert blocks.source_only_nodes(deck) == {"case", "a_mid", "diff"}
