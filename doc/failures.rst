@@ -12,8 +12,9 @@ CI out of memory with the drawn driver's benches
    with an error: the kernel killed the ``drvcm`` run at ff and -40 C for memory, and ``paths`` at
    tt ran past its 10 minutes. Each drv deck simulates Magic's finger-level netlist at about
    2.6 GB, and six ``drvcm`` runs, three ``paths`` runs, four lanes at 1.3 GB and the slice's other
-   decks ran at once on 24 GB. CI now gives drv's configuration three cores (``-j 3``), and
-   ``drvcm`` and ``paths`` have 30 minutes each.
+   decks ran at once on 24 GB. CI then gave drv's configuration three cores (``-j 3``), and
+   ``drvcm`` and ``paths`` got 30 minutes each. Since drv's configuration simulates the folded
+   extraction (below), a ``drvcm`` run peaks at 278 MB, and the three-core limit was dropped.
 
 Lane transient stalled
    The first lane run at tt had not finished after 40 minutes, and a drv deck with pads stopped
@@ -82,7 +83,54 @@ CI time with the drawn driver
    (DRC 301 s, LVS 123 s, extraction 103 s, ``drvcm`` on the finger-level extraction 456 s,
    its layout fault 262 s) on the same cores beside it, and the slice's faults took 562 s
    against 261 s, because each drv fault now rebuilds the layout and its extraction. The lane
-   itself ran 674, 563 and 763 CPU s at tt, ss and ff, as before. Not fixed yet.
+   itself ran 674, 563 and 763 CPU s at tt, ss and ff, as before. The entries below bring the
+   cost down inside each bench.
+
+drv's configuration on the finger-level extraction
+   ``drvcm`` simulated Magic's netlist with one device a finger, 43.5 CPU seconds and 2.6 GB a
+   run, while the slice's decks simulate the same extraction with the fingers folded. drv's
+   configuration now names the folded netlist as its extraction: ``drvcm`` takes 2.7 to 4.7 CPU
+   seconds and 278 MB a run and reads 0.8757 to 0.9107 V over every corner and both temperature
+   ends (0.8755 to 0.9110 V before), and ``paths`` at ss takes 83 CPU seconds (198 before) with
+   vdd 1.759, vss 2.157, padp 5.060 and padn 5.011 mV (1.758, 2.154, 5.055 and 5.004 before).
+   ``paths`` maps the resistance extraction's fingers onto the folded devices and splits each
+   folded device's current among its fingers by width. Two slips met on the way: ``make pex``
+   first read the folded netlist back as Magic's own, and ngspice lowercases a backquoted
+   command, so the memory probe matches ``VmHWM`` without regard to case.
+
+Receiver step responses characterised for training alone
+   A levels run spent 139 of its 316 characterisation seconds on the receiver step responses of
+   the eye, which training does not read. ``levels`` at both temperature ends and over the
+   mismatch samples, and the logic bench, now characterise only the currents, the termination,
+   the pad step, the ladder and zqcal. ``levels`` at tt and -40 C read the same figures and took
+   140 CPU seconds in all. A link built this way refuses the post-cursor step with an error, so
+   an eye cannot be formed from it by mistake.
+
+Block-run transients under KLU
+   The characterisation's transients ran on the default sparse solver. Under KLU the step decks'
+   final operating point came out wrong (an eye of -145 mV at tt), and the DC sweep with the line
+   attached stopped with "timestep too small". The settled sweep decks and the step decks now
+   find their operating point with the default solver, print its first value, switch to KLU for
+   the transient and back to the default solver for any later op. Each run fails when the
+   transient's first point leaves that op by more than 1 uA or 1 mV. The model bench at tt read
+   the same figures, and its characterisation took 53 CPU seconds against 146. The sweep with
+   the line keeps the default solver.
+
+Block-run KLU away from the default solver's point at ss
+   With the extracted drv, the step deck's transient under KLU started 0.156 V of pad difference
+   away from the default solver's operating point at ss, and the start check stopped the logic
+   bench's ss link. As in the lane, a first run now lists the default solver's point and the deck
+   runs from a ``.nodeset`` of it. The first such run stopped at once with "out of memory": KLU
+   has no diagonal entry for a node that only voltage sources touch (the case index, a behavioural
+   difference, the node between a plane's DC and step sources), so those nodes get no nodeset.
+   The dc deck at ss then ran in 36.7 CPU seconds.
+
+Solver options of the review decks
+   ``edges`` under KLU took 176 CPU seconds at tt against 388, with every figure within 0.4% of
+   the default run (``crossing_spread`` 10.065 to 10.076 ps, ``cm_excursion`` 29.61 to 29.71 mV),
+   so it was kept. A 10 ps ceiling on its time step moved ``cm_excursion`` by -2.8%, beyond the
+   2% allowed, and was not kept. ``wake`` under KLU stopped at ss, so it keeps the default
+   solver (about 23 CPU seconds a run).
 
 Channel
 -------
@@ -521,6 +569,20 @@ Calibration error over mismatch, attempt 3
    0.01 step over the row (``signoff sim`` of ``zqcal``). The rest is resistor mismatch between
    the replica and the termination. The replica with four times the devices of attempt 2 halves
    its own share and was left for the next change of this cell.
+
+ZQ search truncated at the end codes
+   The comparator judged each code against the replica's crossing itself, so the search kept the
+   last code below it: a termination up to a step above a code landed on it, a termination that
+   fitted code 63 was flagged, and one that fitted code 0 landed there only by reading 0 at code 1.
+   The replica now runs half a step light, so each code is judged at its midpoint with the code
+   below and the search ends at the nearest code. Its fixed legs are drawn 3.62 um long rather than
+   3.6, which takes 0.31 of a step out of it on top of the 0.17 step that the comparator already
+   read. Code 0 is then read at -0.5, and a copy of bit 0 (the over leg, drawn last in the netlist
+   so the mismatch samples keep every other device's draw) reads code 63 at 63.5, so only a
+   crossing beyond either midpoint sets zq_error. ``zqcal`` at tt without mismatch reads -0.03
+   steps (+0.17 before), the over leg moves the turn by exactly one code, and over 8 samples at tt
+   the error reads -0.10 to +0.64 steps, so ``zqcal_calibration_error`` is met (``signoff sim`` of
+   ``zqcal`` at tt).
 
 Level sensor
 ------------
