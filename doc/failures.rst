@@ -123,7 +123,12 @@ Block-run KLU away from the default solver's point at ss
    runs from a ``.nodeset`` of it. The first such run stopped at once with "out of memory": KLU
    has no diagonal entry for a node that only voltage sources touch (the case index, a behavioural
    difference, the node between a plane's DC and step sources), so those nodes get no nodeset.
-   The dc deck at ss then ran in 36.7 CPU seconds.
+   The dc deck at ss then ran in 36.7 CPU seconds. In the next clean-clone run the step deck
+   still started 0.157 V away at tt on mismatch sample 3, 0.162 V at tt and -40 C and 0.151 V
+   in the planted LSB-tail fault, from the nodeset as well, and those runs gave no figures. The
+   step deck now runs under KLU without a nodeset and prints how far its start lies from the
+   default solver's point. Beyond 1 mV it says so in a note and runs again on the default solver,
+   which costs about 300 CPU seconds more (tt and -40 C: 348 against 42 for the KLU run).
 
 Solver options of the review decks
    ``edges`` under KLU took 176 CPU seconds at tt against 388, with every figure within 0.4% of
