@@ -109,26 +109,25 @@ Receiver step responses characterised for training alone
 Block-run transients under KLU
    The characterisation's transients ran on the default sparse solver. Under KLU the step decks'
    final operating point came out wrong (an eye of -145 mV at tt), and the DC sweep with the line
-   attached stopped with "timestep too small". The settled sweep decks and the step decks now
-   find their operating point with the default solver, print its first value, switch to KLU for
-   the transient and back to the default solver for any later op. Each run fails when the
-   transient's first point leaves that op by more than 1 uA or 1 mV. The model bench at tt read
-   the same figures, and its characterisation took 53 CPU seconds against 146. The sweep with
-   the line keeps the default solver.
+   attached stopped with "timestep too small". The settled sweep decks and the step decks then
+   found their operating point with the default solver and switched to KLU for the transient,
+   failing when its first point left that op by more than 1 uA or 1 mV. The model bench at tt read
+   the same figures, and its characterisation took 53 CPU seconds against 146.
 
-Block-run KLU away from the default solver's point at ss
-   With the extracted drv, the step deck's transient under KLU started 0.156 V of pad difference
-   away from the default solver's operating point at ss, and the start check stopped the logic
-   bench's ss link. As in the lane, a first run now lists the default solver's point and the deck
-   runs from a ``.nodeset`` of it. The first such run stopped at once with "out of memory": KLU
-   has no diagonal entry for a node that only voltage sources touch (the case index, a behavioural
-   difference, the node between a plane's DC and step sources), so those nodes get no nodeset.
-   The dc deck at ss then ran in 36.7 CPU seconds. In the next clean-clone run the step deck
-   still started 0.157 V away at tt on mismatch sample 3, 0.162 V at tt and -40 C and 0.151 V
-   in the planted LSB-tail fault, from the nodeset as well, and those runs gave no figures. The
-   step deck now runs under KLU without a nodeset and prints how far its start lies from the
-   default solver's point. Beyond 1 mV it says so in a note and runs again on the default solver,
-   which costs about 300 CPU seconds more (tt and -40 C: 348 against 42 for the KLU run).
+   The step decks did not hold. KLU's own operating point for the transient lay 0.156 V of pad
+   difference away at ss in the logic bench. In the next clean-clone run, from a ``.nodeset`` of
+   the default solver's point, it lay 0.15 to 0.16 V away at tt on mismatch sample 3, at tt and
+   -40 C and in the planted LSB-tail fault. In the run after, without the nodeset and with a rerun
+   on the default solver where the start moved, it lay 0.09 to 0.45 V away in 12 of the
+   characterisations that had finished when the run was stopped (ss, ff, tt at -40 C and mismatch
+   samples), and the reruns made it longer than the runs before this change. The step decks are
+   back on the default solver alone, as before.
+
+   The settled dc deck keeps KLU. A first run lists the default solver's operating point and the
+   deck runs from a ``.nodeset`` of it, failing when the first case's current moves by more than
+   1 uA. The first such run stopped at once with "out of memory": KLU has no diagonal entry for a
+   node that only voltage sources touch (the case index, a behavioural difference), so those
+   nodes get no nodeset. Its start check has not failed in any run since.
 
 Solver options of the review decks
    ``edges`` under KLU took 176 CPU seconds at tt against 388, with every figure within 0.4% of

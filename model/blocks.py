@@ -35,7 +35,6 @@ TRAN_MAX = 20e-12
 # its own it can settle the common-mode loop in another operating point. So the default solver finds
 # the point first, KLU runs the analysis from it, and the run fails if the first point moved.
 START_BOUND_A = 1e-6
-START_BOUND_V = 1e-3
 
 ZQ_CODES = [0, 1, 2, 4, 8, 16, 32, 63]
 TRIM_CODES = [0, 1, 2, 4, 8, 16, 32, 63]
@@ -374,11 +373,11 @@ def step_source(name, node, high_before, high_after, vdd, at):
             f"R{name} {name}_source {node} {SOURCE_DATA}"]
 
 
-def step_deck(header, netlist, vdd, kind, zq, trim, klu=True):
+def step_deck(header, netlist, vdd, kind, zq, trim):
     """Transient of the slice with the line attached: the main or the post planes step once.
 
-    With klu the transient runs under KLU and prints how far its first point lies from the default
-    solver's operating point (klu_start_moved_v), which the caller checks.
+    It stays on the default solver: under KLU the transient's own operating point lay 0.09 to 0.45 V
+    of pad difference away from the default solver's in most corners and samples.
     """
     before = {"msb": 0, "lsb": 0, "pm": 1, "pl": 1}
     after = dict(before)
@@ -414,17 +413,10 @@ def step_deck(header, netlist, vdd, kind, zq, trim, klu=True):
         ".control",
         "set num_threads=1",
         *code_alters(state),
-        "op",
-        "let start = v(padp) - v(padn)",
-        "set start = \"$&start\"",
-        *(["option klu"] if klu else []),
         "save v(padp) v(padn) v(rxp) v(rxn)",
         f"tran {TRAN_STEP:.3e} {stop:.4e} 0 {TRAN_MAX:.3e}",
         "wrdata step.txt v(padp) v(padn) v(rxp) v(rxn)",
-        "let moved = abs(v(padp)[0] - v(padn)[0] - $start)",
-        "echo \"klu_start_moved_v = $&moved\"" if klu else "echo \"default_start_moved_v = $&moved\"",
         "destroy $curplot",
-        "option sparse",
     ]
     for plane in PLANES:
         lines.append(f"alter v{plane}_dc dc = {vdd if after[plane] else 0}")
@@ -955,21 +947,11 @@ def characterise(folder, header, netlist, corner=None, receiver=True):
     temp = re.search(r"^\.temp\s+(-?[0-9.]+)", header.read_text(), re.M)
     cells = netlist.read_text()
     comparators = [cell for cell in ("zqcal", "sensor") if re.search(rf"^\.subckt\s+{cell}\s", cells, re.M | re.I)]
-    where = corner or os.environ.get("SIGNOFF_CORNER", "unknown")
 
     def step_run(kind, zq):
         sub = folder / f"step_{kind}"
         sub.mkdir(exist_ok=True)
         text, cpu = run_deck(sub, "step", step_deck(header, netlist, vdd, kind, zq, TRIM_MID), "step_done")
-        moved = need(figures(text), "klu_start_moved_v")
-        if moved > START_BOUND_V:
-            # KLU's own operating point is another one of the slice's at some corners and samples,
-            # even from a nodeset of the default solver's; the default solver then runs the step
-            print(f"note: step_{kind} at {where}: KLU started {moved:.4g} V of pad difference away "
-                  "from the default solver's operating point, so the step ran again on the default solver")
-            text, again = run_deck(sub, "step", step_deck(header, netlist, vdd, kind, zq, TRIM_MID, klu=False),
-                                   "step_done")
-            cpu += again
         t, pad, rx = read_step(sub / "step.txt")
         found = step_parameters(t, pad, rx, figures(text), kind, UI / 32)
         found.update(zq=zq, trim=TRIM_MID, post=0 if kind == "main" else POST_STEP_CODE)
