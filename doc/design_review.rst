@@ -245,20 +245,28 @@ come with those parts.
      - CI is bound by CPU, with 26 characterisations of the link model and the faults after
        everything else.
      - serious
-     - Each bench characterises only what it uses, and every bench prints its CPU seconds.
-     - Not done yet. The clean-clone run named above took 33.5 minutes on 8 cores.
+     - Each bench characterises only what it uses, the settled block runs and ``edges`` run
+       under KLU, drv's configuration simulates the folded extraction, and every bench prints its
+       CPU seconds.
+     - ``model.cpu_table`` on the clean-clone run at 51e4c32 (README, CI time): 14570 CPU s in the
+       slice's spec stage against 8000 and 49.9 minutes against 30, with one other job sharing the
+       machine. Not met, and open in ``signoff/pending`` with the three changes made.
    * - R22
      - The ZQ search truncates, so a termination that fits an end code is flagged or lands a
        code low.
      - moderate
-     - Decide at the midpoint between codes.
-     - Not done yet: the logic bench has no end-code cases of its own yet.
+     - Decide at the midpoint between codes: the replica runs half a step light, code 0 is read
+       at -0.5, and an over leg reads code 63 at 63.5.
+     - ``logic`` at 51e4c32: 16 cases a corner with the crossing from -3 to 66 around both end
+       codes, all met at tt, ss and ff. ``zqcal`` (schematic): the over leg moves the turn by one
+       code at every corner, and the calibration error over 8 samples reads -0.10 to +0.64 steps.
    * - R23
      - The logic bench trains on links built from the schematic cells, not from the lane's
        netlists with drv extracted.
      - moderate
      - Build the logic bench's links from the lane's netlists.
-     - Not done yet.
+     - ``logic`` at 51e4c32 on signoff's netlist with drv extracted, at tt, ss and ff: 93 cases,
+       no failure.
    * - R24
      - At 1.95 V the kit's 100 °C library is faster on some arcs than the -40 °C one.
      - moderate

@@ -136,6 +136,16 @@ Solver options of the review decks
    2% allowed, and was not kept. ``wake`` under KLU stopped at ss, so it keeps the default
    solver (about 23 CPU seconds a run).
 
+CPU of CI after three changes
+   With benches that only train characterising no receiver step responses, KLU for the settled
+   block runs and ``edges``, and drv's configuration on the folded extraction, the clean-clone run
+   at 51e4c32 took 49.9 minutes and 14570 CPU seconds in the slice's spec stage (one other job of
+   up to three cores shared the machine), against 30 minutes and 8000. The zqcal bench grew by
+   the over leg's sweep and the logic bench from 51 to 93 cases in the same change. CPU seconds
+   read with every core busy are not those of an idle machine: ``edges`` at tt took 176 alone and
+   403 in that run. ``levels`` (17 runs, 4615 CPU seconds), the lanes (2710) and ``edges`` (1253)
+   are the largest. The budget stays open.
+
 Channel
 -------
 

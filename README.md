@@ -45,7 +45,7 @@ largest smallest sub-eye.
 | `lane` | trains on the model, then the whole transistor lane carries 131 symbols of Gray-coded PRBS7 through pads, package and stripline into the bench receiver and compares the bits |
 | `levels` | trains on the model, then reads the four static levels at the pads (trained trim and mid-scale), their common mode, and the return loss looking into the pads |
 | `model` | the model's figures: calibration time, eye, level ratio and the timing margin at 1e-12 |
-| `logic` | Icarus reset test, and the self-checking cocotb bench on the model at tt, ss and ff |
+| `logic` | Icarus reset test, and the self-checking cocotb bench on the model at tt, ss and ff, each link characterised from the lane's netlist with drv extracted |
 | `wake` | trained and active, IDLE entered in transient and held 2 µs, release on the outer level |
 | `edges` | a 64-symbol PRBS7 burst at post code 15 from the bias cell, clock buffers and mux4s through pre-drivers, driver, pads and channel: switch gate edges, pad edges and the pad common mode over the burst |
 | review decks | `stack` (with the path resistance budget in series with the driver's supply and pad ports), `deemph`, `cmdet` (pads forced to ±450 mV), `cmloop`, `outer`, and the cell decks of `bias`, `zqcal` and `sensor` |
@@ -54,8 +54,8 @@ largest smallest sub-eye.
 ## Results
 
 Every figure below was printed by one run of `.ci/run` on a clean clone of this repository at
-commit 670dbfa, on 8 cores with `../shared` beside it and an empty HOME: the `signoff run` of
-`signoff/nanpam4.toml`, bench named in the last column. That run took 33.5 minutes and exited 0.
+commit 51e4c32, on 8 cores with `../shared` beside it and an empty HOME: the `signoff run` of
+`signoff/nanpam4.toml`, bench named in the last column. That run took 49.9 minutes and exited 0.
 `signoff/nanpam4.toml` ended SIGNOFF OPEN and `signoff/drv.toml` SIGNOFF OPEN, each with every
 failing item on `signoff/pending`, and the test of `make venv lane` passed beside them. Every
 bench that carries the driver simulates drv's folded extraction (source "drv extracted"), and the
@@ -70,38 +70,43 @@ those bits arrive.
 | Figure | Limit | tt | ss | ff | Unit | Source | Bench |
 |---|---|---|---|---|---|---|---|
 | codes the logic found on the model: zq / trim / post | | 28 / 32 / 9 | 49 / 32 / 9 | 12 / 33 / 9 | | logic on the model | `lane` |
-| bit errors, 127-symbol Gray-coded PAM4 PRBS7 at 2 GBd through package and stripline | ≤ 0 | 0 |  |  |  | schematic, drv extracted | `lane` |
+| bit errors, 127-symbol Gray-coded PAM4 PRBS7 at 2 GBd through package and stripline | ≤ 0 | 0 | (0) | (0) |  | schematic, drv extracted | `lane` |
 | bit errors, 127-symbol Gray-coded PAM4 PRBS7 at 2 GBd, every corner | ≤ 0 | 0 | 0 | 0 |  | schematic, drv extracted | `lane` |
 | symbols compared with those sent in the lane run | ≥ 127 | 131 | 131 | 131 |  | schematic, drv extracted | `lane` |
-| smallest sub-eye height at the receiver termination | ≥ 40 | (97.28) | 91.47 | (101.9) | mV | schematic, drv extracted | `lane` |
-| smallest sub-eye width at the receiver termination | ≥ 0.35 | (0.4619) | 0.4794 | (0.4571) | UI | schematic, drv extracted | `lane` |
-| link model against the transistor lane, smallest sub-eye height | ≤ 20 | 8.3 | 11.9 | 7.69 | % | model and schematic, drv extracted | `lane` |
-| lane supply energy per bit during PRBS | ≤ 10 (stretch) | 9.388 | 8.642 | 10.29 (not met) | pJ/bit | schematic, drv extracted | `lane` |
+| smallest sub-eye height at the receiver termination | ≥ 40 | (97.43) | 91.46 | (102) | mV | schematic, drv extracted | `lane` |
+| smallest sub-eye width at the receiver termination | ≥ 0.35 | (0.4617) | 0.4787 | (0.4587) | UI | schematic, drv extracted | `lane` |
+| link model against the transistor lane, smallest sub-eye height | ≤ 20 | 8.14 | 11.91 | 7.55 | % | model and schematic, drv extracted | `lane` |
+| IBIS-AMI eye against the lane with the extracted driver, smallest sub-eye height | ≤ 20 |  |  |  | % | not built yet | `lane` |
+| lane supply energy per bit during PRBS | ≤ 10 (stretch) | 9.388 | 8.642 | 10.29 | pJ/bit | schematic, drv extracted | `lane` |
 | level-separation ratio at the driver pads on static patterns, after trim | ≥ 0.95 | 0.9992 | 0.9986 | 0.9949 |  | schematic, drv extracted | `levels` |
 | level-separation ratio after trim over fixed-seed mismatch samples | ≥ 0.95 | 0.997 to 0.9999 |  |  |  | schematic, drv extracted | `levels` |
 | level-separation ratio before trim, printed | printed (stretch) | 0.9992 | 0.9986 | 0.9995 |  | schematic, drv extracted | `levels` |
-| lowest output common mode over the static levels | ≥ 0.84 | 0.8888 to 0.9017 | 0.9056 to 0.9138 | 0.8695 to 0.8853 | V | schematic, drv extracted | `levels` |
-| highest output common mode over the static levels | ≤ 0.96 | 0.8889 to 0.9017 | 0.9056 to 0.914 | 0.8697 to 0.8854 | V | schematic, drv extracted | `levels` |
-| lowest output common mode over mismatch samples | ≥ 0.84 | 0.8817 to 0.9171 |  |  | V | schematic, drv extracted | `levels` |
-| highest output common mode over mismatch samples | ≤ 0.96 | 0.8836 to 0.9175 |  |  | V | schematic, drv extracted | `levels` |
+| lowest output common mode over the static levels | ≥ 0.84 | 0.8888 to 0.9017 | 0.9056 to 0.9138 | 0.8699 to 0.8853 | V | schematic, drv extracted | `levels` |
+| highest output common mode over the static levels | ≤ 0.96 | 0.8889 to 0.9017 | 0.9056 to 0.914 | 0.8702 to 0.8854 | V | schematic, drv extracted | `levels` |
+| lowest output common mode over mismatch samples | ≥ 0.84 | 0.8821 to 0.9171 |  |  | V | schematic, drv extracted | `levels` |
+| highest output common mode over mismatch samples | ≤ 0.96 | 0.8841 to 0.9175 |  |  | V | schematic, drv extracted | `levels` |
 | smallest differential return loss up to 1 GHz with pad and ESD, after calibration | ≥ 10 | 11.65 | 11.85 | 11.41 | dB | schematic, drv extracted | `levels` |
 | de-emphasis at the lowest post-cursor code | ≥ -0.1 and ≤ 0.1 | 2.82e-06 | 0.0007108 | 0 | dB | schematic, drv extracted | `deemph` |
 | de-emphasis at the highest post-cursor code | ≥ 6 | 8.772 | 8.766 | 8.765 | dB | schematic, drv extracted | `deemph` |
 | largest de-emphasis step between adjacent codes | ≤ 1 | 0.6439 | 0.6387 | 0.6465 | dB | schematic, drv extracted | `deemph` |
 | from idle release until the common mode stays within 20 mV of final | ≤ 150 |  | 27.97 |  | ns | schematic, drv extracted | `wake` |
 | from idle release until the outer level stays within 5% of final | ≤ 150 |  | 10.3 |  | ns | schematic, drv extracted | `wake` |
-| idle release common-mode settling over fixed-seed mismatch samples, where the CM amplifier's offset acts | ≤ 150 | 23.97 to 116 |  |  | ns | schematic, drv extracted | `wake` |
+| idle release common-mode settling over fixed-seed mismatch samples, where the CM amplifier's offset acts | ≤ 150 | 23.95 to 115.5 |  |  | ns | schematic, drv extracted | `wake` |
 | word clocks from reset release to calibration done, logic on the model | ≤ 2048 | 1512 | 1512 | 1512 |  | logic on the model | `model` |
-| timing margin of the smallest sub-eye at 1e-12, an estimate with the noise and jitter that the model states | ≥ 0.2 (stretch) | 0.3767 | 0.3832 | 0.3716 | UI | model | `model` |
+| timing margin of the smallest sub-eye at 1e-12, an estimate with the noise and jitter that the model states | ≥ 0.2 (stretch) | 0.3767 | 0.3832 | 0.3717 | UI | model | `model` |
 | differential insertion loss of package and stripline at 1 GHz | ≥ 7.9 and ≤ 8.1 | 8.006 |  |  | dB | channel model in ngspice | `channel` |
 | ngspice pulse response against an FFT of the channel's S21, largest error as a share of the peak | ≤ 5 | 0.15 |  |  | % | channel model in ngspice | `channel` |
 | failed checks of the self-checking logic bench on the link model | ≤ 0 | 0 |  |  |  | logic on the model | `logic` |
-| tests run by the logic bench, the calibration-failure case among them | ≥ 6 | 51 |  |  |  | logic on the model | `logic` |
+| tests run by the logic bench, the calibration-failure case among them | ≥ 6 | 93 |  |  |  | logic on the model | `logic` |
 | outputs unknown after reset in the Icarus reset test | ≤ 0 | 0 |  |  |  | logic on the model | `logic` |
+| worst setup or hold slack at the slow Liberty corner with a 5% derate, routed | ≥ 0 |  |  |  | ns | not built yet | `flow` |
+| worst setup or hold slack at the fast Liberty corner with a 5% derate, routed | ≥ 0 |  |  |  | ns | not built yet | `flow` |
+| detailed-route DRC violations of the logic | ≤ 0 |  |  |  |  | not built yet | `flow` |
+| antenna violations of the routed logic | ≤ 0 |  |  |  |  | not built yet | `flow` |
 | smallest Vds - Vdsat of the four stack devices of each segment at k = 15 peak current | ≥ 50 | 122.8 | 57.38 | 182.3 | mV | schematic, drv extracted | `stack` |
 | smallest Vt - Vgs of the off switches at k = 15 peak current | ≥ 300 | 582.7 | 452.9 | 619.7 | mV | schematic, drv extracted | `stack` |
-| slowest 10-90% edge of the switch gate nodes in a k = 15 PRBS7 burst, pre-drivers fed by mux4 and clkbuf and biased by prebias and bias | ≤ 100 | 53.01 | 93.84 |  | ps | schematic, drv extracted | `edges` |
-| pad common mode averaged over a 64-symbol PRBS7 burst at post code 15, through package and stripline into the bench receiver | ≥ 0.84 and ≤ 0.96 | 0.9006 | 0.8966 | 0.8939 | V | schematic, drv extracted | `edges` |
+| slowest 10-90% edge of the switch gate nodes in a k = 15 PRBS7 burst, pre-drivers fed by mux4 and clkbuf and biased by prebias and bias | ≤ 100 | 53.01 | 93.84 | (48.71) | ps | schematic, drv extracted | `edges` |
+| pad common mode averaged over a 64-symbol PRBS7 burst at post code 15, through package and stripline into the bench receiver | ≥ 0.84 and ≤ 0.96 | 0.9005 | 0.8965 | 0.8938 | V | schematic, drv extracted | `edges` |
 | CM detector reading against the pad average for 0 to 450 mV differential (the k = 15 transition swing) in 50 mV steps, largest error | ≤ 2 | 0.168 to 1.107 | 0.1423 to 1.785 | 0.1747 to 0.774 | mV | schematic, drv extracted | `cmdet` |
 | CM loop phase margin with the channel attached | ≥ 60 | 65.91 | 66.06 | 65.81 | deg | schematic, drv extracted | `cmloop` |
 | CM loop gain margin with the channel attached, at the line's half-wave peak | ≥ 10 | 18.07 | 21.49 | 14.76 | dB | schematic, drv extracted | `cmloop` |
@@ -110,15 +115,16 @@ those bits arrive.
 | capacitance looking into one pad with the pad block at 1 GHz, trimmed code, k = 15 | ≤ 1.5 | 1.806 (not met) | 1.818 (not met) | 1.865 (not met) | pF | schematic, drv extracted | `stack` |
 | static outer level (+3, post code 0) at the pads into 100 ohm differential and 1 pF a side, with the ZQ code found for 50 ohm and trim at mid-scale, within 10% of the 301.9 mV read at tt | ≥ 271.8 and ≤ 332.1 | 303.5 | 296.7 | 312.3 | mV | schematic, drv extracted | `outer` |
 | common-mode reference from the bandgap, every corner and both temperature ends | ≥ 0.88 and ≤ 0.92 | 0.8949 to 0.8996 | 0.892 to 0.9 | 0.8946 to 0.8994 | V | schematic | `bias_unit` |
-| replica against a copy of the termination half (centre tap 0.9 V) at the code where the comparator turns with the 200 ohm bench resistor | ≥ -2 and ≤ 2 | 0.2663 | -0.325 | 0.1725 | % | schematic | `zqcal` |
-| bench resistance where the comparator turns against four times the termination half, in zq steps, with comparator, replica and termination mismatch | ≥ -1 and ≤ 1 | -0.1528 to 1.01 (not met) |  |  | steps | schematic | `zqcal` |
-| bench resistance where the comparator turns against four times the termination half, in zq steps, at each corner without mismatch | ≥ -1 and ≤ 1 | 0.172 | -0.7001 | 0.07405 | steps | schematic | `zqcal` |
-| zqcal comparator input offset at its turning point, about half a zq step at tt | ≥ -2 and ≤ 2 | -0.6058 to 0.5905 |  |  | mV | schematic | `zqcal` |
-| with test_lo the replica reads this far below the termination's code-63 value | ≥ 30 | 48.8 | 50.74 | 48.41 | % | schematic | `zqcal` |
-| with test_hi the replica reads this far above the termination's code-0 value | ≥ 30 | 103.9 | 83.51 | 132.4 | % | schematic | `zqcal` |
+| replica against a copy of the termination half (centre tap 0.9 V) at the comparator's decision point with the 200 ohm bench resistor, the midpoint between the code where it turns and the code below | ≥ -2 and ≤ 2 | 0.06188 | -0.4926 | -0.06482 | % | schematic | `zqcal` |
+| bench resistance where the comparator turns against four times the termination half at the midpoint between that code and the code below, in zq steps, with comparator, replica and termination mismatch | ≥ -1 and ≤ 1 | -0.1041 to 0.6411 |  |  | steps | schematic | `zqcal` |
+| bench resistance where the comparator turns against four times the termination half at the midpoint between that code and the code below, in zq steps, at each corner without mismatch | ≥ -1 and ≤ 1 | -0.02745 | -0.8824 | -0.125 | steps | schematic | `zqcal` |
+| zqcal comparator input offset at its turning point, about half a zq step at tt | ≥ -2 and ≤ 2 | -0.6144 to 0.5867 |  |  | mV | schematic | `zqcal` |
+| with test_lo the replica reads this far below the termination's code-63 value | ≥ 30 | 48.75 | 50.69 | 48.35 | % | schematic | `zqcal` |
+| with test_hi the replica reads this far above the termination's code-0 value | ≥ 30 | 104.7 | 84.27 | 133.4 | % | schematic | `zqcal` |
 | with test_lo the comparator reads 0 at every code | ≥ 1 | 1 | 1 | 1 |  | schematic | `zqcal` |
 | with test_hi the comparator reads 1 at every code | ≥ 1 | 1 | 1 | 1 |  | schematic | `zqcal` |
-| clock edge to out at half supply, slowest decision | ≤ 2 | 0.8397 | 1.112 | 0.5628 | ns | schematic | `zqcal` |
+| with the over leg the comparator turns exactly one code lower, so code 63 is read at 63.5 | ≥ 1 and ≤ 1 | 1 | 1 | 1 |  | schematic | `zqcal` |
+| clock edge to out at half supply, slowest decision | ≤ 2 | 0.8901 | 1.144 | 0.5845 | ns | schematic | `zqcal` |
 | zqcal supply current with en low, leakage only | ≤ 5 | 0.1684 | 1.485 | 0.1188 | uA | schematic | `zqcal` |
 | level ratio 3 min(s)/sum(s) that the link model predicts at the codes the logic found on it | ≥ 0.95 | 0.9992 | 0.9992 | 0.9948 |  | model | `model` |
 | sensor input-referred offset at code 256 over fixed-seed mismatch samples | ≥ -20 and ≤ 20 | -15.62 to 6.375 |  |  | mV | schematic | `sensor_unit` |
@@ -145,14 +151,20 @@ LVS of `signoff/drv.toml` catches.
 The stack deck runs with the full path budget in series with the driver's ports: 3 mV at the k = 15
 peak current on vdd, vss and each pad (0.291, 0.294 and 0.690 ohm at ss), and keeps 57.38 mV of
 Vds margin at ss. In the `edges` burst the pad common mode, averaged over the burst, holds 0.894
-to 0.901 V, while its instantaneous value at a few transitions reaches 0.832 V at ss and 0.970 V
+to 0.900 V, while its instantaneous value at a few transitions reaches 0.832 V at ss and 0.970 V
 at ff (printed, and listed for review).
+
+The ZQ search decides at the midpoint between codes (see the datasheet's training section), and
+the logic bench runs 31 cases at each of tt, ss and ff on links characterised from the lane's own
+netlist with drv extracted, 16 of them with the replica's crossing at and around both end codes
+(-3 to 66). All 93 passed. Where the level criterion at a trim end code lies within two ladder
+steps of zero, trim_error is not judged, and the bench prints those cases (none in this run).
 
 Still open, with figures and reasons in `signoff/pending`: the pad capacitance of the extracted
 driver (1.806 to 1.865 pF against the 1.5 pF budget, which the schematic met at 1.40 to 1.47 pF;
 the locked return loss row holds at 11.41 dB or more), the drops from the switch bank to the pad
-ports (5.06 and 5.00 mV at ss, 3.38 and 3.37 mV at tt, against 3 mV, after three layout attempts),
-zqcal's calibration error over mismatch (one sample of eight at 1.01 steps), two crossed corners at
+ports (5.06 and 5.01 mV at ss, 3.38 and 3.37 mV at tt, against 3 mV, after three layout attempts),
+the CPU of CI (below), two crossed corners at
 ff, 125 °C and 1.71 V that were run on the schematic (pad capacitance 1.552 pF, zqcal disabled
 current 77 µA), the instantaneous common mode of the burst, a planted CM-detector slip that cmdet
 does not catch, and the parts not built yet: the IBIS-AMI model (row `ibis_agreement`) and the
@@ -161,13 +173,71 @@ logic's OpenROAD flow (the four `flow` rows). The energy per bit at ff (10.29 pJ
 with passives high and low) were run once outside CI on the schematic and are in
 `doc/corners.rst`.
 
-![Eye at the receiver at ss, lane bench of the clean-clone run above (schematic cells, drv extracted)](doc/eye_ss.png)
+![Eye at the receiver at ss, lane bench of the clean-clone run at 670dbfa (schematic cells, drv extracted)](doc/eye_ss.png)
 
 ![Channel loss of package and stripline, our channel model (channel bench)](doc/channel_loss.png)
 
-![Training at tt on the link model, logic bench of the clean-clone run above (model)](doc/training_tt.png)
+![Training at tt on the link model, logic bench of the clean-clone run at 670dbfa (model)](doc/training_tt.png)
 
-![Bathtub of the smallest sub-eye at tt, model bench of the clean-clone run above (model)](doc/bathtub_tt.png)
+![Bathtub of the smallest sub-eye at tt, model bench of the clean-clone run at 670dbfa (model)](doc/bathtub_tt.png)
+
+## CI time
+
+Every bench prints the CPU seconds of its own ngspice runs and Python (`cpu_s`), and
+`python -m model.cpu_table` sums them by bench and corner from a finished run, failing on a bench
+that printed none. The tables below are its output for the clean-clone run named in Results.
+During that run's spec stage one other job of up to three cores ran on the same machine.
+
+| Configuration | Bench | tt | ss | ff | Temperatures | Samples | Total |
+|---|---|---|---|---|---|---|---|
+| drv | drvcm |  |  |  | 40.0 |  | 40.0 |
+| drv | paths | 132.4 | 133.0 | 135.1 |  |  | 400.5 |
+| nanpam4 | lane | 893.0 | 782.0 | 1035.0 |  |  | 2710.0 |
+| nanpam4 | model | 253.0 | 233.0 | 290.0 |  |  | 776.0 |
+| nanpam4 | levels | 400.0 | 343.0 | 469.0 | 1536.0 | 1867.0 | 4615.0 |
+| nanpam4 | logic | 689.0 |  |  |  |  | 689.0 |
+| nanpam4 | channel | 2.3 |  |  |  |  | 2.3 |
+| nanpam4 | deemph | 138.6 | 121.1 | 277.6 |  |  | 537.2 |
+| nanpam4 | stack | 81.5 | 60.3 | 83.8 |  |  | 225.7 |
+| nanpam4 | edges | 402.8 | 405.8 | 444.5 |  |  | 1253.2 |
+| nanpam4 | cmdet |  |  |  | 198.6 |  | 198.6 |
+| nanpam4 | cmloop | 56.2 | 49.1 | 59.1 |  |  | 164.4 |
+| nanpam4 | wake |  | 89.2 |  |  | 786.2 | 875.4 |
+| nanpam4 | outer | 48.0 | 38.8 | 52.8 |  |  | 139.6 |
+| nanpam4 | zqcal | 118.6 | 113.0 | 114.1 |  | 977.4 | 1323.1 |
+| nanpam4 | sensor_unit | 168.1 | 131.2 | 174.6 |  | 449.7 | 923.6 |
+| nanpam4 | bias_unit |  |  |  | 136.8 |  | 136.8 |
+
+| Configuration | Check | Wall s | CPU s |
+|---|---|---|---|
+| drv | lock | 0.7 | |
+| drv | drc | 236.4 | |
+| drv | lvs | 116.6 | |
+| drv | pex | 95.3 | |
+| drv | spec | 435.0 | 440.6 |
+| drv | faults | 261.6 | 0.0 |
+| nanpam4 | lock | 0.2 | |
+| nanpam4 | spec | 2282.1 | 14569.7 |
+| nanpam4 | faults | 506.1 | 1528.6 |
+| all | spec | | 15010.3 |
+
+| CI stage | Wall s |
+|---|---|
+| make venv | 50 |
+| make all | 133 |
+| make test | 21 |
+| signoff run signoff/drv.toml | 699 |
+| lane test | 1280 |
+| signoff run signoff/nanpam4.toml | 2790 |
+
+The spec stage took 14,570 CPU seconds against the 8000 that CI aims at, and the whole run 49.9
+minutes against 30, so both stay open in `signoff/pending`. CPU seconds read while every core is
+busy run well above those of an idle machine: `edges` at tt took 176 CPU seconds alone and 403 in
+this run. The link model's characterisations in `levels` (17 runs), the lane (three corners and the
+test of `make venv lane`) and the logic bench take most of it. Three changes have been made so far
+and are recorded in `doc/failures.rst`: benches that only train characterise no receiver step
+responses, the settled block runs and `edges` run under KLU where every figure stayed within 2% of
+the default solver's, and drv's configuration simulates the folded extraction.
 
 ## Drawn driver
 
@@ -191,19 +261,21 @@ and its extraction carries 15.57 pF of wiring capacitance (`drv.wiring_fF`), 2.7
 centre tap. The run ended SIGNOFF OPEN: no DRC error in the kit's KLayout deck or in Magic's full
 rules, an LVS match (370 devices, 33 ports), the planted layout slip caught by LVS, the common mode
 of the driver alone (`drvcm`, rails and bias from the bias, prebias and pre-driver cells, 100 ohm
-and 1 pF a side) at 0.8755 to 0.9110 V over the three corners and both temperature ends, and the
-two pad path rows open.
+and 1 pF a side) at 0.8757 to 0.9107 V over the three corners and both temperature ends, and the
+two pad path rows open. Like the slice's benches, drv's configuration simulates the folded
+extraction (`extracted = "$drv_netlist"`), about 5 CPU seconds and 278 MB a `drvcm` run.
 
 `paths` makes Magic's resistance extraction of vdd, vss, padp and padn (wiring, vias and contacts
 down to the devices' local interconnect, with the tech file's resistance corner) and solves it
-with the terminal currents of an op of the driver at k = 15 peak current, at both peak symbols.
+with the terminal currents of an op of the folded driver at k = 15 peak current, at both peak
+symbols, each folded device's current split among its fingers by width.
 
 | Path at k = 15 peak current | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| vdd port to the P tail legs | ≤ 3 mV | 1.570 mV | 1.758 mV | 1.318 mV |
-| N tail legs to the vss port | ≤ 3 mV | 1.645 mV | 2.154 mV | 1.309 mV |
-| switch bank to the padp port | ≤ 3 mV | 3.384 mV (not met) | 5.055 mV (not met) | 2.217 mV |
-| switch bank to the padn port | ≤ 3 mV | 3.372 mV (not met) | 5.004 mV (not met) | 2.192 mV |
+| vdd port to the P tail legs | ≤ 3 mV | 1.570 mV | 1.759 mV | 1.317 mV |
+| N tail legs to the vss port | ≤ 3 mV | 1.645 mV | 2.157 mV | 1.307 mV |
+| switch bank to the padp port | ≤ 3 mV | 3.384 mV (not met) | 5.060 mV (not met) | 2.214 mV |
+| switch bank to the padn port | ≤ 3 mV | 3.372 mV (not met) | 5.011 mV (not met) | 2.188 mV |
 
 The pad drops come from the N switches, whose current enters the bottom switch row 123 µm below the
 port through one column of contacts and via1 a stripe. They stay open after three layout
@@ -270,5 +342,5 @@ Yosys check of the logic and the drv layout with its extraction, runs `make test
 | `model/` | channel model, block runs, link model, the lane, levels, model and logic benches, and the extraction fold |
 | `benches/` | review decks, and the design decks of the cells in `benches/cells/` |
 | `signoff/` | sign-off configurations (the slice, and the drawn drv), the locked rows and the open items |
-| `doc/` | design review, failures met, crossed corners, plots |
+| `doc/` | datasheet (its training section so far), design review, failures met, crossed corners, plots |
 | `tests/` | pytest tests, the logic's cocotb bench and reset test in `tests/logic/`, planted faults in `tests/faults/` |
