@@ -8,9 +8,9 @@ CONFIG  := signoff/nanpam4.toml
 
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all venv netlists channel rtl-check gds pex layout-png test lane signoff clean
+.PHONY: all venv netlists channel rtl-check gds pex ami layout-png test lane signoff clean
 
-all: netlists channel rtl-check gds pex
+all: netlists channel rtl-check gds pex ami
 
 venv: .venv/.done
 
@@ -55,6 +55,15 @@ channel: build/channel/channel.spice
 
 build/channel/channel.spice: model/channel.py .venv/.done
 	$(PYTHON) -m model.channel build
+
+# AMI library for the board team's simulators; no -march=native, so that it runs on any x86-64
+AMIFLAGS := -std=c++17 -O2 -fPIC -shared -fvisibility=hidden -Wall -Wextra -Werror
+
+ami: build/ami/nanpam4_ami.so
+
+build/ami/nanpam4_ami.so: ami/nanpam4_ami.cpp
+	@mkdir -p build/ami
+	g++ $(AMIFLAGS) -o $@ $<
 
 # the README's main command runs in its own test, which CI starts beside the signoff runs
 test: all
