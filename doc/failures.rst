@@ -785,3 +785,14 @@ ngspice control-language traps
 Long delay lines in a deck
    A 1.98 ns T line doubled the time steps of the retime4 deck and, with more copies, stopped it.
    LC ladders replaced it.
+
+IBIS-AMI model
+--------------
+
+A refused AMI_Init would have passed through pyibis-ami
+   pyibis-ami 10.1.0 calls AMI_Init without reading its return value, so a post code out of range
+   or a bit time that is not a whole number of samples would have handed back the impulse
+   untouched, as if the tap had been applied. This was found in its source while writing
+   ``model/ami.py``, not in a run. The wrapper reads the return value through ctypes as the call
+   returns and raises with the library's message. After a refusal with less than one sample a UI,
+   pyibis-ami then divides by zero, so the wrapper reports the refusal before that error.
