@@ -8,7 +8,7 @@ CONFIG  := signoff/nanpam4.toml
 
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all venv netlists channel rtl-check gds pex layout-png test lane signoff clean
+.PHONY: all venv netlists channel rtl-check gds pex layout-png ibis test lane signoff clean
 
 all: netlists channel rtl-check gds pex
 
@@ -46,6 +46,12 @@ pex: build/pex/drv.spice
 build/pex/drv.spice: build/gds/drv.gds build/cells/drv.spice model/pex.py .venv/.done
 	signoff extract -D drv_netlist= signoff/drv.toml drv
 	$(PYTHON) -m model.pex build/extracted/drv.spice $@ --schematic build/cells/drv.spice
+
+# the board team's IBIS file: each corner characterised, trained and run through the table decks
+# in a process of its own, drv extracted
+IBIS_JOBS ?= 3
+ibis: netlists channel pex
+	$(PYTHON) -m model.ibis_tables build --jobs $(IBIS_JOBS)
 
 # Yosys reads the logic with its built-in slang front end; any warning stops the build
 rtl-check:
