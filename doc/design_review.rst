@@ -229,7 +229,11 @@ come with those parts.
        level.
      - serious
      - Tables with the centre tap and the N-tail gate held.
-     - Not run yet: the IBIS-AMI model is not built (``signoff/pending``).
+     - The run of ``make ibis`` that wrote ``ibis/nanpam4.ibs`` (transistors, drv extracted)
+       printed each state's small-signal resistance from the tables at its level into 50 ohm to
+       0.9 V: 49.85 and 49.70 ohm at tt (+3 and -3), 50.17 and 49.70 ohm at ss, 49.54 and
+       49.31 ohm at ff, with the pull tables alone at 3.8 to 6.9 kohm. The ``ibis`` bench at tt
+       printed the same.
    * - R19
      - The termination and C_comp counted twice in the IBIS tables.
      - serious

@@ -785,3 +785,25 @@ ngspice control-language traps
 Long delay lines in a deck
    A 1.98 ns T line doubled the time steps of the retime4 deck and, with more copies, stopped it.
    LC ladders replaced it.
+
+IBIS-AMI model
+--------------
+
+Sweep start check at the ends of the pad sweep
+   The I-V sweep of ``model/ibis_tables.py`` starts with padp forced to -1.98 V, where the pad's
+   ESD diode carries 1.24 A (tt, drv extracted). The check that KLU's first reading stays within 1 µA of the default
+   solver's operating point failed by 3 µA, 2.4 parts per million of that current. The bound of
+   the I-V deck now adds 10 parts per million of the current at the first case.
+
+Executable line dropped by pyibis-ami
+   IBIS names the library's platform as Platform_Compiler_Bits, with 32 or 64 last. With
+   ``Executable Linux_gcc_x86_64 nanpam4_ami.so nanpam4.ami`` pyibis-ami 10.1.0 still parsed the
+   file ("Success!") but kept no executable, since it reads "x86" where the bits stand. The file
+   says ``Linux_gcc_64``, which it reads as Linux, 64 bits.
+
+Sum check blind to a current-source pull-up read against another supply
+   A planted pull-up of 6 mA and 10 kohm read 90 mV off its column's supply moves by 9 µA, 0.3% of
+   its current, so ``table_sum_error_pct`` stays under its 1% when the clamps are a plain
+   termination. In the real tables the POWER clamp's diode shows the same slip (the test with a
+   diode clamp fails it), and the per-column reading is held by tests of the writer and reader.
+   The current-source case stays in the tests as a listed miss (strict xfail).

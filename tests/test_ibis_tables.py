@@ -132,6 +132,23 @@ def test_sum_error_catches_a_table_against_another_supply():
     assert ibis.table_sum_error(built, measured) > 1
 
 
+def test_sum_error_catches_a_diode_clamp_against_another_supply():
+    vdd = 1.71
+    clamp = lambda v: termination(v) + np.maximum(v - vdd - 0.5, 0) / 2
+    built, measured = column(vdd, sweep(vdd, lambda v: clamp(v) - 6e-3, lambda v: clamp(v) + 6e-3, clamp))
+    built["vdd"] = 1.8
+    assert ibis.table_sum_error(built, measured) > 1
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a current-source pull-up (10 kohm) over a plain termination "
+                                       "moves by 9 uA when read 90 mV off its supply, 0.3% of the current, so the "
+                                       "sum check does not see the wrong reference unless a clamp diode does")
+def test_sum_error_catches_a_current_source_against_another_supply():
+    built, measured = column(1.71)
+    built["vdd"] = 1.8
+    assert ibis.table_sum_error(built, measured) > 1
+
+
 def test_missing_sweep_point_fails():
     measured = sweep(1.8, current_source(1.8, -1), current_source(1.8, 1))
     del measured["clamp"][0.9]

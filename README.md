@@ -49,6 +49,7 @@ largest smallest sub-eye.
 | `wake` | trained and active, IDLE entered in transient and held 2 µs, release on the outer level |
 | `edges` | a 64-symbol PRBS7 burst at post code 15 from the bias cell, clock buffers and mux4s through pre-drivers, driver, pads and channel: switch gate edges, pad edges and the pad common mode over the burst |
 | review decks | `stack` (with the path resistance budget in series with the driver's supply and pad ports), `deemph`, `cmdet` (pads forced to ±450 mV), `cmloop`, `outer`, and the cell decks of `bias`, `zqcal` and `sensor` |
+| `ibis` | trains on the model, then sweeps padp from -vdd to 2 vdd at +3, at -3 (centre tap and N-tail gate held at their operating values) and with the tails off, switches it from -3 to +3 and back into 50 ohm to 0.9 V, and reads C_comp at 1 GHz; the corner's column of `ibis/nanpam4.ibs` is rebuilt from these and held against the committed one |
 | `drvcm`, `paths` | the drawn driver's own benches (`signoff/drv.toml`): its common mode with rails and bias from the bias, prebias and pre-driver cells, and the drops on its supply and pad paths from a resistance extraction of the layout |
 
 ## Results
@@ -232,6 +233,12 @@ failed; it exits non-zero only when a row that is built fails, and a row listed 
 `signoff/pending` as not built yet is open):
 
     make venv lane
+
+Regenerate the board team's IBIS file `ibis/nanpam4.ibs` (tt, ss and ff as its typ, min and max
+columns, each corner characterised, trained and run through the table decks in a process of its
+own; `IBIS_JOBS=1` runs them one after another):
+
+    make venv ibis
 
 Run the tests:
 
