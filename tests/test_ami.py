@@ -215,3 +215,9 @@ def test_close_frees_every_call_under_address_sanitizer(tmp_path):
     assert run.returncode == 0, run.stdout + run.stderr
     statuses = [line.split()[0] for line in run.stdout.splitlines()]
     assert statuses == ["1", "1", "0", "0", "0", "0", "0"]
+
+
+def test_committed_model_loads(library):
+    found = ami.check_files(ami.IBS, ami.AMI, library)
+    assert found["model"] == "nanpam4_tx"
+    assert found["executable"] == ("nanpam4_ami.so", "nanpam4.ami")
