@@ -8,9 +8,9 @@ CONFIG  := signoff/nanpam4.toml
 
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all venv netlists channel rtl-check gds pex layout-png test lane signoff clean
+.PHONY: all venv netlists channel rtl-check gds pex ami layout-png ibis test lane signoff clean
 
-all: netlists channel rtl-check gds pex
+all: netlists channel rtl-check gds pex ami
 
 venv: .venv/.done
 
@@ -47,6 +47,12 @@ build/pex/drv.spice: build/gds/drv.gds build/cells/drv.spice model/pex.py .venv/
 	signoff extract -D drv_netlist= signoff/drv.toml drv
 	$(PYTHON) -m model.pex build/extracted/drv.spice $@ --schematic build/cells/drv.spice
 
+# the board team's IBIS file: each corner characterised, trained and run through the table decks
+# in a process of its own, drv extracted
+IBIS_JOBS ?= 3
+ibis: netlists channel pex
+	$(PYTHON) -m model.ibis_tables build --jobs $(IBIS_JOBS)
+
 # Yosys reads the logic with its built-in slang front end; any warning stops the build
 rtl-check:
 	yosys -q -e '.*' -p 'read_slang -Weverything -Werror $(sort $(wildcard rtl/*.sv)); synth -top txlogic'
@@ -55,6 +61,15 @@ channel: build/channel/channel.spice
 
 build/channel/channel.spice: model/channel.py .venv/.done
 	$(PYTHON) -m model.channel build
+
+# AMI library for the board team's simulators; no -march=native, so that it runs on any x86-64
+AMIFLAGS := -std=c++17 -O2 -fPIC -shared -fvisibility=hidden -Wall -Wextra -Werror
+
+ami: build/ami/nanpam4_ami.so
+
+build/ami/nanpam4_ami.so: ami/nanpam4_ami.cpp
+	@mkdir -p build/ami
+	g++ $(AMIFLAGS) -o $@ $<
 
 # the README's main command runs in its own test, which CI starts beside the signoff runs
 test: all
