@@ -3,7 +3,7 @@
 The run characterises the blocks of the corner, trains the logic on the link model, and builds one
 ngspice deck from the corner's header, the cell netlists, the slice and the channel. It drives the
 serialiser inputs with the pattern and the code inputs with the trained codes, measures what the
-bench receiver sees, and compares the model's eye with it.
+bench receiver sees, and compares the link model's eye and the IBIS-AMI model's eye with it.
 """
 
 import argparse
@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import blocks, measure
+from model import blocks, ibis, measure
 from model.blocks import nodesets
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -176,6 +176,10 @@ def lane(args):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    # the board team's model is read before the long runs, so a missing or garbled file stops them
+    buffer = ibis.check(ibis.IBS, corner)
+
     # codes the logic finds on the link model of this corner
     from model.link_bench import build_link
     from model.train import train
@@ -206,7 +210,7 @@ def lane(args):
 
     source = netlist_source(Path(netlist).read_text())
     measure.plot_eye(t, v, result, folder / "eye.png",
-                     title=f"lane at {os.environ.get('SIGNOFF_CORNER', 'tt')}, {source}, {result['symbols_compared']} symbols")
+                     title=f"lane at {corner}, {source}, {result['symbols_compared']} symbols")
     print(f"bit_errors = {result['bit_errors']}")
     print(f"symbols_compared = {result['symbols_compared']}")
     print(f"eye_height_mv = {result['eye_height_mv']:.2f}")
@@ -224,6 +228,20 @@ def lane(args):
     print(f"rx_common_mode_mv = {1e3 * np.mean(common[inside]):.1f}")
     print(f"op_cpu_s = {op_cpu:.0f}")
     print(f"lane_cpu_s = {lane_cpu:.0f}")
+
+    # the IBIS-AMI model of the same corner, pattern and post code
+    start = blocks.cpu_seconds()
+    comparison = ibis.compare(folder / "ibis", buffer, post, pattern(), UI, result["eye_height_mv"])
+    eye = comparison["eye"]
+    measure.plot_eye(eye["time"], eye["voltage"], eye, folder / "ibis_eye.png",
+                     title=f"IBIS-AMI model at {corner}, post code {post}, {len(eye['sample_times'])} symbols")
+    print(f"ibis_rising_replay_pct = {comparison['rising_replay_pct']:.3f}")
+    print(f"ibis_falling_replay_pct = {comparison['falling_replay_pct']:.3f}")
+    print(f"ibis_pulse_peak_mv = {comparison['pulse_peak_mv']:.2f}")
+    print(f"ibis_eye_height_mv = {comparison['eye_height_mv']:.2f}")
+    print(f"ibis_eye_width_ui = {comparison['eye_width_ui']:.4f}")
+    print(f"ibis_eye_error_pct = {comparison['eye_error_pct']:.2f}")
+    print(f"ibis_cpu_s = {blocks.cpu_seconds() - start:.0f}")
     print(f"cpu_s = {blocks.cpu_seconds():.0f}")
     return 0
 

@@ -42,7 +42,7 @@ largest smallest sub-eye.
 
 | Bench | What it runs |
 |---|---|
-| `lane` | trains on the model, then the whole transistor lane carries 131 symbols of Gray-coded PRBS7 through pads, package and stripline into the bench receiver and compares the bits |
+| `lane` | trains on the model, then the whole transistor lane carries 131 symbols of Gray-coded PRBS7 through pads, package and stripline into the bench receiver and compares the bits, and the IBIS-AMI model of the corner drives the same load for an eye of the same pattern |
 | `levels` | trains on the model, then reads the four static levels at the pads (trained trim and mid-scale), their common mode, and the return loss looking into the pads |
 | `model` | the model's figures: calibration time, eye, level ratio and the timing margin at 1e-12 |
 | `logic` | Icarus reset test, and the self-checking cocotb bench on the model at tt, ss and ff |
@@ -50,6 +50,20 @@ largest smallest sub-eye.
 | `edges` | a 64-symbol PRBS7 burst at post code 15 from the bias cell, clock buffers and mux4s through pre-drivers, driver, pads and channel: switch gate edges, pad edges and the pad common mode over the burst |
 | review decks | `stack` (with the path resistance budget in series with the driver's supply and pad ports), `deemph`, `cmdet` (pads forced to ±450 mV), `cmloop`, `outer`, and the cell decks of `bias`, `zqcal` and `sensor` |
 | `drvcm`, `paths` | the drawn driver's own benches (`signoff/drv.toml`): its common mode with rails and bias from the bias, prebias and pre-driver cells, and the drops on its supply and pad paths from a resistance extraction of the layout |
+
+The lane bench also holds the board team's model against the transistors (`model/ibis.py`). It
+reads the corner's column of `ibis/nanpam4.ibs` (typ, min or max for tt, ss or ff), each column
+against its own voltage references, and solves the switching coefficients Ku and Kd of each edge
+from its waveforms with C_comp taken out first, so the pad capacitance counts once. An edge with two
+waveforms in different fixtures is solved as a pair of equations. One fixture alone cannot tell the
+pull-up from the pull-down, so an edge with one waveform takes Ku + Kd = 1 as its second. A behavioural
+buffer of table-driven B sources on each pad first replays every waveform into its own fixture
+(rows `ibis_replay_rising` and `ibis_replay_falling`, 1% of the swing). It then drives the channel
+subcircuit and the bench receiver with one UI between the outer levels. The channel subcircuit
+already holds the BGA package, so the file's [Package] is not applied again. The impulse of that
+pulse passes through AMI_Init with the trained post code, and the PAM4 eye of the lane's pattern is
+built from the result by superposition. `ibis_eye_error_pct` is the difference of the smallest
+sub-eye heights in percent of the lane's.
 
 ## Results
 
