@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/lane_rows"
 CONFIG = ROOT / "signoff/nanpam4.toml"
 LANE = ["prbs_errors_tt", "prbs_errors", "prbs_symbols", "eye_height", "eye_width", "model_agreement",
-        "ibis_agreement", "energy"]
+        "ibis_agreement", "energy", "ibis_replay_rising", "ibis_replay_falling"]
 
 
 def verdicts(case, pending="pending"):
@@ -51,7 +51,7 @@ def test_every_row_met(capsys):
     assert set(verdicts("met.txt").values()) == {"met"}
     code, out = run(capsys, "met.txt")
     assert code == 0
-    assert "lane rows: 8 met, 0 open, 0 failed" in out
+    assert "lane rows: 10 met, 0 open, 0 failed" in out
 
 
 def test_row_not_built_is_open(capsys):
@@ -60,7 +60,7 @@ def test_row_not_built_is_open(capsys):
     assert [row for row, verdict in found.items() if verdict != "met"] == ["ibis_agreement"]
     code, out = run(capsys, "open.txt")
     assert code == 0
-    assert "lane rows: 7 met, 1 open, 0 failed" in out
+    assert "lane rows: 9 met, 1 open, 0 failed" in out
     assert "the IBIS-AMI model is not built yet" in out
 
 
@@ -78,7 +78,7 @@ def test_missed_row_fails_though_pending_lists_it(capsys):
     assert found["ibis_agreement"] == "open"
     code, out = run(capsys, "failed.txt")
     assert code == 1
-    assert "lane rows: 6 met, 1 open, 1 failed" in out
+    assert "lane rows: 8 met, 1 open, 1 failed" in out
 
 
 def test_row_no_run_printed_fails(capsys):
@@ -109,7 +109,7 @@ def test_empty_output_fails_every_built_row(capsys, tmp_path):
     (tmp_path / "empty.txt").write_text("")
     code, out = run(capsys, tmp_path / "empty.txt")
     assert code == 1
-    assert "lane rows: 0 met, 1 open, 7 failed" in out
+    assert "lane rows: 0 met, 1 open, 9 failed" in out
 
 
 def test_garbled_inputs_fail(capsys):
