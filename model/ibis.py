@@ -649,21 +649,21 @@ def cursor(pulse, dt):
     return float(dt * (above[0] + above[-1]) / 2)
 
 
-def pam4_eye(pulse, dt, ui, levels, base=0.0, centre=None):
+def pam4_eye(pulse, dt, ui, levels, middle=0.0, centre=None):
     """Sub-eyes of the periodic pattern built from a pulse between the outer levels.
 
-    Level l of the pattern drives l / 3 of the pulse, and the pattern repeats, so the pulse is
-    folded onto one period. The eye is scanned on the middle of three periods.
+    Level l of the pattern drives l / 3 - 1 / 2 of the pulse about the middle level, and the
+    pattern repeats, so the pulse is folded onto one period. The eye is scanned on the middle of
+    three periods.
     """
     levels = np.asarray(levels)
     per_ui = _samples_per_ui(dt, ui)
     period = levels.size * per_ui
     folded = np.zeros(period)
     np.add.at(folded, np.arange(len(pulse)) % period, pulse)
-    wave = np.full(period, float(base))
+    wave = np.full(period, float(middle))
     for n, level in enumerate(levels):
-        if level:
-            wave += level / 3 * np.roll(folded, n * per_ui)
+        wave += (level / 3 - 0.5) * np.roll(folded, n * per_ui)
     time = dt * np.arange(3 * period)
     voltage = np.tile(wave, 3)
     delay = cursor(pulse, dt) if centre is None else centre
@@ -715,8 +715,10 @@ def compare(folder, buffer, post, levels, ui, lane_height_mv, apply=None, load=N
     time, columns = read_columns(folder / "pulse.txt", 2)
     dt, pulse, before = pulse_response(time, columns[:, 0] - columns[:, 1], ui)
     equalised = equalise(pulse, dt, ui, post, apply, library=library, ami=ami)
+    # the tap moves both outer levels towards the middle, which the untapped pulse sets
     centre = cursor(pulse, dt)
-    eye = pam4_eye(equalised, dt, ui, levels, base=before, centre=centre)
+    middle = before + pulse.sum() / (2 * _samples_per_ui(dt, ui))
+    eye = pam4_eye(equalised, dt, ui, levels, middle=middle, centre=centre)
     return {
         "rising_replay_pct": errors["rising"],
         "falling_replay_pct": errors["falling"],

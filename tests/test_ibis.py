@@ -136,8 +136,9 @@ def test_eye_of_a_known_pulse():
     per_ui = 16
     dt = UI / per_ui
     levels = measure.prbs7_levels()
-    clean = ibis.pam4_eye(rectangle(per_ui, 40 * per_ui), dt, UI, levels, base=-0.3)
+    clean = ibis.pam4_eye(rectangle(per_ui, 40 * per_ui), dt, UI, levels, middle=0.05)
     assert clean["height_mv"] == pytest.approx(200)
+    assert [eye["threshold_mv"] for eye in clean["sub_eyes"]] == pytest.approx([-150, 50, 250])
     for post in (-0.05, 0.05):
         eye = ibis.pam4_eye(rectangle(per_ui, 40 * per_ui, post), dt, UI, levels)
         assert eye["height_mv"] == pytest.approx(200 - 50)
@@ -183,6 +184,8 @@ def test_eye_of_a_current_driver_into_100_ohm_matches_the_hand_figure(tmp_path):
     samples = np.interp(result["centre"] + np.array([0, UI]), result["dt"] * np.arange(result["equalised"].size),
                         result["equalised"])
     assert samples == pytest.approx([0.6, -0.075], rel=0.01)
+    # the tap pulls both outer levels in, so the middle threshold stays at 0
+    assert result["eye"]["sub_eyes"][1]["threshold_mv"] == pytest.approx(0, abs=2)
 
 
 def test_pulse_must_rise_and_settle():
