@@ -238,13 +238,20 @@ come with those parts.
      - The termination and C_comp counted twice in the IBIS tables.
      - serious
      - Pull tables less the clamps, switching coefficients solved with C_comp.
-     - Not run yet, as R18.
+     - ``ibis`` in the clean-clone run at 079d823: the pull and clamp tables summed give the
+       measured currents within ``ibis_table_sum`` (1%) at tt, ss and ff. ``lane`` in the same run:
+       each waveform replays into its own fixture within 0.38% (rows ``ibis_replay_rising`` and
+       ``ibis_replay_falling``), and the IBIS-AMI eye reads 6.18, 7.99 and 8.35% from the
+       transistor lane's smallest sub-eye at tt, ss and ff (``ibis_agreement``, 20%).
    * - R20
      - pyibis-ami keeps only typical voltage references, and refuses a file without
        [Manufacturer] and [Package].
      - serious
      - Each column read against its own [Voltage Range]; the file carries both keywords.
-     - Not run yet, as R18.
+     - ``tests/test_ibis.py``: the reader takes a min column against 1.71 V, and a 50 ohm pull-up
+       on each column's rail reads 1.71, 1.8 and 1.89 V open-circuit at ss, tt and ff in ngspice.
+       ``tests/test_ami.py``: pyibis-ami parses the committed .ibs and .ami and loads the library
+       in ``make test``.
    * - R21
      - CI is bound by CPU, with 26 characterisations of the link model and the faults after
        everything else.

@@ -811,6 +811,19 @@ A refused AMI_Init would have passed through pyibis-ami
    returns and raises with the library's message. After a refusal with less than one sample a UI,
    pyibis-ami then divides by zero, so the wrapper reports the refusal before that error.
 
+IBIS eye off centre
+   The first IBIS-AMI eye was built around the low level of the untapped pulse. The post-cursor
+   tap pulls both outer levels in, so the plotted eye and its thresholds sat about 45 mV below
+   centre at tt, though the heights were right. The eye is now built around the middle level of
+   the untapped pulse, and a test holds the middle threshold at 0 mV.
+
+IBIS bench stopped on a removed constant
+   The ``ibis`` bench was written beside the change that put the step decks back on the default
+   solver, which removed the step decks' start bound from ``model/blocks.py``. The waveform deck
+   still named it, so the bench stopped at every corner of the clean-clone run at 079d823 with an
+   AttributeError, and no unit test had built that deck. The waveform deck has its own bound now,
+   and a test writes both table decks.
+
 Sweep start check at the ends of the pad sweep
    The I-V sweep of ``model/ibis_tables.py`` starts with padp forced to -1.98 V, where the pad's
    ESD diode carries 1.24 A (tt, drv extracted). The check that KLU's first reading stays within 1 µA of the default

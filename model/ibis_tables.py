@@ -40,6 +40,8 @@ WAVE_ROWS = 601
 WAVE_LEAD = 100e-12         # the table starts this long before the plane edge
 RISE_AT = 0.5e-9
 FALL_AT = 2.5e-9
+# how far the waveform transient under KLU may start from the default solver's operating point
+WAVE_START_BOUND_V = 1e-3
 WAVE_STOP = FALL_AT - WAVE_LEAD + (WAVE_ROWS - 1) * WAVE_STEP + 50e-12
 WAVE_TMAX = 5e-12
 AC_FREQUENCY = 1e9
@@ -315,7 +317,7 @@ def wave_deck(header, netlist, vdd, zq, trim):
         f"tran 1p {WAVE_STOP:.5e} 0 {WAVE_TMAX:.3e}",
         "wrdata wave.txt v(padp)",
         "let moved = abs(v(padp)[0] - $start)",
-        f"if moved gt {blocks.START_BOUND_V:g}",
+        f"if moved gt {WAVE_START_BOUND_V:g}",
         "  echo \"error: the transient left the default solver's operating point by $&moved V\"",
         "end",
         "option sparse",

@@ -311,3 +311,14 @@ def test_column_on_another_grid_fails():
     other = dict(base, time=base["time"] * 2)
     with pytest.raises(IbisError, match="grid"):
         ibis.column_errors(base, other)
+
+
+
+def test_decks_are_written(tmp_path):
+    from model import blocks
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    netlist = blocks.cell_netlist(tmp_path)
+    for deck in (ibis.op_deck(header, netlist, 1.8, 28, 32), ibis.wave_deck(header, netlist, 1.8, 28, 32)):
+        assert ".control" in deck and deck.rstrip().endswith(".end")
+    assert "if moved gt 0.001" in ibis.wave_deck(header, netlist, 1.8, 28, 32)
