@@ -91,7 +91,7 @@ those bits arrive.
 | smallest sub-eye height at the receiver termination | ≥ 40 | (97.43) | 91.46 | (102) | mV | schematic, drv extracted | `lane` |
 | smallest sub-eye width at the receiver termination | ≥ 0.35 | (0.4617) | 0.4787 | (0.4587) | UI | schematic, drv extracted | `lane` |
 | link model against the transistor lane, smallest sub-eye height | ≤ 20 | 8.14 | 11.91 | 7.55 | % | model and schematic, drv extracted | `lane` |
-| IBIS-AMI eye against the lane with the extracted driver, smallest sub-eye height | ≤ 20 |  |  |  | % | not built yet | `lane` |
+| IBIS-AMI eye against the lane with the extracted driver, smallest sub-eye height | ≤ 20 |  |  |  | % | built after this run (see Board-team model) | `lane` |
 | lane supply energy per bit during PRBS | ≤ 10 (stretch) | 9.388 | 8.642 | 10.29 | pJ/bit | schematic, drv extracted | `lane` |
 | level-separation ratio at the driver pads on static patterns, after trim | ≥ 0.95 | 0.9992 | 0.9986 | 0.9949 |  | schematic, drv extracted | `levels` |
 | level-separation ratio after trim over fixed-seed mismatch samples | ≥ 0.95 | 0.997 to 0.9999 |  |  |  | schematic, drv extracted | `levels` |
@@ -321,6 +321,12 @@ and the termination sits in the clamps, so the pull tables carry only what the s
 code that gives the link model its largest smallest sub-eye). The [Package] entry is a lumped stand-in (1 ohm, 6.6 nH, 2.66 pF) for the
 BGA package of our channel model, which is a distributed 120 ps line; the lane comparison takes the
 package from the channel model and applies it once.
+
+In the clean-clone run at 079d823 the lane bench read the IBIS-AMI eye 6.18, 7.99 and 8.35% from
+the transistor lane's smallest sub-eye at tt, ss and ff (103.45 against 97.43 mV at tt, row
+`ibis_agreement`, 20%), with each waveform replayed into its own fixture within 0.38% (model and
+schematic, drv extracted). The `ibis` bench stopped on a slip in that run, so its column check has
+run only outside CI so far, and CI has not yet passed with the model in place.
 
 pyibis-ami (10.1.0) parses both files and loads the library. `python -m model.ami` checks the
 committed files that way, and the AMI tests run it in `make test`. In a channel simulator, load
