@@ -91,15 +91,23 @@ def corner_header(corner, folder):
     return path
 
 
-def cell_netlist(folder, cells=None):
-    """The cell netlists of build/cells in one file, the slice's cells first."""
+def cell_netlist(folder, cells=None, extracted=None):
+    """The cell netlists of build/cells in one file, the slice's cells first.
+
+    extracted maps a drawn cell to its extraction, which goes first in place of its schematic.
+    """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    extracted = extracted or {}
     if cells is None:
         built = sorted(path.stem for path in (ROOT / "build/cells").glob("*.spice"))
         cells = CELLS + [cell for cell in built if cell not in CELLS]
     parts = []
-    for cell in cells:
+    for cell, path in extracted.items():
+        if not Path(path).exists():
+            raise FileNotFoundError(f"{path} is missing; run make pex")
+        parts += [f"* {cell}, extracted by the project", Path(path).read_text()]
+    for cell in (cell for cell in cells if cell not in extracted):
         path = ROOT / f"build/cells/{cell}.spice"
         if not path.exists():
             raise FileNotFoundError(f"{path} is missing; run make netlists")

@@ -68,22 +68,7 @@ class IbisError(RuntimeError):
 
 def extracted_netlist(folder):
     """The cell netlists with drv's folded extraction in place of its schematic, in sign-off's order."""
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    pex = ROOT / "build/pex/drv.spice"
-    if not pex.exists():
-        raise FileNotFoundError(f"{pex} is missing; run make pex")
-    built = sorted(path.stem for path in (ROOT / "build/cells").glob("*.spice"))
-    cells = [cell for cell in blocks.CELLS + [cell for cell in built if cell not in blocks.CELLS] if cell != "drv"]
-    parts = ["* drv, extracted by the project", pex.read_text()]
-    for cell in cells:
-        path = ROOT / f"build/cells/{cell}.spice"
-        if not path.exists():
-            raise FileNotFoundError(f"{path} is missing; run make netlists")
-        parts.append(path.read_text())
-    path = folder / "cells.spice"
-    path.write_text("\n".join(parts))
-    return path
+    return blocks.cell_netlist(folder, extracted={"drv": ROOT / "build/pex/drv.spice"})
 
 
 # decks
