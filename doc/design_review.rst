@@ -241,8 +241,8 @@ come with those parts.
      - The run of ``make ibis`` that wrote the file: the pull and clamp tables summed give the
        measured currents within 0.00013, 0.00018 and 0.00034% at tt, ss and ff (row
        ``ibis_table_sum``, 1%, held by the ``ibis`` bench, which stopped on a slip in the
-       clean-clone run at 079d823 and has not run in CI yet; after the fix, ``signoff sim`` of ``ibis`` at ss
-       read the committed column back with 0% difference and a sum error of 0.00018%). ``lane`` in that clean-clone run:
+       clean-clone run at 079d823 and has not run in CI yet; after the fix, ``signoff sim`` of ``ibis`` at tt, ss
+       and ff read the committed columns back with 0% difference). ``lane`` in that clean-clone run:
        each waveform replays into its own fixture within 0.38% (rows ``ibis_replay_rising`` and
        ``ibis_replay_falling``), and the IBIS-AMI eye reads 6.18, 7.99 and 8.35% from the
        transistor lane's smallest sub-eye at tt, ss and ff (``ibis_agreement``, 20%).
