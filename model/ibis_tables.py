@@ -64,6 +64,10 @@ class IbisError(RuntimeError):
     pass
 
 
+# each pad into 50 ohm to 0.9 V
+FIXTURE = ["* fixture", f"Rfixp padp fixp {FIXTURE_OHM:g}", f"Vfixp fixp 0 {FIXTURE_V:g}",
+           f"Rfixn padn fixn {FIXTURE_OHM:g}", f"Vfixn fixn 0 {FIXTURE_V:g}"]
+
 # netlist for make ibis
 
 def extracted_netlist(folder):
@@ -111,11 +115,7 @@ def op_deck(header, netlist, vdd, zq, trim):
                   f"V{plane}n {plane}n_source 0 0", f"R{plane}n {plane}n_source {plane}n {blocks.SOURCE_DATA}"]
     lines += [
         "",
-        "* fixture",
-        f"Rfixp padp fixp {FIXTURE_OHM:g}",
-        f"Vfixp fixp 0 {FIXTURE_V:g}",
-        f"Rfixn padn fixn {FIXTURE_OHM:g}",
-        f"Vfixn fixn 0 {FIXTURE_V:g}",
+        *FIXTURE,
         "Iprobe 0 padp dc 0 ac 1",
         "",
         "* known answer of the capacitance reading",
@@ -285,11 +285,7 @@ def wave_deck(header, netlist, vdd, zq, trim):
             lines.append(f"R{name} {name}_source {name} {blocks.SOURCE_DATA}")
     lines += [
         "",
-        "* fixture",
-        f"Rfixp padp fixp {FIXTURE_OHM:g}",
-        f"Vfixp fixp 0 {FIXTURE_V:g}",
-        f"Rfixn padn fixn {FIXTURE_OHM:g}",
-        f"Vfixn fixn 0 {FIXTURE_V:g}",
+        *FIXTURE,
         "",
         ".control",
         "set num_threads=1",
