@@ -240,12 +240,12 @@ come with those parts.
      - Pull tables less the clamps, switching coefficients solved with C_comp.
      - The run of ``make ibis`` that wrote the file: the pull and clamp tables summed give the
        measured currents within 0.00013, 0.00018 and 0.00034% at tt, ss and ff (row
-       ``ibis_table_sum``, 1%, held by the ``ibis`` bench, which stopped on a slip in the
-       clean-clone run at 079d823 and has not run in CI yet; after the fix, ``signoff sim`` of ``ibis`` at tt, ss
-       and ff read the committed columns back with 0% difference). ``lane`` in that clean-clone run:
-       each waveform replays into its own fixture within 0.38% (rows ``ibis_replay_rising`` and
-       ``ibis_replay_falling``), and the IBIS-AMI eye reads 6.18, 7.99 and 8.35% from the
-       transistor lane's smallest sub-eye at tt, ss and ff (``ibis_agreement``, 20%).
+       ``ibis_table_sum``, 1%). The clean-clone run at 8e68ad7: the ``ibis`` bench printed the
+       same sums (0.00013, 0.00018 and 0.00034%) and rebuilt each corner's column with 0%
+       difference from the committed one (``ibis_column``); ``lane`` replayed each waveform into
+       its own fixture within 0.38% (rows ``ibis_replay_rising`` and ``ibis_replay_falling``), and
+       the IBIS-AMI eye read 6.18, 7.99 and 8.35% from the transistor lane's smallest sub-eye at
+       tt, ss and ff (``ibis_agreement``, 20%).
    * - R20
      - pyibis-ami keeps only typical voltage references, and refuses a file without
        [Manufacturer] and [Package].
@@ -254,7 +254,7 @@ come with those parts.
      - ``tests/test_ibis.py``: the reader takes a min column against 1.71 V, and a 50 ohm pull-up
        on each column's rail reads 1.71, 1.8 and 1.89 V open-circuit at ss, tt and ff in ngspice.
        ``tests/test_ami.py``: pyibis-ami parses the committed .ibs and .ami and loads the library
-       in ``make test``.
+       in ``make test``; both passed in the clean-clone run at 8e68ad7.
    * - R21
      - CI is bound by CPU, with 26 characterisations of the link model and the faults after
        everything else.

@@ -1,0 +1,3 @@
+* cmdet: the detector alone
+xdet a b cmdet
+.end

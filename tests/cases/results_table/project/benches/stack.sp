@@ -1,0 +1,4 @@
+* stack: the driver in its fixture
+xdrv a b c
++ d e drv
+.end

@@ -69,10 +69,12 @@ sub-eye heights in percent of the lane's.
 ## Results
 
 Every figure below was printed by one run of `.ci/run` on a clean clone of this repository at
-commit 51e4c32, on 8 cores with `../shared` beside it and an empty HOME: the `signoff run` of
-`signoff/nanpam4.toml`, bench named in the last column. That run took 49.9 minutes and exited 0.
+commit 8e68ad7, on 8 cores with `../shared` beside it and an empty HOME: the `signoff run` of
+`signoff/nanpam4.toml`, bench named in the last column. That run took 59.0 minutes and exited 0.
 `signoff/nanpam4.toml` ended SIGNOFF OPEN and `signoff/drv.toml` SIGNOFF OPEN, each with every
-failing item on `signoff/pending`, and the test of `make venv lane` passed beside them. Every
+failing item on `signoff/pending`, and the test of `make venv lane` passed beside them. The table
+is the output of `python -m model.results_table signoff/nanpam4.toml build/signoff/nanpam4` on
+that run's folder, which reads each figure from the bench logs. Every
 bench that carries the driver simulates drv's folded extraction (source "drv extracted"), and the
 other cells are transistor-level schematics. The model is the link model built on them at the same
 corner, and the channel is our own model. The slow corner is 1.71 V and 125 °C with high resistors
@@ -91,7 +93,7 @@ those bits arrive.
 | smallest sub-eye height at the receiver termination | ≥ 40 | (97.43) | 91.46 | (102) | mV | schematic, drv extracted | `lane` |
 | smallest sub-eye width at the receiver termination | ≥ 0.35 | (0.4617) | 0.4787 | (0.4587) | UI | schematic, drv extracted | `lane` |
 | link model against the transistor lane, smallest sub-eye height | ≤ 20 | 8.14 | 11.91 | 7.55 | % | model and schematic, drv extracted | `lane` |
-| IBIS-AMI eye against the lane with the extracted driver, smallest sub-eye height | ≤ 20 |  |  |  | % | built after this run (see Board-team model) | `lane` |
+| IBIS-AMI eye against the lane with the extracted driver, smallest sub-eye height | ≤ 20 | 6.18 | 7.99 | 8.35 | % | IBIS-AMI model and schematic, drv extracted | `lane` |
 | lane supply energy per bit during PRBS | ≤ 10 (stretch) | 9.388 | 8.642 | 10.29 | pJ/bit | schematic, drv extracted | `lane` |
 | level-separation ratio at the driver pads on static patterns, after trim | ≥ 0.95 | 0.9992 | 0.9986 | 0.9949 |  | schematic, drv extracted | `levels` |
 | level-separation ratio after trim over fixed-seed mismatch samples | ≥ 0.95 | 0.997 to 0.9999 |  |  |  | schematic, drv extracted | `levels` |
@@ -114,10 +116,10 @@ those bits arrive.
 | failed checks of the self-checking logic bench on the link model | ≤ 0 | 0 |  |  |  | logic on the model | `logic` |
 | tests run by the logic bench, the calibration-failure case among them | ≥ 6 | 93 |  |  |  | logic on the model | `logic` |
 | outputs unknown after reset in the Icarus reset test | ≤ 0 | 0 |  |  |  | logic on the model | `logic` |
-| worst setup or hold slack at the slow Liberty corner with a 5% derate, routed | ≥ 0 |  |  |  | ns | not built yet | `flow` |
-| worst setup or hold slack at the fast Liberty corner with a 5% derate, routed | ≥ 0 |  |  |  | ns | not built yet | `flow` |
-| detailed-route DRC violations of the logic | ≤ 0 |  |  |  |  | not built yet | `flow` |
-| antenna violations of the routed logic | ≤ 0 |  |  |  |  | not built yet | `flow` |
+| worst setup or hold slack at the slow Liberty corner with a 5% derate, routed | ≥ 0 |  |  |  | ns | no bench yet | `flow` |
+| worst setup or hold slack at the fast Liberty corner with a 5% derate, routed | ≥ 0 |  |  |  | ns | no bench yet | `flow` |
+| detailed-route DRC violations of the logic | ≤ 0 |  |  |  |  | no bench yet | `flow` |
+| antenna violations of the routed logic | ≤ 0 |  |  |  |  | no bench yet | `flow` |
 | smallest Vds - Vdsat of the four stack devices of each segment at k = 15 peak current | ≥ 50 | 122.8 | 57.38 | 182.3 | mV | schematic, drv extracted | `stack` |
 | smallest Vt - Vgs of the off switches at k = 15 peak current | ≥ 300 | 582.7 | 452.9 | 619.7 | mV | schematic, drv extracted | `stack` |
 | slowest 10-90% edge of the switch gate nodes in a k = 15 PRBS7 burst, pre-drivers fed by mux4 and clkbuf and biased by prebias and bias | ≤ 100 | 53.01 | 93.84 | (48.71) | ps | schematic, drv extracted | `edges` |
@@ -141,7 +143,11 @@ those bits arrive.
 | with the over leg the comparator turns exactly one code lower, so code 63 is read at 63.5 | ≥ 1 and ≤ 1 | 1 | 1 | 1 |  | schematic | `zqcal` |
 | clock edge to out at half supply, slowest decision | ≤ 2 | 0.8901 | 1.144 | 0.5845 | ns | schematic | `zqcal` |
 | zqcal supply current with en low, leakage only | ≤ 5 | 0.1684 | 1.485 | 0.1188 | uA | schematic | `zqcal` |
+| the corner's column of ibis/nanpam4.ibs regenerated against the committed one: largest difference of any I-V or waveform table in % of its span, of C_comp, the ramps and the package in % of their value | ≤ 1 | 0 | 0 | 0 | % | schematic, drv extracted | `ibis` |
+| pull-up or pull-down and clamp tables of the corner's column, read back from the file and summed, against the pad current measured from -vdd to 2 vdd at +3 and -3, largest gap in % of that current or of the fixture current at the level | ≤ 1 | 0.0001322 | 0.0001775 | 0.0003384 | % | schematic, drv extracted | `ibis` |
 | level ratio 3 min(s)/sum(s) that the link model predicts at the codes the logic found on it | ≥ 0.95 | 0.9992 | 0.9992 | 0.9948 |  | model | `model` |
+| largest distance of the IBIS buffer's replay of each [Rising Waveform] into its own fixture from the table, in percent of its swing, the corner's column of ibis/nanpam4.ibs | ≤ 1 | 0.319 | 0.176 | 0.374 | % | model | `lane` |
+| largest distance of the IBIS buffer's replay of each [Falling Waveform] into its own fixture from the table, in percent of its swing, the corner's column of ibis/nanpam4.ibs | ≤ 1 | 0.203 | 0.21 | 0.192 | % | model | `lane` |
 | sensor input-referred offset at code 256 over fixed-seed mismatch samples | ≥ -20 and ≤ 20 | -15.62 to 6.375 |  |  | mV | schematic | `sensor_unit` |
 | average differential ladder step, 1.76 mV within 10% | ≥ 1.584 and ≤ 1.936 | 1.759 | 1.66 | 1.86 | mV | schematic | `sensor_unit` |
 | largest deviation of one ladder step from the average over all 511 steps | ≤ 0.5 | 1.02e-06 | 0.0003545 | 8.31e-07 | step | schematic | `sensor_unit` |
@@ -201,53 +207,56 @@ with passives high and low) were run once outside CI on the schematic and are in
 Every bench prints the CPU seconds of its own ngspice runs and Python (`cpu_s`), and
 `python -m model.cpu_table` sums them by bench and corner from a finished run, failing on a bench
 that printed none. The tables below are its output for the clean-clone run named in Results.
-During that run's spec stage one other job of up to three cores ran on the same machine.
+Nothing else ran on the machine during that run apart from a few seconds of unit tests.
 
 | Configuration | Bench | tt | ss | ff | Temperatures | Samples | Total |
 |---|---|---|---|---|---|---|---|
-| drv | drvcm |  |  |  | 40.0 |  | 40.0 |
-| drv | paths | 132.4 | 133.0 | 135.1 |  |  | 400.5 |
-| nanpam4 | lane | 893.0 | 782.0 | 1035.0 |  |  | 2710.0 |
-| nanpam4 | model | 253.0 | 233.0 | 290.0 |  |  | 776.0 |
-| nanpam4 | levels | 400.0 | 343.0 | 469.0 | 1536.0 | 1867.0 | 4615.0 |
-| nanpam4 | logic | 689.0 |  |  |  |  | 689.0 |
-| nanpam4 | channel | 2.3 |  |  |  |  | 2.3 |
-| nanpam4 | deemph | 138.6 | 121.1 | 277.6 |  |  | 537.2 |
-| nanpam4 | stack | 81.5 | 60.3 | 83.8 |  |  | 225.7 |
-| nanpam4 | edges | 402.8 | 405.8 | 444.5 |  |  | 1253.2 |
-| nanpam4 | cmdet |  |  |  | 198.6 |  | 198.6 |
-| nanpam4 | cmloop | 56.2 | 49.1 | 59.1 |  |  | 164.4 |
-| nanpam4 | wake |  | 89.2 |  |  | 786.2 | 875.4 |
-| nanpam4 | outer | 48.0 | 38.8 | 52.8 |  |  | 139.6 |
-| nanpam4 | zqcal | 118.6 | 113.0 | 114.1 |  | 977.4 | 1323.1 |
-| nanpam4 | sensor_unit | 168.1 | 131.2 | 174.6 |  | 449.7 | 923.6 |
-| nanpam4 | bias_unit |  |  |  | 136.8 |  | 136.8 |
+| drv | drvcm |  |  |  | 51.6 |  | 51.6 |
+| drv | paths | 144.0 | 139.8 | 142.8 |  |  | 426.6 |
+| nanpam4 | lane | 900.0 | 801.0 | 1052.0 |  |  | 2753.0 |
+| nanpam4 | model | 232.0 | 228.0 | 284.0 |  |  | 744.0 |
+| nanpam4 | levels | 415.0 | 356.0 | 481.0 | 1539.0 | 1926.0 | 4717.0 |
+| nanpam4 | logic | 693.0 |  |  |  |  | 693.0 |
+| nanpam4 | ibis | 305.0 | 274.0 | 353.0 |  |  | 932.0 |
+| nanpam4 | channel | 2.8 |  |  |  |  | 2.8 |
+| nanpam4 | deemph | 137.4 | 113.8 | 261.4 |  |  | 512.6 |
+| nanpam4 | stack | 74.2 | 55.6 | 81.9 |  |  | 211.7 |
+| nanpam4 | edges | 444.2 | 419.9 | 444.2 |  |  | 1308.3 |
+| nanpam4 | cmdet |  |  |  | 216.7 |  | 216.7 |
+| nanpam4 | cmloop | 55.2 | 55.5 | 55.8 |  |  | 166.5 |
+| nanpam4 | wake |  | 79.2 |  |  | 677.8 | 757.1 |
+| nanpam4 | outer | 50.2 | 41.3 | 65.8 |  |  | 157.4 |
+| nanpam4 | zqcal | 142.2 | 148.2 | 141.1 |  | 1184.1 | 1615.6 |
+| nanpam4 | sensor_unit | 188.8 | 150.9 | 193.2 |  | 515.6 | 1048.5 |
+| nanpam4 | bias_unit |  |  |  | 150.6 |  | 150.6 |
 
 | Configuration | Check | Wall s | CPU s |
 |---|---|---|---|
-| drv | lock | 0.7 | |
-| drv | drc | 236.4 | |
-| drv | lvs | 116.6 | |
-| drv | pex | 95.3 | |
-| drv | spec | 435.0 | 440.6 |
-| drv | faults | 261.6 | 0.0 |
-| nanpam4 | lock | 0.2 | |
-| nanpam4 | spec | 2282.1 | 14569.7 |
-| nanpam4 | faults | 506.1 | 1528.6 |
-| all | spec | | 15010.3 |
+| drv | lock | 1.1 | |
+| drv | drc | 277.5 | |
+| drv | lvs | 131.7 | |
+| drv | pex | 103.1 | |
+| drv | spec | 466.4 | 478.2 |
+| drv | faults | 243.6 | 0.0 |
+| nanpam4 | lock | 0.1 | |
+| nanpam4 | spec | 2406.0 | 15986.6 |
+| nanpam4 | faults | 606.8 | 1734.9 |
+| all | spec | | 16464.8 |
 
 | CI stage | Wall s |
 |---|---|
-| make venv | 50 |
-| make all | 133 |
-| make test | 21 |
-| signoff run signoff/drv.toml | 699 |
-| lane test | 1280 |
-| signoff run signoff/nanpam4.toml | 2790 |
+| make venv | 69 |
+| make all | 147 |
+| make test | 30 |
+| signoff run signoff/drv.toml | 712 |
+| lane test | 1311 |
+| signoff run signoff/nanpam4.toml | 3015 |
 
-The spec stage took 14,570 CPU seconds against the 8000 that CI aims at, and the whole run 49.9
-minutes against 30, so both stay open in `signoff/pending`. CPU seconds read while every core is
-busy run well above those of an idle machine: `edges` at tt took 176 CPU seconds alone and 403 in
+The spec stage took 15,987 CPU seconds against the 8000 that CI aims at, and the whole run 59.0
+minutes against 30, so both stay open in `signoff/pending`. The `ibis` bench added 932 CPU seconds
+(about 300 a corner: training, the operating point, the I-V sweeps, the two waveforms and C_comp),
+and the lane's IBIS-AMI comparison 2 to 3 seconds a corner. CPU seconds read while every core is
+busy run well above those of an idle machine: `edges` at tt took 176 CPU seconds alone and 444 in
 this run. The link model's characterisations in `levels` (17 runs), the lane (three corners and the
 test of `make venv lane`) and the logic bench take most of it. Three changes have been made so far
 and are recorded in `doc/failures.rst`: benches that only train characterise no receiver step
@@ -322,11 +331,14 @@ code that gives the link model its largest smallest sub-eye). The [Package] entr
 BGA package of our channel model, which is a distributed 120 ps line; the lane comparison takes the
 package from the channel model and applies it once.
 
-In the clean-clone run at 079d823 the lane bench read the IBIS-AMI eye 6.18, 7.99 and 8.35% from
-the transistor lane's smallest sub-eye at tt, ss and ff (103.45 against 97.43 mV at tt, row
-`ibis_agreement`, 20%), with each waveform replayed into its own fixture within 0.38% (model and
-schematic, drv extracted). The `ibis` bench stopped on a slip in that run, so its column check has
-run only outside CI so far, and CI has not yet passed with the model in place.
+In the clean-clone run named in Results (8e68ad7) the lane bench read the IBIS-AMI eye 6.18, 7.99
+and 8.35% from the transistor lane's smallest sub-eye at tt, ss and ff (103.45 against 97.43 mV at
+tt, row `ibis_agreement`, 20%), with each waveform replayed into its own fixture within 0.38%, and
+the `ibis` bench rebuilt each corner's column equal to the committed one, its summed tables within
+0.0004% of the measured currents (model and schematic, drv extracted). The IBIS-AMI eye reads
+higher than the lane's in every corner. The superposition of one pulse response assumes a linear,
+time-invariant driver with evenly spaced levels, which the transistor lane is not; how much of the
+difference each departure makes has not been separated.
 
 pyibis-ami (10.1.0) parses both files and loads the library. `python -m model.ami` checks the
 committed files that way, and the AMI tests run it in `make test`. In a channel simulator, load
@@ -392,7 +404,7 @@ Yosys check of the logic and the drv layout with its extraction, runs `make test
 | `rtl/` | the logic: pattern and 2:1, sequencer, ZQ search, level trim, registers |
 | `ibis/` | the board team's IBIS file (generated) and its .ami |
 | `ami/` | the AMI library's C++ source |
-| `model/` | channel model, block runs, link model, the lane, levels, model and logic benches, the IBIS tables and reader, the AMI wrapper, and the extraction fold |
+| `model/` | channel model, block runs, link model, the lane, levels, model and logic benches, the IBIS tables and reader, the AMI wrapper, the extraction fold, and the README's results and CPU tables from a finished run |
 | `benches/` | review decks, and the design decks of the cells in `benches/cells/` |
 | `signoff/` | sign-off configurations (the slice, and the drawn drv), the locked rows and the open items |
 | `doc/` | datasheet (its training section so far), design review, failures met, crossed corners, plots |
