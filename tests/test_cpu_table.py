@@ -10,9 +10,8 @@ BUILD = Path("build/signoff")
 
 
 @pytest.fixture
-def project(tmp_path):
-    shutil.copytree(CASES / "project", tmp_path / "project")
-    return tmp_path / "project"
+def project(copy_project):
+    return copy_project("cpu_table")
 
 
 def run(capsys, project, stages=None):

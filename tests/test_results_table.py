@@ -1,18 +1,15 @@
-import shutil
 from pathlib import Path
 
 import pytest
 
 from model import results_table
 
-CASES = Path(__file__).parent / "cases/results_table"
 RUN = Path("build/signoff/mini")
 
 
 @pytest.fixture
-def project(tmp_path):
-    shutil.copytree(CASES / "project", tmp_path / "project")
-    return tmp_path / "project"
+def project(copy_project):
+    return copy_project("results_table")
 
 
 def run(capsys, project):
