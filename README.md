@@ -73,8 +73,8 @@ commit 8e68ad7, on 8 cores with `../shared` beside it and an empty HOME: the `si
 `signoff/nanpam4.toml`, bench named in the last column. That run took 59.0 minutes and exited 0.
 `signoff/nanpam4.toml` ended SIGNOFF OPEN and `signoff/drv.toml` SIGNOFF OPEN, each with every
 failing item on `signoff/pending`, and the test of `make venv lane` passed beside them. The table
-is the output of `python -m model.results_table signoff/nanpam4.toml build/signoff/nanpam4` on
-that run's folder, which reads each figure from the bench logs. Every
+is the output of `python -m model.results_table signoff/nanpam4.toml build/signoff/nanpam4`, which
+reads each figure from the bench logs of that run and which CI prints at its end. Every
 bench that carries the driver simulates drv's folded extraction (source "drv extracted"), and the
 other cells are transistor-level schematics. The model is the link model built on them at the same
 corner, and the channel is our own model. The slow corner is 1.71 V and 125 °C with high resistors
