@@ -254,7 +254,7 @@ come with those parts.
      - ``tests/test_ibis.py``: the reader takes a min column against 1.71 V, and a 50 ohm pull-up
        on each column's rail reads 1.71, 1.8 and 1.89 V open-circuit at ss, tt and ff in ngspice.
        ``tests/test_ami.py``: pyibis-ami parses the committed .ibs and .ami and loads the library
-       in ``make test``; both passed in the clean-clone run at 8e68ad7.
+       in ``make test``; both passed in the clean-clone runs at 8e68ad7 and e521aa7.
    * - R21
      - CI is bound by CPU, with 26 characterisations of the link model and the faults after
        everything else.
@@ -264,7 +264,8 @@ come with those parts.
        CPU seconds.
      - ``model.cpu_table`` on the clean-clone run at 51e4c32 (README, CI time): 14570 CPU s in the
        slice's spec stage against 8000 and 49.9 minutes against 30, with one other job sharing the
-       machine. Not met, and open in ``signoff/pending`` with the three changes made.
+       machine. At e521aa7, with the ``ibis`` bench added (about 300 CPU s a corner): 17310 CPU s
+       and 59.0 minutes. Not met, and open in ``signoff/pending`` with the three changes made.
    * - R22
      - The ZQ search truncates, so a termination that fits an end code is flagged or lands a
        code low.
