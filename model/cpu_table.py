@@ -5,9 +5,10 @@ import json
 import math
 import re
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from model.config import ConfigError, read_settings
 
 CPU_LINE = re.compile(r"^cpu_s\s*=(?P<value>.*)$")
 CORNERS = ("tt", "ss", "ff")
@@ -32,28 +33,25 @@ class Bench:
         return sum(self.sums.values())
 
 
-def read_benches(config, root, seen=None):
+def read_benches(config, root):
     """Log file name of each bench of a configuration and its included files."""
-    seen = set() if seen is None else seen
-    if config in seen:
-        raise TableError(f"{config} is included twice")
-    seen.add(config)
     try:
-        settings = tomllib.loads(config.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise TableError(f"cannot read the configuration {config}: {error}") from error
+        return bench_logs(read_settings(config, root))
+    except ConfigError as error:
+        raise TableError(str(error)) from error
 
+
+def bench_logs(configs):
+    """Log file name of each bench in the (path, settings) of read_settings."""
     benches = {}
-    includes = settings.get("include", [])
-    for include in [includes] if isinstance(includes, str) else includes:
-        benches.update(read_benches(root / include, root, seen))
-    for bench in settings.get("bench", []):
-        if "deck" in bench:
-            benches[bench["name"]] = "run.log"
-        elif "command" in bench:
-            benches[bench["name"]] = "command.log"
-        else:
-            raise TableError(f"{config}: bench {bench.get('name')} has neither a deck nor a command")
+    for config, settings in configs:
+        for bench in settings.get("bench", []):
+            if "deck" in bench:
+                benches[bench["name"]] = "run.log"
+            elif "command" in bench:
+                benches[bench["name"]] = "command.log"
+            else:
+                raise TableError(f"{config}: bench {bench.get('name')} has neither a deck nor a command")
     return benches
 
 

@@ -4,8 +4,9 @@ import argparse
 import fnmatch
 import re
 import sys
-import tomllib
 from pathlib import Path
+
+from model.config import ConfigError, read_settings
 
 ROOT = Path(__file__).resolve().parent.parent
 ROW_LINE = re.compile(r"^row (?P<name>\w[\w.+-]*), (?P<status>not measured|met|missed|measured)"
@@ -18,25 +19,13 @@ class GarbledInput(ValueError):
 
 def bench_rows(config, bench="lane"):
     """Rows whose figure the bench prints, those of the included files first, each with its stretch flag."""
-    found = {}
-    seen = set()
-
-    def read(path):
-        path = Path(path)
-        if path in seen:
-            raise GarbledInput(f"{path} is included twice")
-        seen.add(path)
-        try:
-            settings = tomllib.loads(path.read_text())
-        except tomllib.TOMLDecodeError as error:
-            raise GarbledInput(f"{path}: {error}") from error
-        for include in [settings["include"]] if isinstance(settings.get("include"), str) else settings.get("include", []):
-            read(ROOT / include)
-        for row in settings.get("spec", []):
-            if str(row.get("figure", "")).startswith(f"{bench}."):
-                found[row["name"]] = bool(row.get("stretch", False))
-
-    read(config)
+    try:
+        configs = read_settings(config, ROOT)
+    except ConfigError as error:
+        raise GarbledInput(str(error)) from error
+    found = {row["name"]: bool(row.get("stretch", False))
+             for _, settings in configs for row in settings.get("spec", [])
+             if str(row.get("figure", "")).startswith(f"{bench}.")}
     if not found:
         raise GarbledInput(f"{config} holds no row of bench {bench}")
     return found

@@ -14,10 +14,10 @@ import argparse
 import math
 import re
 import sys
-import tomllib
 from pathlib import Path
 
-from model.cpu_table import read_benches
+from model.config import ConfigError, read_settings
+from model.cpu_table import TableError, bench_logs
 
 CORNERS = ("tt", "ss", "ff")
 HEADER = "| Figure | Limit | tt | ss | ff | Unit | Source | Bench |\n|---|---|---|---|---|---|---|---|"
@@ -35,39 +35,29 @@ TAIL = re.compile(r"\s*\((transistors|transistors, extracted driver|model)\)$")
 DRV_INSTANCE = re.compile(r"(?im)^[x+].*\sdrv\s*$")
 
 
-class TableError(Exception):
-    pass
-
-
-def read_rows(config, root):
-    """[[spec]] rows of a configuration, those of its included files first."""
-    try:
-        settings = tomllib.loads(config.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise TableError(f"cannot read the configuration {config}: {error}") from error
+def spec_rows(configs):
+    """[[spec]] rows in the (path, settings) of read_settings, those of the included files first."""
     rows = []
-    includes = settings.get("include", [])
-    for include in [includes] if isinstance(includes, str) else includes:
-        rows += read_rows(root / include, root)
-    for row in settings.get("spec", []):
-        if "." not in row.get("figure", ""):
-            raise TableError(f"{config}: row {row.get('name')} has no figure of the form bench.name")
-        rows.append(row)
+    for config, settings in configs:
+        for row in settings.get("spec", []):
+            if "." not in row.get("figure", ""):
+                raise TableError(f"{config}: row {row.get('name')} has no figure of the form bench.name")
+            rows.append(row)
     return rows
 
 
-def bench_cells(config, root):
+def carries_drv(configs, root):
     """Whether each bench carries the drawn driver: listed among its cells, or instanced in its deck."""
-    settings = tomllib.loads(config.read_text())
     carries = {}
-    for bench in settings.get("bench", []):
-        if "deck" in bench:
-            try:
-                carries[bench["name"]] = bool(DRV_INSTANCE.search((root / bench["deck"]).read_text()))
-            except OSError as error:
-                raise TableError(f"{config}: cannot read the deck of {bench['name']}: {error}") from error
-        else:
-            carries[bench["name"]] = "drv" in bench.get("cell", [])
+    for config, settings in configs:
+        for bench in settings.get("bench", []):
+            if "deck" in bench:
+                try:
+                    carries[bench["name"]] = bool(DRV_INSTANCE.search((root / bench["deck"]).read_text()))
+                except OSError as error:
+                    raise TableError(f"{config}: cannot read the deck of {bench['name']}: {error}") from error
+            else:
+                carries[bench["name"]] = "drv" in bench.get("cell", [])
     return carries
 
 
@@ -133,19 +123,23 @@ def limit(row):
     return f"{text} (stretch)" if row.get("stretch") else text
 
 
-def source(row, carries_drv):
+def source(row, drv_benches):
     bench = row["figure"].split(".")[0]
     match = TAIL.search(row.get("about", ""))
     if match and match[1] == "model":
         return "model"
     if match:
-        return "schematic, drv extracted" if carries_drv.get(bench) else "schematic"
+        return "schematic, drv extracted" if drv_benches.get(bench) else "schematic"
     return SOURCES.get(row["figure"]) or SOURCES.get(bench, "")
 
 
 def table(config, run, root):
-    benches = read_benches(config, root)
-    carries_drv = bench_cells(config, root)
+    try:
+        configs = read_settings(config, root)
+    except ConfigError as error:
+        raise TableError(str(error)) from error
+    benches = bench_logs(configs)
+    drv_benches = carries_drv(configs, root)
     lines = [HEADER]
     if "lane" in benches:
         # the codes that the logic found at each corner, which every lane figure below was run with
@@ -154,7 +148,7 @@ def table(config, run, root):
             log = run / "spec/lane" / corner / benches["lane"]
             codes.append(" / ".join(f"{printed(log, name):g}" for name in ("zq", "trim", "post")))
         lines.append(f"| codes the logic found on the model: zq / trim / post | | {' | '.join(codes)} | | logic on the model | `lane` |")
-    for row in read_rows(config, root):
+    for row in spec_rows(configs):
         bench, name = row["figure"].split(".", 1)
         about = TAIL.sub("", row.get("about", row["name"]))
         if bench not in benches:
@@ -172,7 +166,7 @@ def table(config, run, root):
             cells.append(cell(row, values, corner in judged))
         lines.append(
             f"| {about} | {limit(row)} | {' | '.join(cells)} | {row.get('unit', '')} "
-            f"| {source(row, carries_drv)} | `{bench}` |"
+            f"| {source(row, drv_benches)} | `{bench}` |"
         )
     return "\n".join(lines)
 
