@@ -313,12 +313,13 @@ def test_column_on_another_grid_fails():
         ibis.column_errors(base, other)
 
 
-
 def test_decks_are_written(tmp_path):
     from model import blocks
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.8\n")
     netlist = blocks.cell_netlist(tmp_path)
-    for deck in (ibis.op_deck(header, netlist, 1.8, 28, 32), ibis.wave_deck(header, netlist, 1.8, 28, 32)):
+    op = ibis.op_deck(header, netlist, 1.8, 28, 32)
+    wave = ibis.wave_deck(header, netlist, 1.8, 28, 32)
+    for deck in (op, wave):
         assert ".control" in deck and deck.rstrip().endswith(".end")
-    assert "if moved gt 0.001" in ibis.wave_deck(header, netlist, 1.8, 28, 32)
+    assert "if moved gt 0.001" in wave
