@@ -71,7 +71,9 @@ sub-eye heights in percent of the lane's.
 Every figure below was printed by one run of `.ci/run` on a clean clone of this repository at
 commit e521aa7, on 8 cores with `../shared` beside it and an empty HOME: the `signoff run` of
 `signoff/nanpam4.toml`, bench named in the last column. That run took 59.0 minutes and exited 0.
-The run at 8e68ad7 before it, with the same benches, printed every figure of the table the same.
+The run at 8e68ad7 before it, with the same benches, printed every figure of the table the same,
+and so did the run at 5b04311 after it (one reader of the configuration for the table tools; run
+with HOME set; 60.1 minutes, 16,231 CPU seconds in the spec stage, exit 0).
 `signoff/nanpam4.toml` ended SIGNOFF OPEN and `signoff/drv.toml` SIGNOFF OPEN, each with every
 failing item on `signoff/pending`, and the test of `make venv lane` passed beside them. The table
 is the output of `python -m model.results_table signoff/nanpam4.toml build/signoff/nanpam4`, which
