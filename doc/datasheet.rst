@@ -28,8 +28,9 @@ reset. Every step ends by its own time-out if its block never reports done, so a
        2.0 us after enable at ss and -40 C.
    * - ZQ
      - time-out 192 clocks
-     - The termination code is searched against the resistor on rext. The tails are on, so the
-       common-mode loop settles before TRIM.
+     - The termination code is searched against the resistor on rext. The tails come on. The
+       common mode is still settling when TRIM starts, and at slow corners and -40 C the pads start
+       from the supply, so the first TRIM passes can read no level.
    * - TRIM
      - time-out 1600 clocks
      - The LSB trim is searched on the four static levels at the pads.

@@ -93,7 +93,7 @@ module sequencer #(
             state <= next_state;
             timer <= (next_state == state) ? timer + 11'd1 : '0;
             bias_en <= (next_state != RESET);
-            // tails come on for ZQ so that the common-mode loop has settled before TRIM reads levels
+            // tails come on for ZQ and stay on through TRIM and ACTIVE
             tail_en <= (next_state == ZQ) || (next_state == TRIM) || (next_state == ACTIVE);
             if (next_state == RESET)
                 done <= 1'b0;
