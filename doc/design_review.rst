@@ -288,8 +288,8 @@ come with those parts.
      - Hold timed at both fast libraries.
      - Not run yet: the logic's OpenROAD flow is not built (``signoff/pending``).
    * - cm-trim
-     - The datasheet and the sequencer said the common mode settles before TRIM; at slow corners
-       and -40 °C it has not.
+     - The datasheet and the sequencer said the common mode settles before TRIM; it is still
+       settling when TRIM starts.
      - minor
      - Datasheet and comment corrected.
      - None: no bench trains from power-up through TRIM on transistors.
